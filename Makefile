@@ -1,0 +1,42 @@
+SHELL := /bin/bash
+PDK := ihp-sg13g2
+export PDK
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+LEAVES := cim_cell tgate ota_ab sc_cmfb bias_gen
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists clean
+.DELETE_ON_ERROR:
+
+all: netlists build/cosca_seq.vvp
+
+netlists: $(NETLISTS)
+
+# several xschem runs may start together, so undo is kept in memory
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -n -s -q -x -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+build/netlist:
+	mkdir -p $@
+
+clean:
+	rm -rf build
+
+build/cosca_seq.vvp: rtl/cosca_seq.sv rtl/cosca_seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+.PHONY: test mac stimulus
+test:
+	python3 -m pytest -q tests
+
+stimulus:
+	python3 benches/stimulus.py
+	python3 spice/cap_bank.py
+
+mac: all
+	signoff sim signoff/cosca.toml mac --corner tt

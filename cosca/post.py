@@ -1,0 +1,77 @@
+"""Prints the figures of one column testbench run: python3 -m cosca.post BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+from cosca import cases
+from cosca.measure import MeasureError, excursion, lsb, mismatch_pct, printed, read_errors, series, settling, sums, transfer
+
+
+def inl(values: dict, vdd: float, folder: Path) -> dict:
+    count = len(cases.BENCH_WORDS["inl"])
+    figures = transfer(series(values, "level", count), vdd)
+    lows = series(values, "line_low", count) + series(values, "line_lown", count)
+    figures["line_min_v"] = min(lows)
+    return figures
+
+
+def settle(values: dict, vdd: float, folder: Path) -> dict:
+    for name in ("edge", "final"):
+        if name not in values:
+            raise MeasureError(f"the run printed no {name}")
+    times, outputs = [], []
+    path = folder / "settle.txt"
+    if not path.exists():
+        raise MeasureError("the run wrote no settle.txt")
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise MeasureError(f"settle.txt: unreadable line '{line}'")
+        times.append(float(words[0]))
+        outputs.append(float(words[1]))
+    return settling(times, outputs, values["edge"], values["final"])
+
+
+def wake(values: dict, vdd: float, folder: Path) -> dict:
+    early, late = series(values, "cm", 2), series(values, "plane", 2)
+    return {"cm_err_pct": mismatch_pct(early[0], early[1]), "plane_err_pct": mismatch_pct(late[0], late[1])}
+
+
+def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
+    words = cases.BENCH_WORDS[bench]
+    held = series(values, "held", len(words))
+    figures = sums(held, [cases.ideal_lsb(planes) for planes in words])
+    figures["read_errors"] = read_errors(series(values, "bit", cases.ROWS), cases.PATTERN)
+    highest, lowest = max(series(values, "out_high", 2)), min(series(values, "out_low", 2))
+    figures["excursion_v"] = excursion(highest, lowest, vdd)
+    figures["full_sum_lsb"] = (held[1] + 8 * lsb(vdd)) / lsb(vdd)
+    return figures
+
+
+BENCHES = {"inl": inl, "settle": settle, "wake": wake, "mac": mac, "mac_long": lambda v, d, f: mac(v, d, f, "mac_long")}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m cosca.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    try:
+        if not log.exists():
+            raise MeasureError(f"no {log}")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = BENCHES[argv[1]](printed(log.read_text(errors="replace")), vdd, folder)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"cosca.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
