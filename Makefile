@@ -19,6 +19,9 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+	@# xschem leaves a top subcircuit's parameters off its .subckt line, so the symbol's defaults are appended
+	@if [ -f xschem/$*.sym ]; then \
+	  sed -i "/^\.subckt $* /s/$$/ $$(sed -n 's/^template=\"name=x1 \(.*\)\"$$/\1/p' xschem/$*.sym)/" $@; fi
 
 build/netlist:
 	mkdir -p $@

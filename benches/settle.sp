@@ -7,13 +7,12 @@ COSCA full-plane settling
 * the clock runs at 5 ns ticks, so the accumulate lasts 35 ns after the driver edge
 .control
 save v(vdd) v(outp) v(outn) v(xd0)
-tran 10p 330n
+tran 50p 340n uic
 let half = vecmax(v(vdd)) / 2
 meas tran edge when v(xd0)=$&half rise=1
 let final = edge + 34n
 print final
-let start = edge - 5n
-linearize
-wrdata settle.txt v(outp,outn)
+let vout = v(outp) - v(outn)
+wrdata settle.txt vout
 .endc
 .end

@@ -17,8 +17,8 @@ class Plan:
     tick: float = 2.5e-9
     words: list = field(default_factory=list)
     release: float = 0.0
-    ramp: float = 0.0
-    clock: bool = True
+    ramp: float = 10e-9
+    clock: str = "sine"
     pattern: int | None = None
     write_all: float = 20e-9
     start: float = 30e-9
@@ -39,7 +39,7 @@ def wave(name: str, node: str, changes: list, first: str = "0") -> str:
 
 def schedule(plan: Plan) -> dict:
     tick, period = plan.tick, 16 * plan.tick
-    origin = (math.floor(max(plan.release, 1e-9) / tick) + 2) * tick
+    origin = (math.floor(max(plan.release, plan.ramp + 1e-9) / tick) + 2) * tick
     begin = origin + max(2, math.ceil((plan.start - origin) / period + 1e-6)) * period
     starts, time = [], begin
     for words in plan.words:
@@ -57,22 +57,23 @@ def write(bench: str, plan: Plan) -> str:
         out.append(f"* conversions start at {', '.join(f'{t * 1e9:.1f}n' for t in times['starts'])}; run to {times['stop'] * 1e9:.1f}n")
     out.append("")
 
-    out.append("* supply")
-    if plan.ramp:
-        out.append(f"vsupply vdd 0 pwl(0 0 {plan.ramp:.4g} {high})")
-    else:
-        out.append(f"vsupply vdd 0 {high}")
+    out.append("* supply, ramped from 0 V since the run starts with every node at 0 V")
+    out.append(f"vsupply vdd 0 pwl(0 0 {plan.ramp * 1e9:.3f}n {high})")
     out.append("")
 
-    out.append("* clock")
-    if plan.clock:
-        out.append(f"vclock clock_source 0 pulse(0 {high} 0 {EDGE:.4g} {EDGE:.4g} {tick / 2 - EDGE:.4g} {tick:.4g})")
+    if plan.clock == "pulse":
+        out.append("* clock")
+        out.append(f"vclock clock_source 0 pulse(0 {high} 0 {EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {(tick / 2 - EDGE) * 1e9:.3f}n {tick * 1e9:.3f}n)")
+    elif plan.clock == "sine":
+        out.append("* clock as a sine: it reaches only the sequencer's input bridge, and a sine adds no time steps at its corners")
+        out.append(f"vclock clock_source 0 sin({{vdd/2}} {{vdd/2}} {1e-6 / tick:.4g}meg 0 0 -90)")
     else:
+        out.append("* clock stopped")
         out.append("vclock clock_source 0 0")
     out.append("")
 
     out.append("* reset and power-down")
-    out.append(wave("vrst_n", "s_rst_n", [(1e-9, high)]))
+    out.append(wave("vrst_n", "s_rst_n", [(plan.ramp + 1e-9, high)]))
     if plan.powered_down:
         out.append(wave("vpd", "s_pd", [], high))
     else:
@@ -129,12 +130,12 @@ def write(bench: str, plan: Plan) -> str:
 
 PLANS = {
     "inl": Plan(words=cases.BENCH_WORDS["inl"]),
-    "mac": Plan(words=cases.BENCH_WORDS["mac"], pattern=cases.PATTERN, write_all=10e-9, start=155e-9),
-    "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=10e-9, start=155e-9),
+    "mac": Plan(words=cases.BENCH_WORDS["mac"], pattern=cases.PATTERN, write_all=15e-9, start=155e-9),
+    "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=155e-9),
     "settle": Plan(tick=5e-9, words=[[cases.FULL]]),
     "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9),
-    "pd": Plan(ramp=20e-9, clock=False, write_all=30e-9, powered_down=True),
-    "power": Plan(words=cases.BENCH_WORDS["power"]),
+    "pd": Plan(ramp=20e-9, clock="stopped", write_all=30e-9, powered_down=True),
+    "power": Plan(words=cases.BENCH_WORDS["power"], clock="pulse"),
 }
 
 

@@ -43,11 +43,15 @@ def wake(values: dict, vdd: float, folder: Path) -> dict:
 def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     words = cases.BENCH_WORDS[bench]
     held = series(values, "held", len(words))
-    figures = sums(held, [cases.ideal_lsb(planes) for planes in words])
+    ideal = [cases.ideal_lsb(planes) for planes in words]
+    figures = sums(held, ideal)
     figures["read_errors"] = read_errors(series(values, "bit", cases.ROWS), cases.PATTERN)
     highest, lowest = max(series(values, "out_high", 2)), min(series(values, "out_low", 2))
     figures["excursion_v"] = excursion(highest, lowest, vdd)
     figures["full_sum_lsb"] = (held[1] + 8 * lsb(vdd)) / lsb(vdd)
+    for index, (value, code) in enumerate(zip(held, ideal)):
+        figures[f"sum{index}_lsb"] = (value + 8 * lsb(vdd)) / lsb(vdd)
+        figures[f"ideal{index}_lsb"] = code
     return figures
 
 

@@ -23,35 +23,35 @@ xch_p half_in_p half_out_p cap_bank48
 xch_n half_in_n half_out_n cap_bank48
 
 * reset
-xreset_p sump ref2 rst vdd vss tgate wn=1u wp=2u
-xreset_n sumn ref2 rst vdd vss tgate wn=1u wp=2u
-xreset_out outp outn rst vdd vss tgate wn=2u wp=4u
+xreset_p sump ref2 rst vdd vss tgate wn=4u wp=4u
+xreset_n sumn ref2 rst vdd vss tgate wn=4u wp=4u
+xreset_out outp outn rst vdd vss tgate wn=20u wp=20u
 
 * lines to vcmi, then to the summing nodes
-xline_p colp ref2 ph_l vdd vss tgate wn=1u wp=2u
-xline_n coln ref2 ph_l vdd vss tgate wn=1u wp=2u
-xacc_p colp sump ph_a vdd vss tgate wn=1u wp=2u
-xacc_n coln sumn ph_a vdd vss tgate wn=1u wp=2u
+xline_p colp ref2 ph_l vdd vss tgate wn=4u wp=4u
+xline_n coln ref2 ph_l vdd vss tgate wn=4u wp=4u
+xacc_p colp sump ph_a vdd vss tgate wn=4u wp=4u
+xacc_n coln sumn ph_a vdd vss tgate wn=4u wp=4u
 
 * halving, ch across cint
-xhalf_in_p half_in_p sumn ph_c vdd vss tgate wn=1u wp=2u
-xhalf_out_p half_out_p outp ph_c vdd vss tgate wn=2u wp=4u
-xhalf_in_n half_in_n sump ph_c vdd vss tgate wn=1u wp=2u
-xhalf_out_n half_out_n outn ph_c vdd vss tgate wn=2u wp=4u
+xhalf_in_p half_in_p sumn ph_c vdd vss tgate wn=4u wp=4u
+xhalf_out_p half_out_p outp ph_c vdd vss tgate wn=20u wp=20u
+xhalf_in_n half_in_n sump ph_c vdd vss tgate wn=4u wp=4u
+xhalf_out_n half_out_n outn ph_c vdd vss tgate wn=20u wp=20u
 
 * precharge of ch to r or 2r
-xpre_in_p half_in_p ref2 ph_p vdd vss tgate wn=1u wp=2u
-xpre_in_n half_in_n ref2 ph_p vdd vss tgate wn=1u wp=2u
-xpre_out_p half_out_p select_p ph_p vdd vss tgate wn=2u wp=4u
-xpre_out_n half_out_n select_n ph_p vdd vss tgate wn=2u wp=4u
-xsel2r_p select_p ref1 sel2r vdd vss tgate wn=2u wp=4u
-xsel1r_p select_p ref2 sel1r vdd vss tgate wn=2u wp=4u
-xsel2r_n select_n ref5 sel2r vdd vss tgate wn=2u wp=4u
-xsel1r_n select_n ref4 sel1r vdd vss tgate wn=2u wp=4u
+xpre_in_p half_in_p ref2 ph_p vdd vss tgate wn=4u wp=4u
+xpre_in_n half_in_n ref2 ph_p vdd vss tgate wn=4u wp=4u
+xpre_out_p half_out_p select_p ph_p vdd vss tgate wn=20u wp=20u
+xpre_out_n half_out_n select_n ph_p vdd vss tgate wn=20u wp=20u
+xsel2r_p select_p ref1 sel2r vdd vss tgate wn=4u wp=4u
+xsel1r_p select_p ref2 sel1r vdd vss tgate wn=4u wp=4u
+xsel2r_n select_n ref5 sel2r vdd vss tgate wn=4u wp=4u
+xsel1r_n select_n ref4 sel1r vdd vss tgate wn=4u wp=4u
 
 * output sampling onto the adc capacitors
-xsample_p outp adcp ph_s vdd vss tgate wn=2u wp=4u
-xsample_n outn adcn ph_s vdd vss tgate wn=2u wp=4u
+xsample_p outp adcp ph_s vdd vss tgate wn=30u wp=30u
+xsample_n outn adcn ph_s vdd vss tgate wn=30u wp=30u
 
 * estimated wire loads and bottom-plate parasitics
 cw_sump sump vss 6f

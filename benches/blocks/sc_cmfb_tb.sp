@@ -3,6 +3,7 @@ sc_cmfb wake-up and refresh
 * corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .param vsupply=1.2
 .temp 27
 
@@ -41,6 +42,7 @@ rleak1 vcmfb vbias 1g
 bcm cm_drive 0 v = 0.6 - 1.5*(v(vcmfb) - v(vbias))
 rcm cm_drive cm_model 1k
 ccm cm_model 0 5p
+* CM control gates of the OTA
 cgate vcmfb 0 10f
 * differential output of +-0.2 V stepping twice per period, 1 kOhm output resistance into the 0.5 pF sampling load
 vdiff diff 0 pulse(-0.4 0.4 {35*tick} 1n 1n {8*tick-1n} {16*tick})
