@@ -1,27 +1,32 @@
 COSCA integrator loop gain in each closed-loop state
 
-.include ../spice/column.spice
-.options method=gear reltol=1e-4
+.include ../spice/integrator.spice
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl6=1000
 
 * one opened column with its own injection; four copies share the operating point
 .subckt opened vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init vdm=0 idm=0 vcm=0 icm=0
 xmirror iref bank_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcolumn vdd vss iref pd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ outp outn adcp adcn
+xintegrator vdd vss iref pd colp coln outp outn adcp adcn
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
-+ sump gate_p sumn gate_n sense control vbn vcmo column_open
++ sump gate_p sumn gate_n sense control vbn vcmo integrator_open
+
+* the rows at rest load each line with sixteen unit capacitors to driven plates, as one equal-area mim
+xrows_p colp vss cap_cmim w=2.2u l=35.2u
+xrows_n coln vdd cap_cmim w=2.2u l=35.2u
+cw_colp colp vss 25f
+cw_coln coln vss 25f
 xadc_p adcp vss cap_cmim w=18.2u l=18.2u
 xadc_n adcn vss cap_cmim w=18.2u l=18.2u
 
-* dc paths with poles near 1 Hz: summing nodes to vcmi, the cmfb node to the outputs less the refresh level
+* dc paths: 1 GOhm from servos of gain 100, so leakage cannot move the operating point; the
+* servo loops cross below 200 kHz, where they shift the measured phase at crossover by under 0.2 degrees
 vcmi vcmi vss {vdd/3}
-rhold_p sump vcmi 1t
-rhold_n sumn vcmi 1t
-eshift_p outp shifted_p vcmo vbn 1
-eshift_n outn shifted_n vcmo vbn 1
-rshift_p shifted_p sense 2t
-rshift_n shifted_n sense 2t
+eservo_p servo_p vss vol='v(vcmi) + 100 * (v(vcmi) - v(sump))'
+eservo_n servo_n vss vol='v(vcmi) + 100 * (v(vcmi) - v(sumn))'
+rhold_p sump servo_p 1g
+rhold_n sumn servo_n 1g
+eservo_cm servo_cm vss vol='v(vbn) + 100 * ((v(outp) + v(outn)) / 2 - v(vcmo))'
+rhold_cm servo_cm sense 1g
 
 * balanced probes: series sources toward the amplifier, currents into the return side
 vinj_p gate_p sump dc 0 ac {vdm}
@@ -71,57 +76,47 @@ xcm_current vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm
 
 .control
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
-compose ph_a_state values 1 1 0 0 0
-compose ph_c_state values 0 1 0 1 0
-compose ph_l_state values 0 0 1 1 1
-compose ph_p_state values 0 0 1 0 0
-compose sel1r_state values 0 0 1 0 0
-compose ph_s_state values 0 0 0 0 1
-compose cm1_state values 0 0 1 1 1
-compose cm2_state values 1 1 0 0 0
 op
 let high = v(vdd)
-let state = 0
-while state < 5
-  let level = ph_a_state[state] * high
-  alter vph_a dc=$&level
-  let level = ph_c_state[state] * high
-  alter vph_c dc=$&level
-  let level = ph_l_state[state] * high
-  alter vph_l dc=$&level
-  let level = ph_p_state[state] * high
-  alter vph_p dc=$&level
-  let level = sel1r_state[state] * high
-  alter vsel1r dc=$&level
-  let level = ph_s_state[state] * high
-  alter vph_s dc=$&level
-  let level = cm1_state[state] * high
-  alter vcm1 dc=$&level
-  let level = cm2_state[state] * high
-  alter vcm2 dc=$&level
+set high = "$&high"
+set ph_a_levels = ( $high $high 0 0 0 )
+set ph_c_levels = ( 0 $high 0 $high 0 )
+set ph_l_levels = ( 0 0 $high $high $high )
+set ph_p_levels = ( 0 0 $high 0 0 )
+set sel1r_levels = ( 0 0 $high 0 0 )
+set ph_s_levels = ( 0 0 0 0 $high )
+set cm1_levels = ( 0 0 $high $high $high )
+set cm2_levels = ( $high $high 0 0 0 )
+foreach state 1 2 3 4 5
+  alter vph_a dc=$ph_a_levels[$state]
+  alter vph_c dc=$ph_c_levels[$state]
+  alter vph_l dc=$ph_l_levels[$state]
+  alter vph_p dc=$ph_p_levels[$state]
+  alter vsel1r dc=$sel1r_levels[$state]
+  alter vph_s dc=$ph_s_levels[$state]
+  alter vcm1 dc=$cm1_levels[$state]
+  alter vcm2 dc=$cm2_levels[$state]
   op
-  let cm_error_mv = ((v(xdm_voltage.outp) + v(xdm_voltage.outn)) / 2 - v(xdm_voltage.vcmo)) * 1e3
-  let cm_error$&state = cm_error_mv
-  print cm_error$&state
-  ac dec 20 10k 10g
+  let cm_error$state = ((v(xdm_voltage.outp) + v(xdm_voltage.outn)) / 2 - v(xdm_voltage.vcmo)) * 1e3
+  print cm_error$state v(xdm_voltage.outp) v(xdm_voltage.outn) v(xdm_voltage.sense) v(xdm_voltage.vbn) v(xdm_voltage.sump) v(xdm_voltage.sumn)
+  ac dec 10 10k 10g
   let tv = -(v(xdm_voltage.sump) - v(xdm_voltage.sumn)) / (v(xdm_voltage.gate_p) - v(xdm_voltage.gate_n))
   let forward = -(i(v.xdm_current.vinj_p) - i(v.xdm_current.vinj_n))
   let ti = (2 - forward) / forward
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
-  meas ac ugf$&state when loopdb=0 fall=1
-  meas ac pm$&state find phase at=ugf$&state
-  meas ac gain$&state find loopdb at=10k
+  meas ac ugf$state when loopdb=0 fall=1
+  meas ac pm$state find phase at=ugf$state
+  meas ac gain$state find loopdb at=10k
   let tv = -v(xcm_voltage.sense) / v(xcm_voltage.control)
   let forward = -i(v.xcm_current.vinj_cm)
   let ti = (1 - forward) / forward
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
-  meas ac cm_ugf$&state when loopdb=0 fall=1
-  meas ac cm_pm$&state find phase at=cm_ugf$&state
-  let state = state + 1
+  meas ac cm_ugf$state when loopdb=0 fall=1
+  meas ac cm_pm$state find phase at=cm_ugf$state
 end
 .endc
 .end

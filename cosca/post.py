@@ -55,7 +55,28 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     return figures
 
 
-BENCHES = {"inl": inl, "settle": settle, "wake": wake, "mac": mac, "mac_long": lambda v, d, f: mac(v, d, f, "mac_long")}
+def loop(values: dict, vdd: float, folder: Path) -> dict:
+    states = range(1, 6)
+    errors = [values.get(f"cm_error{state}") for state in states]
+    if None in errors:
+        raise MeasureError("the run printed no operating point for every state")
+    worst = max(errors, key=abs)
+    if abs(worst) > 10:
+        raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
+    margins = [values.get(f"pm{state}") for state in states] + [values.get(f"cm_pm{state}") for state in states]
+    crossings = [values.get(f"ugf{state}") for state in states] + [values.get(f"gain{state}") for state in states]
+    if None in margins or None in crossings:
+        raise MeasureError("a state printed no crossover, margin or gain")
+    return {
+        "pm_deg": min(margins[:5]),
+        "cm_pm_deg": min(margins[5:]),
+        "ugf_mhz": min(crossings[:2]) / 1e6,
+        "gain_db": min(crossings[5:]),
+        "cm_error_mv": worst,
+    }
+
+
+BENCHES = {"loop": loop, "inl": inl, "settle": settle, "wake": wake, "mac": mac, "mac_long": lambda v, d, f: mac(v, d, f, "mac_long")}
 
 
 def main(argv: list[str]) -> int:

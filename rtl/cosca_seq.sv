@@ -127,7 +127,7 @@ module cosca_seq (
   assign accumulate       = (t >= 4'd7) && (t <= 4'd14);
   assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd7);
   assign wake_alternate   = (s == WAKE) && !wake_cm_init;
-  assign odd              = t[0];
+  assign odd              = tick[0] ^ 1'b1;
 
   logic rst_d, ph_l_d, ph_a_d, ph_c_d, ph_p_d, sel2r_d, ph_s_d, cm1_d, cm2_d, cm_init_d;
   logic valid_d, busy_d;

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The column plan was given, with the requirements, to reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The plan was fixed before design work began, and later cases from a second reading of the plan were added. The table keeps each finding with its fix and the testbench or run that covers it. "Passes" names the state of that testbench in the last recorded run (see the results table of the README); where a case needs a run that does not exist yet, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R1
+     - Four planes, every row and bit at 1, slow corner. Halving and then adding at full weight carries the sum to R + 30 LSB before the last halving, 0.52 V per output, and the OTA clips.
+     - high
+     - For more than one plane, Ch (precharged to R, or 2R before plane 0) sits across Cint for the whole accumulate, so the sharing halves the sum and the plane lands at half weight. P = 1 keeps a full LSB per cell.
+     - mac at every corner prints the all-one sum against R + 15 LSB (full_sum_lsb) and the largest excursion of either output from vcmo (excursion_v). At tt and slow the all-one sum is 14.97 and 14.1 LSB. The excursion, 0.43 V at tt, is the transient peak at the driver edge of a 16-row plane and at the first connection of the ADC capacitors from 0 V, not a held value. Passes (mac, mac_long).
+   * - R2
+     - Wake-up: the ADC's 0.5 pF capacitors, at 0 V from the supply ramp, were connected 17.5 ns before the 200 ns reading.
+     - high
+     - ph_s runs from tick 0 of the hold, 35 ns before the reading. The DM and CM crossover with 0.5 pF per side is a loop-testbench state.
+     - wake at every corner with the ADC capacitors starting at 0 V; plane_err_pct passes at tt, cm_err_pct misses (CMFB charge injection, listed pending). loop, sampling state: see R3.
+   * - R3
+     - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
+     - medium
+     - The loop testbench holds the summing nodes at vcmi and the CMFB node at the refresh level through 1 GOhm, each from a servo of gain 100, because leakage into a bare 1 TOhm path moved the summing nodes by tens of mV and drove the open DM loop to a rail. The testbench fails when the operating point puts the output common mode more than 10 mV from vcmo.
+     - loop at every corner. The operating point still converges only through ngspice's transient fallback, which leaves the slow servo nodes unsettled, so the run fails its own 10 mV check; listed pending.
+   * - R4
+     - Phase margin read in accumulate only; the halving and Cint-alone states have 1.7 to 2.6 times the crossover.
+     - medium
+     - pm_deg and cm_pm_deg are the lowest over five frozen states: accumulate (P = 1), accumulate with Ch across Cint, Cint alone, Ch across Cint (P = 1) and sampling with the ADC capacitors.
+     - loop, as R3. The OTA's own testbench (benches/blocks/ota_ab_tb.sp, schematic, tt) gives 83 degrees at 123 MHz in accumulate and 69 degrees at 238 MHz with Cint alone.
+   * - R5
+     - One plane, fast corner, 16 rows: the lines floated in the hold while the drivers returned, stepping each line by about 1 V.
+     - medium
+     - ph_l holds the lines at vcmi in ticks 0 to 5 of every period after a plane, the hold included, and xd falls at tick 1 inside it.
+     - The sequencer bench (tests/test_sequencer.py) checks request handling; the full logic bench is not built yet. inl prints the lowest line voltage in each hold (line_min_v). Passes at tt.
+   * - R6
+     - sel2r could only follow rst, so Ch lost its 2R charge in the last reset tick and the first halving landed near -5 LSB.
+     - medium
+     - ph_p and sel2r are registered controls of their own; sel1r, the registered complement, selects R. sel2r holds through the precharge before plane 0 and changes in that period's gap, while Ch floats.
+     - inl at every corner (level0 is the first halving for zero rows, -0.3985 V against R = -0.4 V at tt). The separate one-plane run at slow and fast with 0 and 16 rows is recorded in the README when made; not run yet.
+   * - R7
+     - After pd release the SC CMFB got two or three refreshes before the 200 ns reading.
+     - medium
+     - cm_init for the first 8 wake-up ticks, then cm1 and cm2 alternating at the tick rate for 24 ticks.
+     - wake, cm_err_pct: 0.116% at tt against 0.1%. The wake-up converges; normal refreshes then pump the common mode about 5 mV above vcmo by charge injection, slowly. Listed pending.
+   * - R8
+     - In power-down the macro sank the 10 uA reference current, and a separate source hid it.
+     - medium
+     - The iref pin is opened in power-down, and every testbench feeds iref from a kit pMOS mirror on the macro's vdd.
+     - pd at fast. Passes at tt with the sequencer cosimulated (0.009 uA).
+   * - R9
+     - The 400 MHz sequencer adds 0.6 to 0.9 mW that a cosimulated sequencer hides.
+     - medium
+     - The power testbench is to hold the sequencer's synthesised netlist of kit cells on the same supply.
+     - power at tt: 0.26 mW for the column and iref's mirror; the kit-cell sequencer is not in the deck yet, so the row stays pending.
+   * - R10
+     - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
+     - low
+     - The settling band is 0.1% of the step applied at the corner.
+     - settle prints the step (step_v) and measures against it. 10.1 ns at tt. Passes.
+   * - C1
+     - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
+     - high
+     - clk must be stopped while pd is high and running at its release. pd now resets the sequencer asynchronously into the wake-up state (reset synchroniser set by pd or rst_n), so the wake-up runs after every release.
+     - tests/test_sequencer.py (pd with the clock stopped forces wake-up). The pd testbench stops clk; the sequencer's kit-cell netlist is not in it yet (pending).
+   * - C2
+     - A one-cycle start while idle could be lost, or its plane count read after the user changed it.
+     - medium
+     - start is a request taken on any clk edge, with planes captured on the same edge. A request made during a conversion, the hold included, starts at the next period boundary after the hold.
+     - tests/test_sequencer.py: a one-cycle start at tick 5 with planes = 3, then planes = 0, gives four accumulates; a request in the hold starts the next reset at tick 0 after it. Passes.
+
+Left as risks by the reviewers: transmission gates passing VDD/2 at ss, 1.14 V, 0 C (sized from that corner in the tgate testbench), the FVF tail's headroom at ss and 0 C, the FVF's local loop, and the 6T cell's margins (read and write checked at tt, sf and fs in the cell testbench).
