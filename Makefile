@@ -43,3 +43,9 @@ stimulus:
 
 mac: all
 	signoff sim signoff/cosca.toml mac --corner tt
+
+# outside CI: the sum after the first halving against R, at slow and fast
+.PHONY: halving
+halving: all
+	for corner in slow fast; do \
+	  signoff sim runs/halving.toml halving --corner $$corner --samples 0 --out build/halving_$$corner || exit 1; done

@@ -1,5 +1,3 @@
-* column testbench fixture: supplies, reference mirror, clock, sequencer, column and adc load
-
 .include ../spice/column.spice
 .include sequencer.inc
 

@@ -1,7 +1,7 @@
 COSCA integrator loop gain in each closed-loop state
 
 .include ../spice/integrator.spice
-.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl6=1000
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * one opened column with its own injection; four copies share the operating point
 .subckt opened vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init vdm=0 idm=0 vcm=0 icm=0
@@ -18,15 +18,15 @@ cw_coln coln vss 25f
 xadc_p adcp vss cap_cmim w=18.2u l=18.2u
 xadc_n adcn vss cap_cmim w=18.2u l=18.2u
 
-* dc paths: 1 GOhm from servos of gain 100, so leakage cannot move the operating point; the
-* servo loops cross below 200 kHz, where they shift the measured phase at crossover by under 0.2 degrees
+* dc paths: 100 MOhm from servos of gain 100, so leakage cannot move the operating point; the
+* servo loops cross below 2 MHz, two decades and more below the crossovers measured
 vcmi vcmi vss {vdd/3}
 eservo_p servo_p vss vol='v(vcmi) + 100 * (v(vcmi) - v(sump))'
 eservo_n servo_n vss vol='v(vcmi) + 100 * (v(vcmi) - v(sumn))'
-rhold_p sump servo_p 1g
-rhold_n sumn servo_n 1g
+rhold_p sump servo_p 100meg
+rhold_n sumn servo_n 100meg
 eservo_cm servo_cm vss vol='v(vbn) + 100 * ((v(outp) + v(outn)) / 2 - v(vcmo))'
-rhold_cm servo_cm sense 1g
+rhold_cm servo_cm sense 100meg
 
 * balanced probes: series sources toward the amplifier, currents into the return side
 vinj_p gate_p sump dc 0 ac {vdm}
@@ -74,10 +74,11 @@ xdm_current vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm
 xcm_voltage vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened vcm=1
 xcm_current vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened icm=1
 
+.csparam supply={vdd}
+
 .control
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
-op
-let high = v(vdd)
+let high = supply
 set high = "$&high"
 set ph_a_levels = ( $high $high 0 0 0 )
 set ph_c_levels = ( 0 $high 0 $high 0 )
@@ -98,7 +99,7 @@ foreach state 1 2 3 4 5
   alter vcm2 dc=$cm2_levels[$state]
   op
   let cm_error$state = ((v(xdm_voltage.outp) + v(xdm_voltage.outn)) / 2 - v(xdm_voltage.vcmo)) * 1e3
-  print cm_error$state v(xdm_voltage.outp) v(xdm_voltage.outn) v(xdm_voltage.sense) v(xdm_voltage.vbn) v(xdm_voltage.sump) v(xdm_voltage.sumn)
+  print cm_error$state
   ac dec 10 10k 10g
   let tv = -(v(xdm_voltage.sump) - v(xdm_voltage.sumn)) / (v(xdm_voltage.gate_p) - v(xdm_voltage.gate_n))
   let forward = -(i(v.xdm_current.vinj_p) - i(v.xdm_current.vinj_n))
@@ -108,7 +109,6 @@ foreach state 1 2 3 4 5
   let phase = 180 + ph(loop) * 180 / pi
   meas ac ugf$state when loopdb=0 fall=1
   meas ac pm$state find phase at=ugf$state
-  meas ac gain$state find loopdb at=10k
   let tv = -v(xcm_voltage.sense) / v(xcm_voltage.control)
   let forward = -i(v.xcm_current.vinj_cm)
   let ti = (1 - forward) / forward

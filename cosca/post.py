@@ -64,14 +64,13 @@ def loop(values: dict, vdd: float, folder: Path) -> dict:
     if abs(worst) > 10:
         raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
     margins = [values.get(f"pm{state}") for state in states] + [values.get(f"cm_pm{state}") for state in states]
-    crossings = [values.get(f"ugf{state}") for state in states] + [values.get(f"gain{state}") for state in states]
+    crossings = [values.get(f"ugf{state}") for state in states]
     if None in margins or None in crossings:
-        raise MeasureError("a state printed no crossover, margin or gain")
+        raise MeasureError("a state printed no crossover or margin")
     return {
         "pm_deg": min(margins[:5]),
         "cm_pm_deg": min(margins[5:]),
         "ugf_mhz": min(crossings[:2]) / 1e6,
-        "gain_db": min(crossings[5:]),
         "cm_error_mv": worst,
     }
 

@@ -16,7 +16,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - Four planes, every row and bit at 1, slow corner. Halving and then adding at full weight carries the sum to R + 30 LSB before the last halving, 0.52 V per output, and the OTA clips.
      - high
      - For more than one plane, Ch (precharged to R, or 2R before plane 0) sits across Cint for the whole accumulate, so the sharing halves the sum and the plane lands at half weight. P = 1 keeps a full LSB per cell.
-     - mac at every corner prints the all-one sum against R + 15 LSB (full_sum_lsb) and the largest excursion of either output from vcmo (excursion_v). At tt and slow the all-one sum is 14.97 and 14.1 LSB. The excursion, 0.43 V at tt, is the transient peak at the driver edge of a 16-row plane and at the first connection of the ADC capacitors from 0 V, not a held value. Passes (mac, mac_long).
+     - mac at every corner prints the all-one sum against R + 15 LSB (full_sum_lsb) and the largest excursion of either output from vcmo (excursion_v). The all-one sum is 14.97 LSB at tt, 15.07 at slow and 14.92 at fast. The excursion, 0.43 V at tt, is the transient peak at the driver edge of a 16-row plane and at the first connection of the ADC capacitors from 0 V, not a held value. Passes (mac, mac_long).
    * - R2
      - Wake-up: the ADC's 0.5 pF capacitors, at 0 V from the supply ramp, were connected 17.5 ns before the 200 ns reading.
      - high
@@ -41,7 +41,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - sel2r could only follow rst, so Ch lost its 2R charge in the last reset tick and the first halving landed near -5 LSB.
      - medium
      - ph_p and sel2r are registered controls of their own; sel1r, the registered complement, selects R. sel2r holds through the precharge before plane 0 and changes in that period's gap, while Ch floats.
-     - inl at every corner (level0 is the first halving for zero rows, -0.3985 V against R = -0.4 V at tt). The separate one-plane run at slow and fast with 0 and 16 rows is recorded in the README when made; not run yet.
+     - inl at every corner. Outside CI, ``make halving`` runs one-plane conversions with 0 and 16 rows and reads the sum when Ch has shared with Cint, before the plane: +0.012 and +0.012 LSB from R at slow, -0.022 and -0.022 LSB at fast (schematic, run of this revision). Passes.
    * - R7
      - After pd release the SC CMFB got two or three refreshes before the 200 ns reading.
      - medium

@@ -1,5 +1,3 @@
-* column: sixteen compute rows on one integrator
-
 .include integrator.spice
 
 .subckt column vdd vss iref pd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

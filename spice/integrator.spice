@@ -1,5 +1,3 @@
-* integrator: switched-capacitor integrator around ota_core
-
 .include cap_bank.spice
 .include ota_core.spice
 

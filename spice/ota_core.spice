@@ -1,5 +1,3 @@
-* ota_core: the drawn core, amplifier with its common-mode loop and bias
-
 .subckt ota_core vdd vss iref pd inp inn outp outn cm1 cm2 cm_init v1 v2 v3 v4 v5
 xopen vdd vss iref pd inp inn outp outn cm1 cm2 cm_init v1 v2 v3 v4 v5 vcmfb vcmfb vbn ota_core_open
 .ends

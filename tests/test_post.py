@@ -17,8 +17,9 @@ def test_inl_figures_from_a_log(tmp_path):
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     done = run(tmp_path, "inl")
     assert done.returncode == 0, done.stderr
-    assert "inl_lsb = 0" in done.stdout or "inl_lsb = 1" in done.stdout
-    assert "line_min_v = 0.38" in done.stdout
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert abs(float(figures["inl_lsb"])) < 1e-6
+    assert float(figures["line_min_v"]) == 0.38
 
 
 def test_a_missing_log_fails(tmp_path):
@@ -42,3 +43,27 @@ def test_wake_figures(tmp_path):
 
 def test_an_unknown_bench_is_refused(tmp_path):
     assert run(tmp_path, "nokit").returncode == 2
+
+
+def loop_log(error=0.02):
+    lines = [f"cm_error{state} = {error}" for state in range(1, 6)]
+    lines += [f"ugf{state} = {100e6 + state * 1e6}" for state in range(1, 6)]
+    lines += [f"pm{state} = {80 - state}" for state in range(1, 6)]
+    lines += [f"cm_pm{state} = {50 + state}" for state in range(5, 0, -1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_loop_takes_the_lowest_state(tmp_path):
+    (tmp_path / "run.log").write_text(loop_log())
+    done = run(tmp_path, "loop")
+    assert done.returncode == 0, done.stderr
+    assert "pm_deg = 75" in done.stdout
+    assert "cm_pm_deg = 51" in done.stdout
+    assert "ugf_mhz = 101" in done.stdout
+
+
+def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
+    (tmp_path / "run.log").write_text(loop_log(error=-12.5))
+    done = run(tmp_path, "loop")
+    assert done.returncode == 1
+    assert "-12.5 mV" in done.stderr

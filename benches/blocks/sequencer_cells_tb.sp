@@ -1,5 +1,26 @@
 sequencer as kit standard cells: conversion power, function and power-down leakage
 
+* power-down circuit at the fast corner, loaded by the control block as a second circuit.
+* It stands ahead of the typical models so that their parameters win in the first circuit.
+.if (0)
+.lib power_down
+.lib cornerMOSlv.lib mos_ff
+.temp 85
+.include sg13g2_stdcell.spice
+.include ../../build/cosca_seq_cells.spice
+vsupply vdd 0 1.26
+vground vss 0 0
+vpd s_pd 0 1.26
+rclock vss clk 50
+rsource_pd s_pd pd 1k
+rsource_rst_n s_pd rst_n 1k
+rsource_idle vss idle 1k
+xsequencer clk rst_n pd idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
++ rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd_0 xd_1 xd_2 xd_3 xd_4 xd_5 xd_6 xd_7
++ xd_8 xd_9 xd_10 xd_11 xd_12 xd_13 xd_14 xd_15 busy valid plane_0 plane_1 vdd vss cosca_seq_cells
+.endl power_down
+.endif
+
 .lib cornerMOSlv.lib mos_tt
 .param vsupply=1.2
 .temp 27
@@ -82,14 +103,16 @@ cload_plane_0 plane_0 vss 20f
 cload_plane_1 plane_1 vss 20f
 
 .control
-save i(vsupply) i(vclock) v(clock_source) v(vdd) v(ph_a) v(xd_0) v(busy) v(clk)
-tran 10p 345n
+save i(vsupply) i(vclock) v(clock_source) v(vdd) v(ph_a) v(xd_0) v(busy)
+tran 25p 345n
 meas tran busy_rise when v(busy)=0.6 rise=1
 meas tran busy_fall when v(busy)=0.6 fall=1
 meas tran supply avg i(vsupply) from=$&busy_rise to=$&busy_fall
-meas tran clock_power avg par('-i(vclock)*v(clock_source)') from=$&busy_rise to=$&busy_fall
+meas tran clock_supply avg par('-i(vclock)*v(clock_source)') from=$&busy_rise to=$&busy_fall
 let power_mw = -supply*vecmax(v(vdd))*1e3
-let clock_mw = clock_power*1e3
+let clock_power_mw = clock_supply*1e3
+
+* rising edges counted on the samples
 let high_a = v(ph_a) gt 0.6
 let high_x = v(xd_0) gt 0.6
 let n = length(high_a)
@@ -97,6 +120,22 @@ let rise_a = (high_a[1,n-1] - high_a[0,n-2]) gt 0.5
 let rise_x = (high_x[1,n-1] - high_x[0,n-2]) gt 0.5
 let ph_a_rises = mean(rise_a)*length(rise_a)
 let xd0_rises = mean(rise_x)*length(rise_x)
-print power_mw clock_mw ph_a_rises xd0_rises busy_rise busy_fall
+let conversion_from_ns = busy_rise*1e9
+let conversion_to_ns = busy_fall*1e9
+echo "conversion_from_ns = $&conversion_from_ns"
+echo "conversion_to_ns = $&conversion_to_ns"
+echo "power_mw = $&power_mw"
+echo "clock_power_mw = $&clock_power_mw"
+echo "ph_a_rises = $&ph_a_rises"
+echo "xd0_rises = $&xd0_rises"
+
+circbyline sequencer power-down leakage
+circbyline .lib $inputdir/sequencer_cells_tb.sp power_down
+circbyline .end
+save i(vsupply)
+tran 1n 200n
+meas tran leakage avg i(vsupply) from=100n to=200n
+let pd_current_ua = -leakage*1e6
+echo "pd_current_ua = $&pd_current_ua"
 .endc
 .end
