@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 .PHONY: all netlists clean
 .DELETE_ON_ERROR:
 
-all: netlists build/cosca_seq.vvp
+all: netlists build/cosca_seq.vvp build/cosca_seq_cells.spice
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,10 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+build/cosca_seq_cells.spice build/cosca_seq_cells.v &: rtl/synth.ys rtl/cosca_seq.sv
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/cosca_seq_cells.log rtl/synth.ys
 
 clean:
 	rm -rf build

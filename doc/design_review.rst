@@ -25,13 +25,13 @@ The column plan was given, with the requirements, to reviewers who had no part i
    * - R3
      - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
      - medium
-     - The loop testbench holds the summing nodes at vcmi and the CMFB node at the refresh level through 1 GOhm, each from a servo of gain 100, because leakage into a bare 1 TOhm path moved the summing nodes by tens of mV and drove the open DM loop to a rail. The testbench fails when the operating point puts the output common mode more than 10 mV from vcmo.
-     - loop at every corner. The operating point still converges only through ngspice's transient fallback, which leaves the slow servo nodes unsettled, so the run fails its own 10 mV check; listed pending.
+     - The loop testbench holds the summing nodes at vcmi and the CMFB node at its balance through 100 MOhm, each from a servo of gain 100. Plain 1 GOhm and 1 TOhm paths did not serve: leakage moved the summing nodes by tens of mV and drove the differential output, open at DC, to a rail, and ngspice reaches this operating point only through its transient fallback, which leaves a slower node unsettled. The servos cross below 2 MHz, two decades under the crossovers measured. The testbench fails when the operating point puts the output common mode more than 10 mV from vcmo, and the low-frequency loop gain is not read, since the servos set it.
+     - loop at every corner prints the common-mode error of each state (0.03 mV at tt). Passes.
    * - R4
      - Phase margin read in accumulate only; the halving and Cint-alone states have 1.7 to 2.6 times the crossover.
      - medium
      - pm_deg and cm_pm_deg are the lowest over five frozen states: accumulate (P = 1), accumulate with Ch across Cint, Cint alone, Ch across Cint (P = 1) and sampling with the ADC capacitors.
-     - loop, as R3. The OTA's own testbench (benches/blocks/ota_ab_tb.sp, schematic, tt) gives 83 degrees at 123 MHz in accumulate and 69 degrees at 238 MHz with Cint alone.
+     - loop at every corner (schematic): the lowest DM margin is 71.5 degrees at tt and 69.2 degrees at fast, in the Cint-alone state; the accumulate crossover is 107 MHz at tt, a little under the 110 MHz budget. The lowest CM margin is 26 to 34 degrees over the corners against 45; listed pending.
    * - R5
      - One plane, fast corner, 16 rows: the lines floated in the hold while the drivers returned, stepping each line by about 1 V.
      - medium

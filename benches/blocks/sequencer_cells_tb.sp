@@ -108,7 +108,9 @@ tran 25p 345n
 meas tran busy_rise when v(busy)=0.6 rise=1
 meas tran busy_fall when v(busy)=0.6 fall=1
 meas tran supply avg i(vsupply) from=$&busy_rise to=$&busy_fall
-meas tran clock_supply avg par('-i(vclock)*v(clock_source)') from=$&busy_rise to=$&busy_fall
+* the clock pins charge from the clock source, not from vdd
+let clock_draw = -i(vclock)*v(clock_source)
+meas tran clock_supply avg clock_draw from=$&busy_rise to=$&busy_fall
 let power_mw = -supply*vecmax(v(vdd))*1e3
 let clock_power_mw = clock_supply*1e3
 
