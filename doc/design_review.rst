@@ -21,7 +21,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - Wake-up: the ADC's 0.5 pF capacitors, at 0 V from the supply ramp, were connected 17.5 ns before the 200 ns reading.
      - high
      - ph_s runs from tick 0 of the hold, 35 ns before the reading. The DM and CM crossover with 0.5 pF per side is a loop-testbench state.
-     - wake at every corner with the ADC capacitors starting at 0 V; plane_err_pct passes at tt, cm_err_pct misses (CMFB charge injection, listed pending). loop, sampling state: see R3.
+     - wake at every corner with the ADC capacitors starting at 0 V: plane_err_pct passes everywhere (0.017% at fast is the worst). cm_err_pct misses at fs and fast, where the common-mode loop has not recovered from the capacitors' kick by the reading (listed pending). loop, sampling state: DM crossover 74 MHz at slow.
    * - R3
      - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
      - medium
@@ -46,17 +46,17 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - After pd release the SC CMFB got two or three refreshes before the 200 ns reading.
      - medium
      - cm_init for the first 8 wake-up ticks, then cm1 and cm2 alternating at the tick rate for 24 ticks.
-     - wake, cm_err_pct: 0.116% at tt against 0.1%. The wake-up converges; normal refreshes then pump the common mode about 5 mV above vcmo by charge injection, slowly. Listed pending.
+     - wake, cm_err_pct: 0.022% at tt, 0.0075% at slow, 0.097% at sf, 0.13% at fs and 0.30% at fast against 0.1%. The refreshes converge; what remains is the kick of the ADC capacitors and a wake-up residual of the refresh switches (see the note on CMFB refresh injection). Listed pending.
    * - R8
      - In power-down the macro sank the 10 uA reference current, and a separate source hid it.
      - medium
      - The iref pin is opened in power-down, and every testbench feeds iref from a kit pMOS mirror on the macro's vdd.
-     - pd at fast. Passes at tt with the sequencer cosimulated (0.009 uA).
+     - pd at fast, with the sequencer's kit-cell netlist on the same vdd and clk stopped: 2.59 uA against 2 uA. The column with iref's mirror draws 0.54 uA of it, the sequencer's cells about 2.03 uA (their own testbench). Listed pending.
    * - R9
      - The 400 MHz sequencer adds 0.6 to 0.9 mW that a cosimulated sequencer hides.
      - medium
-     - The power testbench is to hold the sequencer's synthesised netlist of kit cells on the same supply.
-     - power at tt: 0.26 mW for the column and iref's mirror; the kit-cell sequencer is not in the deck yet, so the row stays pending.
+     - The power and pd testbenches hold the sequencer's Yosys netlist of kit cells (221 cells, 66 flip-flops) on the same supply, clocked and driven like the cosimulated copy, each output on 20 fF. The plan's clock gating of the x, xd and status registers is not in the RTL yet, so every flip-flop runs at 400 MHz.
+     - power at tt: POWER_FIGURE. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget.
    * - R10
      - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
      - low
@@ -66,7 +66,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
      - high
      - clk must be stopped while pd is high and running at its release. pd now resets the sequencer asynchronously into the wake-up state (reset synchroniser set by pd or rst_n), so the wake-up runs after every release.
-     - tests/test_sequencer.py (pd with the clock stopped forces wake-up). The pd testbench stops clk; the sequencer's kit-cell netlist is not in it yet (pending).
+     - tests/test_sequencer.py (pd with the clock stopped forces wake-up). The pd testbench stops clk and holds the sequencer's kit-cell netlist at fast: 2.59 uA, listed pending (see R8).
    * - C2
      - A one-cycle start while idle could be lost, or its plane count read after the user changed it.
      - medium
