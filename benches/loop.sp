@@ -18,8 +18,9 @@ cw_coln coln vss 25f
 xadc_p adcp vss cap_cmim w=18.2u l=18.2u
 xadc_n adcn vss cap_cmim w=18.2u l=18.2u
 
-* dc paths: 100 MOhm from servos of gain 100, so leakage cannot move the operating point; the
-* servo loops cross below 2 MHz, two decades and more below the crossovers measured
+* dc paths: 100 MOhm from servos of gain 100, so leakage cannot move the operating point. The
+* servos hand over to the loop's own path below 2 MHz; on the common-mode loop that handover makes a
+* 0 dB crossing of its own, so each margin is read at the last crossing, the loop's crossover
 vcmi vcmi vss {vdd/3}
 eservo_p servo_p vss vol='v(vcmi) + 100 * (v(vcmi) - v(sump))'
 eservo_n servo_n vss vol='v(vcmi) + 100 * (v(vcmi) - v(sumn))'
@@ -107,7 +108,7 @@ foreach state 1 2 3 4 5
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
-  meas ac ugf$state when loopdb=0 fall=1
+  meas ac ugf$state when loopdb=0 fall=LAST
   meas ac pm$state find phase at=ugf$state
   let tv = -v(xcm_voltage.sense) / v(xcm_voltage.control)
   let forward = -i(v.xcm_current.vinj_cm)
@@ -115,7 +116,7 @@ foreach state 1 2 3 4 5
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
-  meas ac cm_ugf$state when loopdb=0 fall=1
+  meas ac cm_ugf$state when loopdb=0 fall=LAST
   meas ac cm_pm$state find phase at=cm_ugf$state
 end
 .endc

@@ -42,11 +42,11 @@ cload_plane_0 cells_plane_0 vss 20f
 cload_plane_1 cells_plane_1 vss 20f
 .options method=gear reltol=1e-3
 
-* two four-plane conversions back to back at a 25 MHz bit clock
+* one four-plane conversion, reset to the end of the hold, at a 25 MHz bit clock
 .control
 save i(vsupply) v(vdd)
-tran 50p 575n uic
-meas tran supply avg i(vsupply) from=95n to=575n
+tran 50p 335n uic
+meas tran supply avg i(vsupply) from=95n to=335n
 let power_mw = -supply * vecmax(v(vdd)) * 1e3
 print power_mw
 .endc

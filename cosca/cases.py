@@ -36,5 +36,5 @@ BENCH_WORDS = {
     "mac": mac_words(3),
     "mac_long": mac_words(8),
     "wake": [[FULL]] * 3,
-    "power": mac_words(4)[2:4],
+    "power": mac_words(4)[2:3],
 }

@@ -67,6 +67,9 @@ def loop(values: dict, vdd: float, folder: Path) -> dict:
     crossings = [values.get(f"ugf{state}") for state in states]
     if None in margins or None in crossings:
         raise MeasureError("a state printed no crossover or margin")
+    # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
+    # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
+    margins = [(margin + 180) % 360 - 180 for margin in margins]
     return {
         "pm_deg": min(margins[:5]),
         "cm_pm_deg": min(margins[5:]),

@@ -25,7 +25,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
    * - R3
      - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
      - medium
-     - The loop testbench holds the summing nodes at vcmi and the CMFB node at its balance through 100 MOhm, each from a servo of gain 100. Plain 1 GOhm and 1 TOhm paths did not serve: leakage moved the summing nodes by tens of mV and drove the differential output, open at DC, to a rail, and ngspice reaches this operating point only through its transient fallback, which leaves a slower node unsettled. The servos cross below 2 MHz, two decades under the crossovers measured. The testbench fails when the operating point puts the output common mode more than 10 mV from vcmo, and the low-frequency loop gain is not read, since the servos set it.
+     - The loop testbench holds the summing nodes at vcmi and the CMFB node at its balance through 100 MOhm, each from a servo of gain 100. Plain 1 GOhm and 1 TOhm paths did not serve: leakage moved the summing nodes by tens of mV and drove the differential output, open at DC, to a rail, and ngspice reaches this operating point only through its transient fallback, which leaves a slower node unsettled. The servos hand over to the loops' own paths below 2 MHz; on the common-mode loop the handover makes a 0 dB crossing of its own, so each margin is read at the last crossing, the loop's crossover. The testbench fails when the operating point puts the output common mode more than 10 mV from vcmo, and the low-frequency loop gain is not read, since the servos set it.
      - loop at every corner prints the common-mode error of each state (0.03 mV at tt). Passes.
    * - R4
      - Phase margin read in accumulate only; the halving and Cint-alone states have 1.7 to 2.6 times the crossover.

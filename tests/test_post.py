@@ -62,6 +62,13 @@ def test_loop_takes_the_lowest_state(tmp_path):
     assert "ugf_mhz = 101" in done.stdout
 
 
+def test_loop_reads_a_phase_past_minus_180_as_a_negative_margin(tmp_path):
+    (tmp_path / "run.log").write_text(loop_log().replace("cm_pm3 = 53", "cm_pm3 = 350"))
+    done = run(tmp_path, "loop")
+    assert done.returncode == 0, done.stderr
+    assert "cm_pm_deg = -10" in done.stdout
+
+
 def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
     (tmp_path / "run.log").write_text(loop_log(error=-12.5))
     done = run(tmp_path, "loop")
