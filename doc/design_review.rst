@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was given, with the requirements, to reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The plan was fixed before design work began, and later cases from a second reading of the plan were added. The table keeps each finding with its fix and the testbench or run that covers it. "Passes" names the state of that testbench in the last recorded run (see the results table of the README); where a case needs a run that does not exist yet, it says so.
+Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. "Passes" names the state of that testbench in the last recorded run (see the results table of the README); where a case needs a run that does not exist yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -31,17 +31,17 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - Phase margin read in accumulate only; the halving and Cint-alone states have 1.7 to 2.6 times the crossover.
      - medium
      - pm_deg and cm_pm_deg are the lowest over five frozen states: accumulate (P = 1), accumulate with Ch across Cint, Cint alone, Ch across Cint (P = 1) and sampling with the ADC capacitors.
-     - loop at every corner (schematic): the lowest DM margin is 71.5 degrees at tt and 69.2 degrees at fast, in the Cint-alone state; the accumulate crossover is 107 MHz at tt, a little under the 110 MHz budget. The lowest CM margin is 26 to 34 degrees over the corners against 45; listed pending.
+     - loop at every corner (schematic): the lowest DM margin is 71.5 degrees at tt and 69.2 degrees at fast, in the Cint-alone state; the accumulate crossover is 107 MHz at tt, a little under the 110 MHz budget. The lowest CM margin, read at the loop's last 0 dB crossing, is 4.9 degrees at fast to 7.1 degrees at slow against 45, in the state with Ch across Cint (P = 1); the CMFB loop gain stays near 0 dB from 10 to 110 MHz (see the note on the CMFB loop gain). Listed pending.
    * - R5
      - One plane, fast corner, 16 rows: the lines floated in the hold while the drivers returned, stepping each line by about 1 V.
      - medium
      - ph_l holds the lines at vcmi in ticks 0 to 5 of every period after a plane, the hold included, and xd falls at tick 1 inside it.
-     - The sequencer bench (tests/test_sequencer.py) checks request handling; the full logic bench is not built yet. inl prints the lowest line voltage in each hold (line_min_v). Passes at tt.
+     - The sequencer bench (tests/test_sequencer.py) checks request handling; the full logic bench is not built yet. inl prints the lowest line voltage in the holds (line_min_v): 0.076 V at sf to 0.098 V at fs, so no line steps below ground. Passes at every corner.
    * - R6
      - sel2r could only follow rst, so Ch lost its 2R charge in the last reset tick and the first halving landed near -5 LSB.
      - medium
      - ph_p and sel2r are registered controls of their own; sel1r, the registered complement, selects R. sel2r holds through the precharge before plane 0 and changes in that period's gap, while Ch floats.
-     - inl at every corner. Outside CI, ``make halving`` runs one-plane conversions with 0 and 16 rows and reads the sum when Ch has shared with Cint, before the plane: +0.012 and +0.012 LSB from R at slow, -0.022 and -0.022 LSB at fast (schematic, run of this revision). Passes.
+     - inl at every corner. Outside CI, ``make halving`` runs one-plane conversions with 0 and 16 rows and reads the sum when Ch has shared with Cint, before the plane: +0.012 and +0.012 LSB from R at slow, -0.022 and -0.022 LSB at fast (schematic; run on this revision's circuit, before the loop and power testbenches last changed, which it does not use). Passes.
    * - R7
      - After pd release the SC CMFB got two or three refreshes before the 200 ns reading.
      - medium
@@ -56,7 +56,7 @@ The column plan was given, with the requirements, to reviewers who had no part i
      - The 400 MHz sequencer adds 0.6 to 0.9 mW that a cosimulated sequencer hides.
      - medium
      - The power and pd testbenches hold the sequencer's Yosys netlist of kit cells (221 cells, 66 flip-flops) on the same supply, clocked and driven like the cosimulated copy, each output on 20 fF. The plan's clock gating of the x, xd and status registers is not in the RTL yet, so every flip-flop runs at 400 MHz.
-     - power at tt: POWER_FIGURE. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget.
+     - power at tt: 0.88 mW against 1.2 mW over one four-plane conversion, the sequencer's cells included. Passes. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget.
    * - R10
      - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
      - low

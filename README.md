@@ -20,9 +20,33 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `signoff run signoff/cosca.toml` (the CI run of this revision) unless the table says otherwise. Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the model does not exist yet. The limits are the specification's; signoff/pending lists every row that is not met.
+Figures come from `signoff run signoff/cosca.toml` in `.ci/run` on a clean clone of commit 9b646fc ("Loop testbench reads each margin at the last 0 dB crossing"), whose circuits and testbenches this revision keeps unchanged. Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the model does not exist yet. The limits are the specification's; signoff/pending lists every row that is not met.
 
-RESULTS_TABLE
+Worst is the worst figure over the five corners (and, for the mismatch row, over the ten fixed-seed samples at tt), where names that run, and the range spans all of them. The rows' titles are the specification's; where a title says extracted, the figure here is still from the schematic. The table is the run's own (build/signoff/cosca/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the others.
+
+| row | limit | worst | unit | where | range over the runs | bench | source | status |
+|---|---|---|---|---|---|---|---|---|
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.00412 | LSB | fast | 0.00114 to 0.00412 | inl | schematic | met on the schematic |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.0123 | LSB | tt sample 3 | 0.00526 to 0.0123 | inl | schematic | met on the schematic |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.3 | ns | slow | 8.21 to 11.3 | settle | schematic | met on the schematic |
+| settling for a 50 MHz bit clock | at most 7.5 | 11.3 | ns | slow | 8.21 to 11.3 | settle | schematic | missed on the schematic (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 69.2 | deg | fast | 69.2 to 72.7 | loop | schematic | met on the schematic |
+| common-mode feedback loop phase margin | at least 45 | 4.91 | deg | fast | 4.91 to 7.07 | loop | schematic | missed on the schematic |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.303 | % | fast | 0.00746 to 0.303 | wake | schematic | missed on the schematic |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0169 | % | fast | 0.00568 to 0.0169 | wake | schematic | met on the schematic |
+| supply current in power-down | at most 2 | 2.59 | uA | fast | 2.59 to 2.59 | pd | schematic | missed on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.883 | mW | tt | 0.883 to 0.883 | power | schematic | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.00457 | LSB | slow | 0.00145 to 0.00457 | mac | schematic | met on the schematic |
+| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | schematic | met on the schematic |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.00276 | LSB | tt | 0.00276 to 0.00276 | mac_long | schematic | met on the schematic |
+| four-plane sum full scale over rms output noise, on the model | at least 50 |  | dB |  |  | model | not built | not measured |
+| dynamic range for the stretch goal, on the model | at least 56 |  | dB |  |  | model | not built | not measured (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 |  | LSB |  |  | model | not built | not measured |
+| self-checking sequencer bench | at most 0 |  |  |  |  | logic | not built | not measured |
+| outputs after reset in Icarus | at most 0 |  |  |  |  | logic | not built | not measured |
+| routed sequencer, violations | at most 0 |  |  |  |  | flow | not built | not measured |
+| worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
+| worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
 
 ## Getting started
 
