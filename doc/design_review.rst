@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. "Passes" names the state of that testbench in the last recorded run (see the results table of the README); where a case needs a run that does not exist yet, it says so.
+Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. Every figure in the table is from the schematic, from the CI run named in the README's results table, unless the row names another run. "Passes" names the state of that testbench in that run; where a case needs a run that does not exist yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
      - low
      - The settling band is 0.1% of the step applied at the corner.
-     - settle prints the step (step_v) and measures against it. 10.1 ns at tt. Passes.
+     - settle prints the step (step_v) and measures against it. 9.9 ns at tt. Passes.
    * - C1
      - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
      - high

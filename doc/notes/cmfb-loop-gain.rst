@@ -4,7 +4,7 @@ CMFB loop gain near 0 dB
 Symptom
 -------
 
-The loop testbench first printed a common-mode margin of 26 to 34 degrees with a crossover of 0.3 to 0.6 MHz, far below the differential crossover of about 110 MHz. Its deck at tt, run by hand from the CI run's copy with the loop's magnitude and phase written out (accumulate state, 40 points a decade), showed three 0 dB crossings of the common-mode loop: falling at 0.52 MHz, rising at 12.9 MHz and falling again at 112 MHz. Between 10 and 110 MHz the loop gain stayed within 2 dB of 0 dB, with its phase near -180 degrees.
+The loop testbench first printed a common-mode margin of 26 to 34 degrees with a crossover of 0.3 to 0.6 MHz, far below the differential crossover of about 110 MHz. Its deck at tt from the CI run of commit 067e71e, run by hand with the loop's magnitude and phase written out (accumulate state, 40 points a decade), showed three 0 dB crossings of the common-mode loop: falling at 0.52 MHz, rising at 12.9 MHz and falling again at 112 MHz. Between 10 and 110 MHz the loop gain stayed within 2 dB of 0 dB, with its phase near -180 degrees.
 
 Cause of the wrong figure
 -------------------------

@@ -20,7 +20,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `signoff run signoff/cosca.toml` in `.ci/run` on a clean clone of commit 9b646fc ("Loop testbench reads each margin at the last 0 dB crossing"), whose circuits and testbenches this revision keeps unchanged. Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the model does not exist yet. The limits are the specification's; signoff/pending lists every row that is not met.
+Figures come from `signoff run signoff/cosca.toml` in `.ci/run` on a clean clone of commit 9b646fc ("Loop testbench reads each margin at the last 0 dB crossing"), and of its successor 8833126 with the same figures. Later commits change documents and move the sequencer's kit-cell instance into an include; the pd and power decks that signoff builds from them are the same byte for byte. Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the model does not exist yet. The limits are the specification's; signoff/pending lists every row that is not met.
 
 Worst is the worst figure over the five corners (and, for the mismatch row, over the ten fixed-seed samples at tt), where names that run, and the range spans all of them. The rows' titles are the specification's; where a title says extracted, the figure here is still from the schematic. The table is the run's own (build/signoff/cosca/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the others.
 
