@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 .PHONY: all netlists clean
 .DELETE_ON_ERROR:
 
-all: netlists build/cosca_seq.vvp build/cosca_seq_cells.spice
+all: netlists build/cosca_seq.vvp build/cosca_seq_core_cells.spice build/cosca_seq_aon_cells.spice
 
 netlists: $(NETLISTS)
 
@@ -26,14 +26,27 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
-build/cosca_seq_cells.spice build/cosca_seq_cells.v &: rtl/synth.ys rtl/cosca_seq.sv
+# the core and the always-on part sit on different supplies, so each is mapped as a top of its own;
+# supplies become the last two ports of every module and cell, the kit's spice pin order
+# (add skips blackboxes, so the cells are opened for it and closed again)
+CELLS_SCRIPT = read_verilog -sv rtl/cosca_seq_core.sv rtl/cosca_seq.sv; hierarchy -check -top cosca_seq_$*; \
+  script rtl/synth.ys; rename cosca_seq_$* cosca_seq_$*_cells; write_verilog -noattr build/cosca_seq_$*_cells.v; \
+  setattr -mod -unset blackbox =sg13g2_*; add -global_input vdd 1 =*; add -global_input vss 1 =*; \
+  setattr -mod -set blackbox 1 =sg13g2_*; write_spice -neg vss -pos vdd build/cosca_seq_$*_cells.spice
+build/cosca_seq_%_cells.spice build/cosca_seq_%_cells.v &: rtl/synth.ys rtl/cosca_seq.sv rtl/cosca_seq_core.sv | build/sg13g2_stdcell_ports.v
+	TMPDIR=/tmp yosys -q -l build/cosca_seq_$*_cells.log -p '$(CELLS_SCRIPT)'
+
+# yosys scripts do not expand variables, so the kit is linked into build
+build/sg13g2_stdcell_ports.v:
 	@mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/cosca_seq_cells.log rtl/synth.ys
+	ln -sfn $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell build/sg13g2_stdcell
+	sed -n -e '/^module /p' -e '/^\s*\(input\|output\|inout\)\s/p' -e '/^endmodule/p' \
+	  build/sg13g2_stdcell/verilog/sg13g2_stdcell.v >$@
 
 clean:
 	rm -rf build
 
-build/cosca_seq.vvp: rtl/cosca_seq.sv rtl/cosca_seq_cosim.sv
+build/cosca_seq.vvp: rtl/cosca_seq.sv rtl/cosca_seq_core.sv rtl/cosca_seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 

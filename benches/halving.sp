@@ -1,6 +1,7 @@
 COSCA sum after the first halving
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/halving.inc
 .options method=gear reltol=1e-3
 

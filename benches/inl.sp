@@ -1,6 +1,7 @@
 COSCA single-plane transfer
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/inl.inc
 .options method=gear reltol=1e-3
 

@@ -1,6 +1,7 @@
 COSCA four-plane conversions
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/mac.inc
 .options method=gear reltol=1e-3
 

@@ -1,6 +1,7 @@
 COSCA eight four-plane conversions
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/mac_long.inc
 .options method=gear reltol=1e-3
 

@@ -1,6 +1,7 @@
 COSCA full-plane settling
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/settle.inc
 .options method=gear reltol=1e-4
 

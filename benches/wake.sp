@@ -1,6 +1,7 @@
 COSCA wake-up after power-down
 
 .include fixture.inc
+.include sequencer.inc
 .include stimulus/wake.inc
 .options method=gear reltol=1e-3
 

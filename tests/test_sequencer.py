@@ -14,7 +14,7 @@ def printed(tmp_path_factory):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
     folder = tmp_path_factory.mktemp("sequencer")
-    sources = [ROOT / "rtl" / "cosca_seq.sv", ROOT / "tests" / "cases" / "sequencer_requests.sv"]
+    sources = [ROOT / "rtl" / "cosca_seq.sv", ROOT / "rtl" / "cosca_seq_core.sv", ROOT / "tests" / "cases" / "sequencer_requests.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "run"), *map(str, sources)], check=True)
     done = subprocess.run(["vvp", str(folder / "run")], capture_output=True, text=True, timeout=60, check=True)
     cases = {}

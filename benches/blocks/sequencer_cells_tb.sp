@@ -5,9 +5,10 @@ sequencer as kit standard cells: conversion power, function and power-down leaka
 .if (0)
 .lib power_down
 .lib cornerMOSlv.lib mos_ff
+.lib cornerCAP.lib cap_bcs
 .temp 85
 .include sg13g2_stdcell.spice
-.include ../../build/cosca_seq_cells.spice
+.include ../../spice/sequencer.spice
 vsupply vdd 0 1.26
 vground vss 0 0
 vpd s_pd 0 1.26
@@ -15,17 +16,18 @@ rclock vss clk 50
 rsource_pd s_pd pd 1k
 rsource_rst_n s_pd rst_n 1k
 rsource_idle vss idle 1k
-xsequencer clk rst_n pd idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd_0 xd_1 xd_2 xd_3 xd_4 xd_5 xd_6 xd_7
-+ xd_8 xd_9 xd_10 xd_11 xd_12 xd_13 xd_14 xd_15 busy valid plane_0 plane_1 vdd vss cosca_seq_cells
+xsequencer vdd vss clk rst_n pd idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
++ idle idle idle rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd_0 xd_1 xd_2 xd_3 xd_4 xd_5 xd_6
++ xd_7 xd_8 xd_9 xd_10 xd_11 xd_12 xd_13 xd_14 xd_15 busy valid plane_0 plane_1 sequencer_cells
 .endl power_down
 .endif
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .param vsupply=1.2
 .temp 27
 .include sg13g2_stdcell.spice
-.include ../../build/cosca_seq_cells.spice
+.include ../../spice/sequencer.spice
 .options method=gear reltol=1e-3
 
 vsupply vdd 0 {vsupply}
@@ -64,10 +66,9 @@ rsource_x_13 s_high x_13 1k
 rsource_x_14 vss x_14 1k
 rsource_x_15 s_high x_15 1k
 
-xsequencer clk rst_n pd start planes_0 planes_1 x_0 x_1 x_2 x_3 x_4 x_5 x_6 x_7 x_8 x_9 x_10 x_11
-+ x_12 x_13 x_14 x_15 rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd_0 xd_1 xd_2 xd_3
-+ xd_4 xd_5 xd_6 xd_7 xd_8 xd_9 xd_10 xd_11 xd_12 xd_13 xd_14 xd_15 busy valid plane_0 plane_1 vdd
-+ vss cosca_seq_cells
+xsequencer vdd vss clk rst_n pd start planes_1 planes_0 x_0 x_1 x_2 x_3 x_4 x_5 x_6 x_7 x_8 x_9 x_10 x_11 x_12
++ x_13 x_14 x_15 rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd_0 xd_1 xd_2 xd_3 xd_4 xd_5 xd_6
++ xd_7 xd_8 xd_9 xd_10 xd_11 xd_12 xd_13 xd_14 xd_15 busy valid plane_0 plane_1 sequencer_cells
 
 * control loads
 cload_rst rst vss 20f

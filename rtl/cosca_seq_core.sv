@@ -1,0 +1,223 @@
+`timescale 1ns / 1ps
+
+module cosca_seq_core (
+    input  logic        clk,
+    input  logic        reset,
+    input  logic        start,
+    input  logic [1:0]  planes,
+    input  logic [15:0] x,
+    output logic        rst,
+    output logic        ph_l,
+    output logic        ph_a,
+    output logic        ph_c,
+    output logic        ph_p,
+    output logic        sel2r,
+    output logic        sel1r,
+    output logic        ph_s,
+    output logic        cm1,
+    output logic        cm2,
+    output logic        cm_init,
+    output logic [15:0] xd,
+    output logic        busy,
+    output logic        valid,
+    output logic [1:0]  plane
+);
+
+  typedef enum logic [2:0] {
+    WAKE  = 3'd0,
+    IDLE  = 3'd1,
+    RESET = 3'd2,
+    PLANE = 3'd3,
+    HOLD  = 3'd4
+  } state_t;
+
+  // period and state
+  state_t     state, state_next;
+  logic [3:0] tick;
+  logic       wake_second;
+  logic [1:0] last_plane;
+  logic [1:0] plane_index, plane_index_next;
+  logic       boundary;
+
+  assign boundary = (tick == 4'd15);
+
+  // start request, taken on any edge with its plane count
+  logic       request;
+  logic [1:0] request_planes;
+  logic       serve;
+
+  always_comb begin
+    state_next       = state;
+    plane_index_next = plane_index;
+    serve            = 1'b0;
+    if (boundary) begin
+      case (state)
+        WAKE, IDLE: if (state == IDLE || wake_second) begin
+                 serve = request;
+                 if (request) state_next = RESET;
+                 else         state_next = IDLE;
+               end
+        RESET: begin
+                 state_next       = PLANE;
+                 plane_index_next = 2'd0;
+               end
+        PLANE: if (plane_index == last_plane) state_next = HOLD;
+               else plane_index_next = plane_index + 2'd1;
+        HOLD:  begin
+                 serve = request;
+                 if (request) state_next = RESET;
+                 else         state_next = IDLE;
+               end
+        default: state_next = WAKE;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      state          <= WAKE;
+      tick           <= 4'd0;
+      wake_second    <= 1'b0;
+      plane_index    <= 2'd0;
+      last_plane     <= 2'd0;
+      request        <= 1'b0;
+      request_planes <= 2'd0;
+    end else begin
+      tick        <= tick + 4'd1;
+      state       <= state_next;
+      plane_index <= plane_index_next;
+      if (state == WAKE && boundary) wake_second <= 1'b1;
+      if (serve) last_plane <= request_planes;
+      if (start) begin
+        request        <= 1'b1;
+        request_planes <= planes;
+      end else if (serve) begin
+        request <= 1'b0;
+      end
+    end
+
+  // controls for the tick that follows the edge
+  logic [3:0] t;
+  state_t     s;
+  logic       wake_second_next;
+  logic       single, first_plane, early, accumulate;
+  logic       wake_cm_init, wake_alternate, odd;
+
+  assign t                = tick + 4'd1;
+  assign s                = state_next;
+  assign wake_second_next = wake_second | (state == WAKE && boundary);
+  assign single           = (last_plane == 2'd0);
+  assign first_plane      = (plane_index_next == 2'd0);
+  assign early            = (t <= 4'd5);
+  assign accumulate       = (t >= 4'd7) && (t <= 4'd14);
+  assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd7);
+  assign wake_alternate   = (s == WAKE) && !wake_cm_init;
+  assign odd              = tick[0] ^ 1'b1;
+
+  logic rst_d, ph_l_d, ph_a_d, ph_c_d, ph_p_d, sel2r_d, ph_s_d, cm1_d, cm2_d, cm_init_d;
+  logic valid_d, busy_d;
+  logic xd_rise, xd_fall;
+
+  always_comb begin
+    rst_d     = 1'b0;
+    ph_l_d    = 1'b0;
+    ph_a_d    = 1'b0;
+    ph_c_d    = 1'b0;
+    ph_p_d    = 1'b0;
+    sel2r_d   = sel2r;
+    ph_s_d    = 1'b0;
+    cm1_d     = 1'b0;
+    cm2_d     = 1'b0;
+    cm_init_d = 1'b0;
+    valid_d   = 1'b0;
+    busy_d    = 1'b0;
+    xd_rise   = 1'b0;
+    xd_fall   = (t == 4'd1);
+
+    case (s)
+      WAKE: begin
+        rst_d     = 1'b1;
+        ph_l_d    = 1'b1;
+        ph_p_d    = 1'b1;
+        sel2r_d   = 1'b1;
+        cm_init_d = wake_cm_init;
+        cm1_d     = wake_alternate && !odd;
+        cm2_d     = wake_alternate && odd;
+      end
+      IDLE, RESET: begin
+        rst_d   = (t != 4'd15);
+        ph_l_d  = (t != 4'd15);
+        ph_p_d  = (t != 4'd15);
+        sel2r_d = 1'b1;
+        busy_d  = (s == RESET);
+      end
+      PLANE: begin
+        busy_d  = 1'b1;
+        ph_l_d  = early;
+        ph_a_d  = accumulate;
+        xd_rise = (t == 4'd8);
+        if (single) begin
+          ph_c_d = early;
+        end else begin
+          ph_p_d = early;
+          ph_c_d = accumulate;
+        end
+        // 2R stays selected through the precharge before plane 0 and drops in its gap
+        if (t == 4'd6) sel2r_d = 1'b0;
+        if (!first_plane && t <= 4'd5) sel2r_d = 1'b0;
+      end
+      HOLD: begin
+        busy_d  = 1'b1;
+        ph_l_d  = early;
+        ph_s_d  = (t != 4'd15);
+        valid_d = 1'b1;
+      end
+      default: ;
+    endcase
+
+    if (s != WAKE && t <= 4'd6)                cm1_d = 1'b1;
+    if (s != WAKE && t >= 4'd8 && t <= 4'd14)  cm2_d = 1'b1;
+  end
+
+  // registered controls
+  logic [15:0] x_held;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      rst     <= 1'b1;
+      ph_l    <= 1'b1;
+      ph_a    <= 1'b0;
+      ph_c    <= 1'b0;
+      ph_p    <= 1'b1;
+      sel2r   <= 1'b1;
+      sel1r   <= 1'b0;
+      ph_s    <= 1'b0;
+      cm1     <= 1'b0;
+      cm2     <= 1'b0;
+      cm_init <= 1'b1;
+      xd      <= 16'd0;
+      x_held  <= 16'd0;
+      busy    <= 1'b0;
+      valid   <= 1'b0;
+      plane   <= 2'd0;
+    end else begin
+      rst     <= rst_d;
+      ph_l    <= ph_l_d;
+      ph_a    <= ph_a_d;
+      ph_c    <= ph_c_d;
+      ph_p    <= ph_p_d;
+      sel2r   <= sel2r_d;
+      sel1r   <= ~sel2r_d;
+      ph_s    <= ph_s_d;
+      cm1     <= cm1_d;
+      cm2     <= cm2_d;
+      cm_init <= cm_init_d;
+      busy    <= busy_d;
+      valid   <= valid_d;
+      plane   <= (s == PLANE) ? plane_index_next : 2'd0;
+      if (s == PLANE && t == 4'd0) x_held <= x;
+      if (xd_rise)      xd <= x_held;
+      else if (xd_fall) xd <= 16'd0;
+    end
+
+endmodule
