@@ -13,10 +13,10 @@ let vout = v(adcp) - v(adcn)
 let bitline = v(bl) - v(blb)
 let half = vecmax(v(vdd)) / 2
 
-* read-back, on the second word-line pulse of each row
+* read-back, on the third word-line pulse of each row
 let row = 0
 while row < 16
-  meas tran opened when v(wl$&row)=$&half rise=2
+  meas tran opened when v(wl$&row)=$&half rise=3
   let sensed = opened + 1.9n
   meas tran bit$&row find bitline at=$&sensed
   let row = row + 1

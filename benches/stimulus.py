@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from cosca import cases  # noqa: E402
 
 EDGE = 100e-12
+WRITE_SLOT = 3e-9
+READ_SLOT = 5e-9
 
 
 @dataclass
@@ -23,6 +25,7 @@ class Plan:
     write_all: float = 20e-9
     start: float = 30e-9
     powered_down: bool = False
+    idle: dict = field(default_factory=dict)
 
 
 def wave(name: str, node: str, changes: list, first: str = "0") -> str:
@@ -41,12 +44,21 @@ def schedule(plan: Plan) -> dict:
     tick, period = plan.tick, 16 * plan.tick
     origin = (math.floor(max(plan.release, plan.ramp + 1e-9) / tick) + 2) * tick
     begin = origin + max(2, math.ceil((plan.start - origin) / period + 1e-6)) * period
-    starts, time = [], begin
-    for words in plan.words:
+    starts, holds, time = [], [], begin
+    pattern_at = None
+    for index, words in enumerate(plan.words):
+        time += plan.idle.get(index, 0) * period
+        if plan.pattern is not None and index == cases.ANCHORS:
+            # the pattern is written once the last anchor is read, and read back before the next row drive
+            pattern_at = holds[-1] + 15 * tick
+            done = pattern_at + cases.ROWS * (WRITE_SLOT + READ_SLOT) + tick
+            while time + period + 8 * tick < done:
+                time += period
         starts.append(time)
+        holds.append(time + (len(words) + 1) * period)
         time += (len(words) + 2) * period
-    holds = [start + (len(words) + 1) * period for start, words in zip(starts, plan.words)]
-    return {"origin": origin, "starts": starts, "holds": holds, "stop": holds[-1] + 15 * tick if holds else time}
+    return {"origin": origin, "starts": starts, "holds": holds, "pattern_at": pattern_at,
+            "stop": holds[-1] + 15 * tick if holds else time}
 
 
 def write(bench: str, plan: Plan) -> str:
@@ -83,23 +95,20 @@ def write(bench: str, plan: Plan) -> str:
     out.append("* weights")
     wordline = {row: [] for row in range(cases.ROWS)}
     write0, write1, precharge_b = [], [], []
-    if plan.pattern is not None:
-        slot = plan.write_all
+    write1 += [(plan.write_all, high), (plan.write_all + 2.6e-9, "0")]
+    for row in range(cases.ROWS):
+        wordline[row] += [(plan.write_all + 0.3e-9, high), (plan.write_all + 2.3e-9, "0")]
+    if times["pattern_at"] is not None:
+        slot = times["pattern_at"]
         for row in range(cases.ROWS):
             one = bool(plan.pattern >> row & 1)
             (write1 if one else write0).extend([(slot, high), (slot + 2.6e-9, "0")])
             wordline[row] += [(slot + 0.3e-9, high), (slot + 2.3e-9, "0")]
-            slot += 3e-9
+            slot += WRITE_SLOT
         for row in range(cases.ROWS):
             precharge_b += [(slot, high), (slot + 3e-9, "0")]
             wordline[row] += [(slot + 0.5e-9, high), (slot + 2.5e-9, "0")]
-            slot += 5e-9
-        write_all = slot + 2e-9
-    else:
-        write_all = plan.write_all
-    write1 += [(write_all, high), (write_all + 2.6e-9, "0")]
-    for row in range(cases.ROWS):
-        wordline[row] += [(write_all + 0.3e-9, high), (write_all + 2.3e-9, "0")]
+            slot += READ_SLOT
     out.append(wave("vpre_b", "s_pre_b", precharge_b))
     out.append(wave("vwrite0", "s_write0", write0))
     out.append(wave("vwrite1", "s_write1", write1))
@@ -108,8 +117,13 @@ def write(bench: str, plan: Plan) -> str:
     out.append("")
 
     out.append("* requests")
-    starts = times["starts"]
-    requests = [(plan.start, high), (starts[-1] - tick / 2, "0")] if starts else []
+    starts, holds = times["starts"], times["holds"]
+    requests = [(plan.start, high)] if starts else []
+    for index in range(1, len(starts)):
+        if starts[index] > holds[index - 1] + period + 1e-12:
+            requests += [(starts[index - 1] - tick / 2, "0"), (starts[index] - period / 2, high)]
+    if starts:
+        requests.append((starts[-1] - tick / 2, "0"))
     out.append(wave("vstart", "s_start", requests))
     planes = len(plan.words[0]) - 1 if plan.words else 0
     out.append(wave("vplanes1", "s_planes1", [], high if planes & 2 else "0"))
@@ -130,10 +144,10 @@ def write(bench: str, plan: Plan) -> str:
 
 PLANS = {
     "inl": Plan(words=cases.BENCH_WORDS["inl"]),
-    "mac": Plan(words=cases.BENCH_WORDS["mac"], pattern=cases.PATTERN, write_all=15e-9, start=155e-9),
-    "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=155e-9),
+    "mac": Plan(words=cases.BENCH_WORDS["mac"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
+    "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
     "settle": Plan(tick=5e-9, words=[[cases.FULL]]),
-    "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9),
+    "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9, idle={1: 9}),
     "pd": Plan(ramp=20e-9, clock="stopped", write_all=30e-9, powered_down=True),
     "halving": Plan(words=[[0], [cases.FULL]]),
     "power": Plan(words=cases.BENCH_WORDS["power"], clock="pulse"),

@@ -4,22 +4,39 @@ COSCA wake-up after power-down
 .include stimulus/wake.inc
 .options method=gear reltol=1e-3
 
-* the adc capacitors start at 0 V; pd is released at 51 ns, so the reading falls at 251 ns
+* the adc capacitors start at 0 V; the reference conversion is read after nine idle periods, more than ten
+* refresh time constants of the CMFB after release, and the conversion before it shows how far it still moves
 .control
-save v(vdd) v(outp) v(outn) v(adcp) v(adcn) v(valid)
-tran 100p 500n uic
+save v(vdd) v(outp) v(outn) v(adcp) v(adcn) v(valid) v(pd) v(cm1)
+tran 100p 853n uic
 let vout = v(adcp) - v(adcn)
 let half = vecmax(v(vdd)) / 2
-meas tran plane0 find vout at=251n
-meas tran outp_early find v(outp) at=251n
-meas tran outn_early find v(outn) at=251n
-meas tran held when v(valid)=$&half rise=3
+
+* reading 200 ns after release
+meas tran release when v(pd)=$&half fall=1
+let early = release + 200n
+meas tran plane0 find vout at=$&early
+meas tran outp0 find v(outp) at=$&early
+meas tran outn0 find v(outn) at=$&early
+
+* the last two conversions, at tick 14 of their holds
+meas tran held when v(valid)=$&half rise=2
 let late = held + 36n
 meas tran plane1 find vout at=$&late
-meas tran outp_late find v(outp) at=$&late
-meas tran outn_late find v(outn) at=$&late
-let cm0 = (outp_early + outn_early) / 2
-let cm1 = (outp_late + outn_late) / 2
-print cm0 cm1
+meas tran outp1 find v(outp) at=$&late
+meas tran outn1 find v(outn) at=$&late
+meas tran refresh_first when v(cm1)=$&half rise=1 td=$&late
+meas tran refresh_second when v(cm1)=$&half rise=2 td=$&late
+meas tran held when v(valid)=$&half rise=3
+let reference_at = held + 36n
+meas tran plane2 find vout at=$&reference_at
+meas tran outp2 find v(outp) at=$&reference_at
+meas tran outn2 find v(outn) at=$&reference_at
+
+let cmo0 = (outp0 + outn0) / 2
+let cmo1 = (outp1 + outn1) / 2
+let cmo2 = (outp2 + outn2) / 2
+let refresh_period = refresh_second - refresh_first
+print cmo0 cmo1 cmo2 reference_at refresh_period
 .endc
 .end

@@ -6,6 +6,7 @@ ROWS = 16
 FULL = (1 << ROWS) - 1
 PATTERN = 0xA5C3
 SEED = 7
+ANCHORS = 2
 
 
 def inl_words() -> list[list[int]]:
@@ -20,6 +21,11 @@ def mac_words(conversions: int) -> list[list[int]]:
     while len(words) < conversions:
         words.append([draw.getrandbits(ROWS) for _ in range(4)])
     return words
+
+
+def mac_weights(conversions: int) -> list[int]:
+    """Weights held in each conversion: all ones for the two anchors, the pattern after them."""
+    return [FULL if index < ANCHORS else PATTERN for index in range(conversions)]
 
 
 def ideal_lsb(planes: list[int], weights: int = FULL) -> float:
@@ -38,3 +44,5 @@ BENCH_WORDS = {
     "wake": [[FULL]] * 3,
     "power": mac_words(4)[2:3],
 }
+
+BENCH_WEIGHTS = {bench: mac_weights(len(BENCH_WORDS[bench])) for bench in ("mac", "mac_long")}

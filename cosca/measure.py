@@ -11,16 +11,39 @@ class MeasureError(ValueError):
     """A figure that cannot be computed from the run."""
 
 
-def printed(text: str) -> dict[str, float]:
-    """Every 'name = number' line; a name printed twice keeps its last value."""
-    values = {}
+class Printed(dict):
+    """Printed figures by name. A name printed again with another value cannot be read, since either value may be stale."""
+
+    def __init__(self):
+        super().__init__()
+        self.repeated = set()
+
+    def __missing__(self, name):
+        if name in self.repeated:
+            raise MeasureError(f"the run printed {name} more than once, with different values")
+        raise MeasureError(f"the run printed no {name}")
+
+
+def printed(text: str) -> Printed:
+    """Every 'name = number' line; a name printed twice with the same value is read once."""
+    values = Printed()
     for name, number in LINE.findall(text):
-        values[name.lower()] = float(number)
+        name, value = name.lower(), float(number)
+        if name in values.repeated:
+            continue
+        if name in values and not (values[name] == value or math.isnan(value) and math.isnan(values[name])):
+            del values[name]
+            values.repeated.add(name)
+            continue
+        values[name] = value
     return values
 
 
 def series(values: dict[str, float], stem: str, count: int) -> list[float]:
     """stem0 .. stem{count-1}, all of which must be there."""
+    repeated = [f"{stem}{index}" for index in range(count) if f"{stem}{index}" in getattr(values, "repeated", ())]
+    if repeated:
+        raise MeasureError(f"the run printed {', '.join(repeated[:3])} more than once, with different values")
     missing = [f"{stem}{index}" for index in range(count) if f"{stem}{index}" not in values]
     if missing:
         raise MeasureError(f"the run printed no {', '.join(missing[:3])}")
@@ -47,8 +70,17 @@ def transfer(levels: list[float], vdd: float) -> dict[str, float]:
     return {
         "inl_lsb": worst / step,
         "gain_err_pct": (step / ideal - 1) * 100,
+        "gain_err_lsb": abs((levels[-1] - levels[0]) / ideal - steps),
         "offset_lsb": (levels[0] + 8 * ideal) / ideal,
     }
+
+
+def full_step(step: float, vdd: float, rows: int = 16, tolerance_pct: float = 2.0) -> float:
+    """How far a full-plane step lies from rows LSB, in percent; beyond the tolerance the step is not the one the band assumes."""
+    error = (abs(step) / (rows * lsb(vdd)) - 1) * 100
+    if abs(error) > tolerance_pct:
+        raise MeasureError(f"the step is {step:.4g} V, {error:+.2f}% from {rows} LSB")
+    return error
 
 
 def settling(times: list[float], values: list[float], edge: float, end: float, band: float = 1e-3) -> dict[str, float]:
@@ -115,3 +147,46 @@ def mismatch_pct(early: float, late: float) -> float:
     if late == 0:
         raise MeasureError("the steady value is zero")
     return abs(early - late) / abs(late) * 100
+
+
+CMIM_AREA = 1.5e-15
+CMIM_PERIMETER = 40e-18
+INSTANCE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.I | re.M)
+
+
+def cmim_farads(width_um: float, length_um: float) -> float:
+    """Typical cap_cmim value: area and perimeter terms of the kit's model."""
+    return CMIM_AREA * width_um * length_um + CMIM_PERIMETER * 2 * (width_um + length_um)
+
+
+def _size_um(text: str, key: str) -> float:
+    found = re.search(rf"\b{key}\s*=\s*({NUMBER})\s*u\b", text, re.I)
+    if not found:
+        raise MeasureError(f"a capacitor has no {key} in um")
+    return float(found.group(1))
+
+
+def cmfb_caps(netlist: str, cell: str = "sc_cmfb") -> tuple[float, float]:
+    """Total sense (XCc*) and refresh (XCs*) capacitance of the CMFB subcircuit, in farads."""
+    body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not body:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    sense = refresh = 0.0
+    for name, _, _, rest in INSTANCE.findall(body.group(1)):
+        if re.search(r"\bm\s*=\s*(?!1\b)", rest, re.I):
+            raise MeasureError(f"{name} has a multiplier")
+        value = cmim_farads(_size_um(rest, "w"), _size_um(rest, "l"))
+        if name.lower().startswith("xcc"):
+            sense += value
+        elif name.lower().startswith("xcs"):
+            refresh += value
+    if sense <= 0 or refresh <= 0:
+        raise MeasureError(f"{cell} has no sense (XCc) or no refresh (XCs) capacitor")
+    return sense, refresh
+
+
+def refresh_time_constant(sense: float, refresh: float, period: float) -> float:
+    """Time constant of a refresh that leaves Cc/(Cc + Cs) of the error once a period."""
+    if period <= 0:
+        raise MeasureError(f"the refresh period is {period:.4g} s")
+    return period / math.log((sense + refresh) / sense)

@@ -5,7 +5,13 @@ import sys
 from pathlib import Path
 
 from cosca import cases
-from cosca.measure import MeasureError, excursion, lsb, mismatch_pct, printed, read_errors, series, settling, sums, transfer
+from cosca.measure import (
+    MeasureError, cmfb_caps, excursion, full_step, lsb, mismatch_pct, printed, read_errors, refresh_time_constant,
+    series, settling, sums, transfer,
+)
+
+REFERENCE_TIME_CONSTANTS = 10
+REFERENCE_MOVE_PCT = 0.01
 
 
 def inl(values: dict, vdd: float, folder: Path) -> dict:
@@ -17,9 +23,7 @@ def inl(values: dict, vdd: float, folder: Path) -> dict:
 
 
 def settle(values: dict, vdd: float, folder: Path) -> dict:
-    for name in ("edge", "final"):
-        if name not in values:
-            raise MeasureError(f"the run printed no {name}")
+    edge, final = values["edge"], values["final"]
     times, outputs = [], []
     path = folder / "settle.txt"
     if not path.exists():
@@ -32,18 +36,37 @@ def settle(values: dict, vdd: float, folder: Path) -> dict:
             raise MeasureError(f"settle.txt: unreadable line '{line}'")
         times.append(float(words[0]))
         outputs.append(float(words[1]))
-    return settling(times, outputs, values["edge"], values["final"])
+    figures = settling(times, outputs, edge, final)
+    figures["step_err_pct"] = full_step(figures["step_v"], vdd)
+    return figures
 
 
 def wake(values: dict, vdd: float, folder: Path) -> dict:
-    early, late = series(values, "cm", 2), series(values, "plane", 2)
-    return {"cm_err_pct": mismatch_pct(early[0], early[1]), "plane_err_pct": mismatch_pct(late[0], late[1])}
+    cm, plane = series(values, "cmo", 3), series(values, "plane", 3)
+    path = folder / "cells.spice"
+    if not path.exists():
+        raise MeasureError("the run has no cells.spice to read the CMFB capacitors from")
+    constant = refresh_time_constant(*cmfb_caps(path.read_text()), values["refresh_period"])
+    elapsed = values["reference_at"] - values["release"]
+    if elapsed < REFERENCE_TIME_CONSTANTS * constant:
+        raise MeasureError(f"the reference is read {elapsed * 1e9:.0f} ns after release, "
+                           f"under {REFERENCE_TIME_CONSTANTS} refresh time constants of {constant * 1e9:.1f} ns")
+    move = max(mismatch_pct(cm[1], cm[2]), mismatch_pct(plane[1], plane[2]))
+    if move > REFERENCE_MOVE_PCT:
+        raise MeasureError(f"the reference still moves by {move:.3g}% from the conversion before it")
+    return {
+        "cm_err_pct": mismatch_pct(cm[0], cm[2]),
+        "plane_err_pct": mismatch_pct(plane[0], plane[2]),
+        "ref_move_pct": move,
+        "ref_time_constants": elapsed / constant,
+        "refresh_tau_ns": constant * 1e9,
+    }
 
 
 def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
-    words = cases.BENCH_WORDS[bench]
+    words, weights = cases.BENCH_WORDS[bench], cases.BENCH_WEIGHTS[bench]
     held = series(values, "held", len(words))
-    ideal = [cases.ideal_lsb(planes) for planes in words]
+    ideal = [cases.ideal_lsb(planes, weight) for planes, weight in zip(words, weights)]
     figures = sums(held, ideal)
     figures["read_errors"] = read_errors(series(values, "bit", cases.ROWS), cases.PATTERN)
     highest, lowest = max(series(values, "out_high", 2)), min(series(values, "out_low", 2))

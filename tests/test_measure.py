@@ -1,9 +1,15 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from cosca import cases
-from cosca.measure import MeasureError, excursion, mismatch_pct, printed, read_errors, series, settling, sums, transfer
+from cosca.measure import (
+    MeasureError, cmfb_caps, cmim_farads, excursion, full_step, mismatch_pct, printed, read_errors, refresh_time_constant,
+    series, settling, sums, transfer,
+)
+
+CASES = Path(__file__).with_name("cases")
 
 VDD = 1.2
 LSB = VDD / 24
@@ -20,6 +26,27 @@ def test_printed_reads_meas_and_print_lines():
     text = "edge                =  2.900000e-07\nfinal = 3.24e-07\nheld0 = -4.0e-01 at= 1.2e-07\nnoise line\n"
     values = printed(text)
     assert values == {"edge": 2.9e-07, "final": 3.24e-07, "held0": -0.4}
+
+
+def test_printed_keeps_a_name_repeated_with_one_value():
+    values = printed("final = 3.24e-07\nedge = 2.9e-07\nfinal = 3.24e-07\n")
+    assert values["final"] == 3.24e-07
+    assert values["edge"] == 2.9e-07
+
+
+def test_printed_refuses_a_name_repeated_with_two_values_in_either_order():
+    for text in ("held0 = 0.1\nheld0 = 0.2\nheld0 = 0.1\n", "held0 = 0.2\nheld0 = 0.1\n"):
+        values = printed(text)
+        assert "held0" not in values
+        with pytest.raises(MeasureError, match="more than once"):
+            values["held0"]
+        with pytest.raises(MeasureError, match="more than once"):
+            series(values, "held", 1)
+
+
+def test_printed_names_a_missing_figure():
+    with pytest.raises(MeasureError, match="printed no edge"):
+        printed("final = 1\n")["edge"]
 
 
 def test_series_fails_on_a_missing_or_garbled_value():
@@ -42,6 +69,62 @@ def test_transfer_finds_a_bend_in_its_own_steps():
     halved = transfer([level / 2 for level in ideal_levels(8, 0.3 * LSB)], VDD)
     assert halved["inl_lsb"] == pytest.approx(0.3, rel=1e-9)
     assert halved["gain_err_pct"] == pytest.approx(-50, rel=1e-9)
+
+
+def test_transfer_takes_the_larger_of_two_unequal_bends_in_either_order():
+    levels = ideal_levels(4, 0.1 * LSB)
+    levels[12] -= 0.2 * LSB
+    assert transfer(levels, VDD)["inl_lsb"] == pytest.approx(0.2, rel=1e-9)
+    levels = ideal_levels(4, -0.2 * LSB)
+    levels[12] += 0.1 * LSB
+    assert transfer(levels, VDD)["inl_lsb"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_transfer_gain_error_in_lsb_of_full_scale():
+    assert transfer(ideal_levels(), VDD)["gain_err_lsb"] == pytest.approx(0, abs=1e-9)
+    assert transfer([level * 2 for level in ideal_levels()], VDD)["gain_err_lsb"] == pytest.approx(16, rel=1e-9)
+    low = [-8 * LSB + count * 0.99 * LSB for count in range(17)]
+    high = [-8 * LSB + count * 1.01 * LSB for count in range(17)]
+    assert transfer(low, VDD)["gain_err_lsb"] == pytest.approx(0.16, rel=1e-6)
+    assert transfer(high, VDD)["gain_err_lsb"] == pytest.approx(0.16, rel=1e-6)
+    shifted = [level + 0.3 * LSB for level in ideal_levels()]
+    assert transfer(shifted, VDD)["gain_err_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_full_step_holds_16_lsb_within_2_percent():
+    assert full_step(0.8, VDD) == pytest.approx(0)
+    assert full_step(-0.8 * 1.019, VDD) == pytest.approx(1.9)
+    assert full_step(0.8 * 0.981, VDD) == pytest.approx(-1.9)
+    for step in (0.8 * 1.021, 0.8 * 0.979, 1.6, 0.4):
+        with pytest.raises(MeasureError):
+            full_step(step, VDD)
+    assert full_step(0.76, 1.14) == pytest.approx(0, abs=1e-9)
+
+
+def test_cmfb_caps_from_a_netlist():
+    sense, refresh = cmfb_caps((CASES / "sc_cmfb_caps.spice").read_text())
+    assert cmim_farads(5.3, 5.3) == pytest.approx(42.983e-15, rel=1e-4)
+    assert sense == pytest.approx(2 * cmim_farads(5.3, 5.3))
+    assert refresh == pytest.approx(2 * cmim_farads(4.4, 4.4))
+
+
+def test_cmfb_caps_refuse_a_netlist_without_them():
+    with pytest.raises(MeasureError):
+        cmfb_caps("* nothing\n")
+    with pytest.raises(MeasureError):
+        cmfb_caps(".subckt sc_cmfb a b\nXCcp a b cap_cmim w=5u l=5u\n.ends\n")
+    with pytest.raises(MeasureError):
+        cmfb_caps(".subckt sc_cmfb a b\nXCcp a b cap_cmim w=5u l=5u\nXCsp a b cap_cmim w=4u l=4u m=2\n.ends\n")
+    with pytest.raises(MeasureError):
+        cmfb_caps(".subckt sc_cmfb a b\nXCcp a b cap_cmim w=5u\nXCsp a b cap_cmim w=4u l=4u\n.ends\n")
+
+
+def test_refresh_time_constant_of_known_ratios():
+    assert refresh_time_constant(1e-15, 1e-15, 40e-9) == pytest.approx(40e-9 / math.log(2))
+    assert refresh_time_constant(3e-15, 1e-15, 40e-9) == pytest.approx(40e-9 / math.log(4 / 3))
+    assert refresh_time_constant(1e-15, 3e-15, 40e-9) == pytest.approx(40e-9 / math.log(4))
+    with pytest.raises(MeasureError):
+        refresh_time_constant(1e-15, 1e-15, 0)
 
 
 def test_transfer_refuses_a_falling_line():
@@ -122,6 +205,23 @@ def test_ideal_sums_weight_later_planes_more():
     assert cases.ideal_lsb([0, 0, 0, 1]) == 0.5
     assert cases.ideal_lsb([1, 0, 0, 0]) == 0.0625
     assert cases.ideal_lsb([0b111]) == 3.0
+
+
+def test_sums_use_the_written_weights():
+    words = cases.BENCH_WORDS["mac_long"]
+    weights = cases.BENCH_WEIGHTS["mac_long"]
+    assert weights[:2] == [cases.FULL, cases.FULL]
+    assert all(weight == cases.PATTERN for weight in weights[2:])
+    assert bin(cases.PATTERN).count("1") < cases.ROWS
+    codes = [cases.ideal_lsb(planes, weight) for planes, weight in zip(words, weights)]
+    held = [-8 * LSB + cases.ideal_lsb(planes) * LSB for planes in words]
+    assert sums(held, codes)["sum_err_lsb"] > 2
+
+
+def test_ideal_sums_drop_rows_of_weight_0():
+    assert cases.ideal_lsb([0b1111], 0b0101) == 2.0
+    assert cases.ideal_lsb([cases.FULL] * 4, 0) == 0.0
+    assert cases.ideal_lsb([0, 0, 0, 0b11], 0b10) == 0.5
 
 
 def test_read_errors_count_each_wrong_sign():

@@ -1,0 +1,38 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from cosca import cases
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("stimulus", ROOT / "benches" / "stimulus.py")
+stimulus = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(stimulus)
+
+
+@pytest.mark.parametrize("bench", sorted(stimulus.PLANS))
+def test_committed_stimulus_is_the_scripts_output(bench):
+    committed = (ROOT / "benches" / "stimulus" / f"{bench}.inc").read_text()
+    assert committed == stimulus.write(bench, stimulus.PLANS[bench])
+
+
+@pytest.mark.parametrize("bench", ["mac", "mac_long"])
+def test_the_pattern_is_written_between_the_anchors_and_the_next_row_drive(bench):
+    plan = stimulus.PLANS[bench]
+    times = stimulus.schedule(plan)
+    tick, period = plan.tick, 16 * plan.tick
+    first_drive = [start + period + 8 * tick for start in times["starts"]]
+    assert plan.write_all + 3e-9 < first_drive[0]
+    assert times["pattern_at"] >= times["holds"][cases.ANCHORS - 1] + 36e-9
+    done = times["pattern_at"] + cases.ROWS * (stimulus.WRITE_SLOT + stimulus.READ_SLOT)
+    assert done < first_drive[cases.ANCHORS]
+    assert len(times["starts"]) == len(cases.BENCH_WORDS[bench])
+
+
+def test_wake_reads_its_reference_late_and_right_after_another_conversion():
+    plan = stimulus.PLANS["wake"]
+    times = stimulus.schedule(plan)
+    period = 16 * plan.tick
+    assert times["starts"][2] == pytest.approx(times["holds"][1] + period)
+    assert times["holds"][2] + 36e-9 - plan.release >= 780e-9
