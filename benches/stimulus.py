@@ -147,7 +147,7 @@ PLANS = {
     "mac": Plan(words=cases.BENCH_WORDS["mac"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
     "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
     "settle": Plan(tick=5e-9, words=[[cases.FULL]]),
-    "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9, idle={1: 9}),
+    "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9),
     "pd": Plan(ramp=20e-9, clock="stopped", write_all=30e-9, powered_down=True),
     "halving": Plan(words=[[0], [cases.FULL]]),
     "power": Plan(words=cases.BENCH_WORDS["power"], clock="pulse"),

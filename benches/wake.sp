@@ -4,8 +4,9 @@ COSCA wake-up after power-down
 .include stimulus/wake.inc
 .options method=gear reltol=1e-3
 
-* the adc capacitors start at 0 V; the reference conversion is read after nine idle periods, more than ten
-* refresh time constants of the CMFB after release, and the conversion before it shows how far it still moves
+* the adc capacitors start at 0 V. Conversions run back to back, because one that follows idle periods holds a
+* common mode about 0.02% off; the sixth, read 800 ns after release, is the reference, and the fifth shows how far
+* it still moves
 .control
 save v(vdd) v(outp) v(outn) v(adcp) v(adcn) v(valid) v(pd) v(cm1)
 tran 100p 853n uic
@@ -20,14 +21,14 @@ meas tran outp0 find v(outp) at=$&early
 meas tran outn0 find v(outn) at=$&early
 
 * the last two conversions, at tick 14 of their holds
-meas tran held when v(valid)=$&half rise=2
+meas tran held when v(valid)=$&half rise=5
 let late = held + 36n
 meas tran plane1 find vout at=$&late
 meas tran outp1 find v(outp) at=$&late
 meas tran outn1 find v(outn) at=$&late
 meas tran refresh_first when v(cm1)=$&half rise=1 td=$&late
 meas tran refresh_second when v(cm1)=$&half rise=2 td=$&late
-meas tran held when v(valid)=$&half rise=3
+meas tran held when v(valid)=$&half rise=6
 let reference_at = held + 36n
 meas tran plane2 find vout at=$&reference_at
 meas tran outp2 find v(outp) at=$&reference_at

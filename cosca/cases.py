@@ -41,7 +41,7 @@ BENCH_WORDS = {
     "inl": inl_words(),
     "mac": mac_words(3),
     "mac_long": mac_words(8),
-    "wake": [[FULL]] * 3,
+    "wake": [[FULL]] * 6,
     "power": mac_words(4)[2:3],
 }
 

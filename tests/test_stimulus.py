@@ -30,9 +30,11 @@ def test_the_pattern_is_written_between_the_anchors_and_the_next_row_drive(bench
     assert len(times["starts"]) == len(cases.BENCH_WORDS[bench])
 
 
-def test_wake_reads_its_reference_late_and_right_after_another_conversion():
+def test_wake_converts_back_to_back_up_to_a_late_reference():
     plan = stimulus.PLANS["wake"]
     times = stimulus.schedule(plan)
     period = 16 * plan.tick
-    assert times["starts"][2] == pytest.approx(times["holds"][1] + period)
-    assert times["holds"][2] + 36e-9 - plan.release >= 780e-9
+    for before, after in zip(times["holds"], times["starts"][1:]):
+        assert after == pytest.approx(before + period)
+    assert times["holds"][0] + 36e-9 - plan.release == pytest.approx(200e-9, abs=1e-9)
+    assert times["holds"][-1] + 36e-9 - plan.release >= 780e-9
