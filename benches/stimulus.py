@@ -25,7 +25,6 @@ class Plan:
     write_all: float = 20e-9
     start: float = 30e-9
     powered_down: bool = False
-    idle: dict = field(default_factory=dict)
 
 
 def wave(name: str, node: str, changes: list, first: str = "0") -> str:
@@ -47,7 +46,6 @@ def schedule(plan: Plan) -> dict:
     starts, holds, time = [], [], begin
     pattern_at = None
     for index, words in enumerate(plan.words):
-        time += plan.idle.get(index, 0) * period
         if plan.pattern is not None and index == cases.ANCHORS:
             # the pattern is written once the last anchor is read, and read back before the next row drive
             pattern_at = holds[-1] + 15 * tick
