@@ -2,11 +2,11 @@ COSCA single-plane transfer
 
 .include fixture.inc
 .include stimulus/inl.inc
-.options method=gear reltol=1e-3
+.options method=gear reltol=3e-3
 
 .control
 save v(vdd) v(adcp) v(adcn) v(valid) v(xcolumn.xopen.colp) v(xcolumn.xopen.coln)
-tran 100p 2132n uic
+tran 100p 2132n 0 250p uic
 let vout = v(adcp) - v(adcn)
 let half = vecmax(v(vdd)) / 2
 let count = 0

@@ -2,13 +2,13 @@ COSCA eight four-plane conversions
 
 .include fixture.inc
 .include stimulus/mac_long.inc
-.options method=gear reltol=1e-3
+.options method=gear reltol=3e-3
 
 .control
 save v(vdd) v(adcp) v(adcn) v(outp) v(outn) v(valid) v(busy) v(bl) v(blb)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 100p 2092n uic
+tran 100p 2092n 0 250p uic
 let vout = v(adcp) - v(adcn)
 let bitline = v(bl) - v(blb)
 let half = vecmax(v(vdd)) / 2

@@ -4,3 +4,73 @@ Run time of the column testbenches
 The first single-plane transfer run took 3.6 minutes for 340 ns, which put the whole inl row (five corners and ten mismatch samples of 2.1 us each) far beyond the CI budget. ngspice caps the time step at the print step when no maximum is given, so ``tran 20p`` forced 20 ps steps, and the clock's pulse source added four breakpoints every 2.5 ns.
 
 The testbenches now print at 100 ps (50 ps in settle, which keeps reltol 1e-4), run the clock as a sine where it reaches only the sequencer's input bridge (the power testbench keeps a pulse, since its kit-cell sequencer sees the edge), and use reltol 1e-3. Two-level trial runs at tt on the schematic gave the same held levels with reltol 1e-4 and 1e-3 within 1 uV (-0.3984154 V and -0.3984142 V). A 340 ns run now takes 49 s.
+
+Where the time steps go
+-----------------------
+
+A five-conversion copy of the inl testbench (695 ns, tt, schematic) with ``rusage all`` took 11475 time points, 1208 of them rejected, and 89% of the analysis time went into loading the device models. In the ticks where no control changes, ngspice stepped at the 100 ps cap, and the steps followed the clock's sine (about 16 a tick when the cap was raised), so the clock sets the step count more than the column's activity. The same copy was run with other settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - time points
+     - level 0 to level 4 against the first row
+   * - reltol 1e-3, steps up to 100 ps (the testbenches' settings before)
+     - 11475
+     - reference
+   * - reltol 1e-3, steps up to 100 ps, without the clock pin's 10 fF
+     - 11475
+     - within 0.1 uV
+   * - reltol 1e-3, steps up to 500 ps
+     - 10706
+     - within 4 uV
+   * - pulse clock with 100 ps edges, steps up to 500 ps
+     - 16474
+     - within 13 uV
+   * - reltol 2e-3, steps up to 250 ps
+     - 8364
+     - within 22 uV
+   * - reltol 3e-3, steps up to 250 ps
+     - 7019
+     - within 35 uV
+
+The shifts are nearly common to all levels: between level 0 and level 4 the step changed by 12 uV at reltol 3e-3, 0.0002 LSB per LSB. The inl, mac and mac_long testbenches now run at reltol 3e-3 with steps up to 250 ps. settle keeps reltol 1e-4 and 50 ps, since its band is 0.8 mV, and wake keeps reltol 1e-3, since it bounds the reference's movement to 0.01%, about 60 uV of common mode.
+
+Run times at tt on the schematic, wall clock on the shared 8-core machine while one other simulation of this work and other work ran, so each figure can be off by a third:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - simulated
+     - before
+     - after
+     - figures before and after
+   * - inl
+     - 2132 ns
+     - 8.2 min
+     - 5.6 min
+     - inl_lsb 0.00140 and 0.00145, gain_err_lsb 0.0690 and 0.0687, line_min_v 0.0876 V and 0.0887 V
+   * - mac
+     - 892 ns
+     - 4.3 min
+     - 3.1 min
+     - sum_err_lsb 0.0045 and 0.0050, read_errors 0 and 0
+   * - mac_long
+     - 2092 ns
+     - 8.2 min
+     - see below
+     - sum_err_lsb 0.0049
+   * - settle
+     - 340 ns
+     - 2.6 min
+     - unchanged
+     - settle_ns 9.90
+   * - wake
+     - 853 ns (500 ns before its reference moved)
+     - 3.3 min
+     - unchanged
+     - cm_err_pct 0.028, plane_err_pct 0.0057
+
+"Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Every figure is from a single run of this work's branch.
