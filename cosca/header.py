@@ -1,8 +1,6 @@
 """Figures of the header testbench: the core supply's ramp after each pd release, and the kit-cell
-sequencer against the cosimulated RTL at every tick: python3 -m cosca.header."""
+sequencer against the cosimulated RTL at every tick."""
 
-import os
-import sys
 from pathlib import Path
 
 from cosca.measure import MeasureError
@@ -109,19 +107,3 @@ def compare(columns: dict[str, list[float]], begin: float) -> dict[str, float]:
     if first is not None:
         figures["first_mismatch_ns"] = first * 1e9
     return figures
-
-
-def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = compare(read(folder / "header.txt"), begin=12e-9)
-    except MeasureError as error:
-        print(f"cosca.header: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -35,7 +35,7 @@ module sequencer_requests;
 
     // one-cycle request while idle, away from a boundary
     wait_ticks(70);
-    while (sequencer.tick != 4'd5 || sequencer.state != sequencer.IDLE) @(posedge clk);
+    while (sequencer.core.tick != 4'd5 || sequencer.core.state != sequencer.core.IDLE) @(posedge clk);
     pulse_start(2'd3);
     wait (valid);
     @(negedge valid);
@@ -51,7 +51,7 @@ module sequencer_requests;
     pulse_start(2'd0);
     @(negedge valid);
     wait_ticks(1);
-    $display("case hold_request state = %0d tick = %0d busy = %b", sequencer.state, sequencer.tick, busy);
+    $display("case hold_request state = %0d tick = %0d busy = %b", sequencer.core.state, sequencer.core.tick, busy);
     wait (valid);
     @(negedge valid);
     $display("case hold_request accumulates = %0d holds = %0d", accumulates, holds);
@@ -59,11 +59,11 @@ module sequencer_requests;
     // pd with the clock stopped forces the wake-up state
     force clk = 0;
     #5 pd = 1;
-    #5 $display("case pd_stopped state = %0d cm_init = %b rst = %b busy = %b", sequencer.state, cm_init, rst, busy);
+    #5 $display("case pd_stopped state = %0d cm_init = %b rst = %b busy = %b", sequencer.core.state, cm_init, rst, busy);
     pd = 0;
     release clk;
     wait_ticks(4);
-    $display("case pd_release state = %0d cm_init = %b", sequencer.state, cm_init);
+    $display("case pd_release state = %0d cm_init = %b", sequencer.core.state, cm_init);
     $finish;
   end
 
