@@ -81,7 +81,7 @@ The project's own tests alone are `make test`.
 |---|---|---|
 | clk | input | 16 ticks per bit period (400 MHz for a 25 MHz bit clock); must be stopped while pd is high and running when pd falls |
 | rst_n | input | asynchronous assert, release two clk edges later |
-| pd | input | power-down, high active; resets the sequencer into wake-up at once, with or without clk |
+| pd | input | power-down, high active; forces every output to its wake-up level at once, with or without clk, and cuts the supply of the sequencer's core through its header; the core is held in reset until the second clk edge after pd falls |
 | start | input | a request, taken on any clk edge from the second edge after release; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
 | planes[1:0] | input | planes per conversion minus 1 |
 | x[15:0] | input | activation bits, registered at tick 0 of each plane period |
