@@ -3,47 +3,14 @@ COSCA integrator loop gain in each closed-loop state
 .include ../spice/integrator.spice
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* one opened column with its own injection; four copies share the operating point
-.subckt opened vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init vdm=0 idm=0 vcm=0 icm=0
-xmirror iref bank_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xintegrator vdd vss iref pd colp coln outp outn adcp adcn
-+ rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
-+ sump gate_p sumn gate_n sense control vbn vcmo integrator_open
-
-* the rows at rest load each line with sixteen unit capacitors to driven plates, as one equal-area mim
-xrows_p colp vss cap_cmim w=2.2u l=35.2u
-xrows_n coln vdd cap_cmim w=2.2u l=35.2u
-cw_colp colp vss 25f
-cw_coln coln vss 25f
-xadc_p adcp vss cap_cmim w=18.2u l=18.2u
-xadc_n adcn vss cap_cmim w=18.2u l=18.2u
-
-* dc paths: 100 MOhm from servos of gain 100, so leakage cannot move the operating point. The
-* servos hand over to the loop's own path below 2 MHz; on the common-mode loop that handover makes a
-* 0 dB crossing of its own, so each margin is read at the last crossing, the loop's crossover
-vcmi vcmi vss {vdd/3}
-eservo_p servo_p vss vol='v(vcmi) + 100 * (v(vcmi) - v(sump))'
-eservo_n servo_n vss vol='v(vcmi) + 100 * (v(vcmi) - v(sumn))'
-rhold_p sump servo_p 100meg
-rhold_n sumn servo_n 100meg
-eservo_cm servo_cm vss vol='v(vbn) + 100 * ((v(outp) + v(outn)) / 2 - v(vcmo))'
-rhold_cm servo_cm sense 100meg
-
-* balanced probes: series sources toward the amplifier, currents into the return side
-vinj_p gate_p sump dc 0 ac {vdm}
-vinj_n gate_n sumn dc 0 ac {-vdm}
-iinj_p vss sump dc 0 ac {idm}
-iinj_n vss sumn dc 0 ac {-idm}
-vinj_cm control sense dc 0 ac {vcm}
-iinj_cm vss sense dc 0 ac {icm}
-.ends
-
 * supply and the bank's reference branch
 vsupply vdd 0 {vdd}
 vbank bank 0 {vdd}
 vground vss 0 0
 ibank bank_gate 0 40u
 xbank_ref bank_gate bank_gate bank bank sg13_lv_pmos w=16u l=1u ng=4 m=1 as=3.4p ad=3.4p ps=22.72u pd=22.72u
+xmirror iref bank_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vpd pd 0 dc 0
 
 * frozen controls through 1 kOhm, set per state below
 vrst s_rst 0 dc 0
@@ -68,16 +35,50 @@ vcm2 s_cm2 0 dc 0
 rcm2 s_cm2 cm2 1k
 vcm_init s_cm_init 0 dc 0
 rcm_init s_cm_init cm_init 1k
-vpd pd 0 dc 0
 
-xdm_voltage vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened vdm=1
-xdm_current vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened idm=1
-xcm_voltage vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened vcm=1
-xcm_current vdd vss bank_gate pd rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init opened icm=1
+xintegrator vdd vss iref pd colp coln outp outn adcp adcn
++ rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
++ sump gate_p sumn gate_n drive_p drive_n cmfb_out cmfb_in fvf_drive fvf_gate vbn vcmo integrator_open
+
+* the rows at rest load each line with sixteen unit capacitors to driven plates, as one equal-area mim
+xrows_p colp vss cap_cmim w=2.2u l=35.2u
+xrows_n coln vdd cap_cmim w=2.2u l=35.2u
+cw_colp colp vss 25f
+cw_coln coln vss 25f
+xadc_p adcp vss cap_cmim w=18.2u l=18.2u
+xadc_n adcn vss cap_cmim w=18.2u l=18.2u
+
+* dc paths: 100 MOhm from servos of gain 100, so leakage cannot move the operating point. The
+* servos hand over to the loop's own path below 2 MHz. The common-mode servo reads the driven side of the
+* output break, so it lies inside the loop that the probes measure, and on that loop the handover makes a
+* 0 dB crossing of its own; each margin is read at the last crossing, the loop's crossover
+vcmi vcmi vss {vdd/3}
+eservo_p servo_p vss vol='v(vcmi) + 100 * (v(vcmi) - v(sump))'
+eservo_n servo_n vss vol='v(vcmi) + 100 * (v(vcmi) - v(sumn))'
+rhold_p sump servo_p 100meg
+rhold_n sumn servo_n 100meg
+eservo_cm servo_cm vss vol='v(vbn) + 100 * ((v(outp) + v(outn)) / 2 - v(vcmo))'
+rhold_cm servo_cm cmfb_out 100meg
+
+* probes: series sources toward the forward side of each break, currents into its return side
+vdm_p gate_p sump dc 0 ac 0
+vdm_n gate_n sumn dc 0 ac 0
+idm_p vss sump dc 0 ac 0
+idm_n vss sumn dc 0 ac 0
+vcm_p outp drive_p dc 0 ac 0
+vcm_n outn drive_n dc 0 ac 0
+icm_p vss drive_p dc 0 ac 0
+icm_n vss drive_n dc 0 ac 0
+vcmfb cmfb_in cmfb_out dc 0 ac 0
+icmfb vss cmfb_out dc 0 ac 0
+vfvf fvf_gate fvf_drive dc 0 ac 0
+ifvf vss fvf_drive dc 0 ac 0
 
 .csparam supply={vdd}
 
 .control
+save v(sump) v(sumn) v(gate_p) v(gate_n) v(drive_p) v(drive_n) v(outp) v(outn) v(vcmo) v(cmfb_out) v(cmfb_in) v(fvf_drive) v(fvf_gate) i(vdm_p) i(vdm_n) i(vcm_p) i(vcm_n) i(vcmfb) i(vfvf)
+
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
 let high = supply
 set high = "$&high"
@@ -98,26 +99,91 @@ foreach state 1 2 3 4 5
   alter vph_s dc=$ph_s_levels[$state]
   alter vcm1 dc=$cm1_levels[$state]
   alter vcm2 dc=$cm2_levels[$state]
+
+  * operating point and the fvf devices' headroom
   op
-  let cm_error$state = ((v(xdm_voltage.outp) + v(xdm_voltage.outn)) / 2 - v(xdm_voltage.vcmo)) * 1e3
-  print cm_error$state
-  ac dec 10 10k 10g
-  let tv = -(v(xdm_voltage.sump) - v(xdm_voltage.sumn)) / (v(xdm_voltage.gate_p) - v(xdm_voltage.gate_n))
-  let forward = -(i(v.xdm_current.vinj_p) - i(v.xdm_current.vinj_n))
+  let cm_error$state = ((v(outp) + v(outn)) / 2 - v(vcmo)) * 1e3
+  let vds = abs(@n.xintegrator.xcore.xamp.xm11.nsg13_lv_pmos[vds])
+  let m11_headroom$state = (vds - abs(@n.xintegrator.xcore.xamp.xm11.nsg13_lv_pmos[vdss])) * 1e3
+  let vds = abs(@n.xintegrator.xcore.xamp.xm12c.nsg13_lv_nmos[vds])
+  let m12c_headroom$state = (vds - abs(@n.xintegrator.xcore.xamp.xm12c.nsg13_lv_nmos[vdss])) * 1e3
+  print cm_error$state m11_headroom$state m12c_headroom$state
+
+  * differential, at the amplifier's inputs
+  alter vdm_p ac=1
+  alter vdm_n ac=-1
+  ac dec 20 1k 100g
+  set voltage = $curplot
+  alter vdm_p ac=0
+  alter vdm_n ac=0
+  alter idm_p ac=1
+  alter idm_n ac=-1
+  ac dec 20 1k 100g
+  alter idm_p ac=0
+  alter idm_n ac=0
+  let tv = -({$voltage}.v(sump) - {$voltage}.v(sumn)) / ({$voltage}.v(gate_p) - {$voltage}.v(gate_n))
+  let forward = -(i(vdm_p) - i(vdm_n))
   let ti = (2 - forward) / forward
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
   meas ac ugf$state when loopdb=0 fall=LAST
   meas ac pm$state find phase at=ugf$state
-  let tv = -v(xcm_voltage.sense) / v(xcm_voltage.control)
-  let forward = -i(v.xcm_current.vinj_cm)
-  let ti = (1 - forward) / forward
+
+  * common mode, between the amplifier's outputs and the nets they drive
+  alter vcm_p ac=1
+  alter vcm_n ac=1
+  ac dec 20 1k 100g
+  set voltage = $curplot
+  alter vcm_p ac=0
+  alter vcm_n ac=0
+  alter icm_p ac=1
+  alter icm_n ac=1
+  ac dec 20 1k 100g
+  alter icm_p ac=0
+  alter icm_n ac=0
+  let tv = -({$voltage}.v(drive_p) + {$voltage}.v(drive_n)) / ({$voltage}.v(outp) + {$voltage}.v(outn))
+  let forward = -(i(vcm_p) + i(vcm_n))
+  let ti = (2 - forward) / forward
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopdb = db(loop)
   let phase = 180 + ph(loop) * 180 / pi
   meas ac cm_ugf$state when loopdb=0 fall=LAST
   meas ac cm_pm$state find phase at=cm_ugf$state
+
+  * the cmfb's own loop, at its output
+  alter vcmfb ac=1
+  ac dec 20 1k 100g
+  set voltage = $curplot
+  alter vcmfb ac=0
+  alter icmfb ac=1
+  ac dec 20 1k 100g
+  alter icmfb ac=0
+  let tv = -{$voltage}.v(cmfb_out) / {$voltage}.v(cmfb_in)
+  let forward = -i(vcmfb)
+  let ti = (1 - forward) / forward
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopdb = db(loop)
+  let phase = 180 + ph(loop) * 180 / pi
+  meas ac cmfb_ugf$state when loopdb=0 fall=LAST
+  meas ac cmfb_pm$state find phase at=cmfb_ugf$state
+
+  * the fvf tail's local loop, at M13's gate
+  alter vfvf ac=1
+  ac dec 20 1k 100g
+  set voltage = $curplot
+  alter vfvf ac=0
+  alter ifvf ac=1
+  ac dec 20 1k 100g
+  alter ifvf ac=0
+  let tv = -{$voltage}.v(fvf_drive) / {$voltage}.v(fvf_gate)
+  let forward = -i(vfvf)
+  let ti = (1 - forward) / forward
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopdb = db(loop)
+  let phase = 180 + ph(loop) * 180 / pi
+  meas ac fvf_ugf$state when loopdb=0 fall=LAST
+  meas ac fvf_pm$state find phase at=fvf_ugf$state
 end
 .endc
 .end

@@ -19,7 +19,7 @@ xopen vdd vss iref pd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 + sump gate_p sumn gate_n sense control vbn vcmo
 xintegrator vdd vss iref pd colp coln outp outn adcp adcn
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
-+ sump gate_p sumn gate_n sense control vbn vcmo integrator_open
++ sump gate_p sumn gate_n outp outn sense control fvf fvf vbn vcmo integrator_open
 
 * rows
 xrow0 wl0 bl blb xd0 colp coln vdd vss cim_cell

@@ -5,14 +5,16 @@
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
 xopen vdd vss iref pd colp coln outp outn adcp adcn
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
-+ sump sump sumn sumn vcmfb vcmfb vbn ref3 integrator_open
++ sump sump sumn sumn outp outn vcmfb vcmfb fvf fvf vbn ref3 integrator_open
 .ends
 
-* the amplifier's inputs (gate_p, gate_n) and common-mode control are ports of their own for the loop testbench
+* the loop testbench breaks the amplifier's inputs (gate_p, gate_n) and outputs (drive_p, drive_n) off the nets
+* they connect to, and the core's own cmfb and fvf pin pairs
 .subckt integrator_open vdd vss iref pd colp coln outp outn adcp adcn
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
-+ sump gate_p sumn gate_n sense control vbn ref3
-xcore vdd vss iref pd gate_p gate_n outp outn cm1 cm2 cm_init ref1 ref2 ref3 ref4 ref5 sense control vbn ota_core_open
++ sump gate_p sumn gate_n drive_p drive_n cmfb_out cmfb_in fvf_drive fvf_gate vbn ref3
+xcore vdd vss iref pd gate_p gate_n drive_p drive_n outp outn cm1 cm2 cm_init ref1 ref2 ref3 ref4 ref5
++ cmfb_out cmfb_in fvf_drive fvf_gate vbn ota_core_open
 
 * integrating and halving capacitors, top plates on the summing side
 xcint_p sumn outp cap_bank48

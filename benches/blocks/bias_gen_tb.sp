@@ -23,10 +23,10 @@ xmout iref gref vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.
 vpd pd_drive 0 pwl(0 {vsup} 100n {vsup} 100.1n 0)
 rpd pd_drive pd 1k
 
-xbias vdd_bias vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 bias_gen
+xbias vdd_bias vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 vtail bias_gen
 
 * load: the ota, with a bench-only common-mode loop standing in for the cmfb
-xota vdd vss v2 v2 outp outn vcmfb v2 vbn vbnc vbpc pd ota_ab
+xota vdd vss v2 v2 outp outn vcmfb vtail vbn vbnc vbpc pd fvf fvf ota_ab
 bcm vcmfb 0 v=v(vbn)+((v(outp)+v(outn))/2-v(v3))
 xclp outp vss cap_cmim w=9.95u l=9.95u m=1
 xcln outn vss cap_cmim w=9.95u l=9.95u m=1

@@ -23,8 +23,8 @@ xmout iref gref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.6
 vpd pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xbias vdd vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 bias_gen
-xota vdd_ota vss inp inn outp outn vcmfb v2 vbn vbnc vbpc pd ota_ab
+xbias vdd vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 vtail bias_gen
+xota vdd_ota vss inp inn outp outn vcmfb vtail vbn vbnc vbpc pd fvf fvf ota_ab
 
 * bench-only common-mode loop standing in for the switched-capacitor cmfb;
 * vkcm = 0 opens it so that vcmfb can be swept directly

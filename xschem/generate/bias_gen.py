@@ -20,7 +20,8 @@ def decoupling(name, tap, note):
 
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "iref"), ("ipin", "pd"), ("opin", "vbn"), ("opin", "vbnc"),
-         ("opin", "vbpc"), ("opin", "v1"), ("opin", "v2"), ("opin", "v3"), ("opin", "v4"), ("opin", "v5")]
+         ("opin", "vbpc"), ("opin", "v1"), ("opin", "v2"), ("opin", "v3"), ("opin", "v4"), ("opin", "v5"),
+         ("opin", "vtail")]
 
 groups = [
     ("reference", [
@@ -56,6 +57,12 @@ groups = [
         decoupling("3", "v3", "0.35 pF"),
         decoupling("4", "v4", "0.35 pF"),
         decoupling("5", "v5", "0.35 pF"),
+    ]),
+    ("tail reference", [
+        resistor("tail", "v2", "vtail", sizes["tail_filter"]["width"], sizes["tail_filter"]["length"],
+                 "20 kOhm from the VDD/3 tap"),
+        capacitor("tail", "vtail", "vss", sizes["tail_filter"]["decoupling"], sizes["tail_filter"]["decoupling"],
+                  "0.3 pF, 6 ns, keeps tap kicks off M11"),
     ]),
     ("power-down", [
         mos("inv_p", "p", "pd_b", "pd", "vdd", "vdd", "inverter_p", "minimum"),

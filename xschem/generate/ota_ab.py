@@ -11,7 +11,8 @@ def mos(name, kind, drain, gate, source, bulk, size, note):
 
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"),
-         ("ipin", "vcmfb"), ("ipin", "vcmi"), ("ipin", "vbn"), ("ipin", "vbnc"), ("ipin", "vbpc"), ("ipin", "pd")]
+         ("ipin", "vcmfb"), ("ipin", "vtail"), ("ipin", "vbn"), ("ipin", "vbnc"), ("ipin", "vbpc"), ("ipin", "pd"),
+         ("opin", "fvf_drive"), ("ipin", "fvf_gate")]
 
 groups = [
     ("input pair", [
@@ -21,10 +22,10 @@ groups = [
         mos("2a", "p", "nmirror_n", "inn", "tail", "tail", "input_pair", "same as M1"),
     ]),
     ("fvf tail", [
-        mos("11", "p", "shunt_gate", "vcmi", "tail", "tail", "input_pair", "M1 density, Ia = I12"),
-        mos("12c", "n", "shunt_gate", "vbnc", "tail_sink", "vss", "sink_cascode", "matches M3c drain level"),
+        mos("11", "p", "fvf_drive", "vtail", "tail", "tail", "input_pair", "M1 density, Ia = I12"),
+        mos("12c", "n", "fvf_drive", "vbnc", "tail_sink", "vss", "sink_cascode", "matches M3c drain level"),
         mos("12", "n", "tail_sink", "vbn", "vss", "vss", "sink", "3 bias units, 15 uA"),
-        mos("13", "p", "tail", "shunt_gate", "shunt_source", "vdd", "shunt", "4 Ia + I12 at Vsg 0.5"),
+        mos("13", "p", "tail", "fvf_gate", "shunt_source", "vdd", "shunt", "4 Ia + I12 at Vsg 0.5"),
         mos("tail_switch", "p", "shunt_source", "pd", "vdd", "vdd", "tail_switch", "about 10 mV drop at 45 uA"),
     ]),
     ("nmos mirror, inp side", [
