@@ -1,5 +1,6 @@
 """Prints the figures of one column testbench run: python3 -m cosca.post BENCH."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -57,23 +58,34 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
 
 def loop(values: dict, vdd: float, folder: Path) -> dict:
     states = range(1, 6)
-    errors = [values.get(f"cm_error{state}") for state in states]
-    if None in errors:
-        raise MeasureError("the run printed no operating point for every state")
+
+    def each(stem):
+        found = [values.get(f"{stem}{state}") for state in states]
+        if None in found:
+            raise MeasureError(f"the run printed no {stem} for every state")
+        if any(math.isnan(value) or math.isinf(value) for value in found):
+            raise MeasureError(f"{stem}: a value is not a number")
+        return found
+
+    def margin(stem):
+        # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
+        # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
+        return min((value + 180) % 360 - 180 for value in each(stem))
+
+    errors = each("cm_error")
     worst = max(errors, key=abs)
     if abs(worst) > 10:
         raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
-    margins = [values.get(f"pm{state}") for state in states] + [values.get(f"cm_pm{state}") for state in states]
-    crossings = [values.get(f"ugf{state}") for state in states]
-    if None in margins or None in crossings:
-        raise MeasureError("a state printed no crossover or margin")
-    # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
-    # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
-    margins = [(margin + 180) % 360 - 180 for margin in margins]
     return {
-        "pm_deg": min(margins[:5]),
-        "cm_pm_deg": min(margins[5:]),
-        "ugf_mhz": min(crossings[:2]) / 1e6,
+        "pm_deg": margin("pm"),
+        "cm_pm_deg": margin("cm_pm"),
+        "fvf_pm_deg": margin("fvf_pm"),
+        "cmfb_pm_deg": margin("cmfb_pm"),
+        "ugf_mhz": min(each("ugf")[:2]) / 1e6,
+        "cm_ugf_mhz": min(each("cm_ugf")) / 1e6,
+        "fvf_ugf_mhz": min(each("fvf_ugf")) / 1e6,
+        "m11_headroom_mv": min(each("m11_headroom")),
+        "m12c_headroom_mv": min(each("m12c_headroom")),
         "cm_error_mv": worst,
     }
 

@@ -2,16 +2,32 @@ import cmath
 import math
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from cosca.measure import printed
 
-CASE = Path(__file__).with_name("cases") / "loop_probe.sp"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).with_name("cases")
 
 
-def expected(frequency):
+def simulate(deck, folder):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    return done, printed(done.stdout)
+
+
+def falling(loop, low, high):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return low
+
+
+def one_pole(frequency):
     gm, load, c_load, c_feedback, c_sum, c_gate = 1e-3, 1e5, 1e-12, 1e-12, 1e-12, 0.5e-12
     s = 2j * math.pi * frequency
     share = c_feedback / (c_feedback + c_sum + c_gate)
@@ -19,22 +35,111 @@ def expected(frequency):
     return gm / admittance * share
 
 
-def crossover():
-    low, high = 1e3, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(expected(middle)) > 1 else (low, middle)
-    return low
+def servo_and_band_pass(frequency):
+    s = 2j * math.pi * frequency
+    servo = 100 / (1 + s / (2 * math.pi * 1e3))
+    zero, pole = 2 * math.pi * 1e7, 2 * math.pi * 2e7
+    main = 10 * (s / zero) / (1 + s / zero) / (1 + s / pole)
+    return (servo + main) * 1e6 / (1e6 + 1e3)
 
 
 def test_double_injection_recovers_a_known_loop(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
-    done = subprocess.run(["ngspice", "-b", str(CASE)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    values = printed(done.stdout)
+    done, values = simulate(CASES / "loop_probe.sp", tmp_path)
     for name in ("ugf", "pm", "dcgain"):
         assert name in values, f"ngspice printed no {name}: {done.stdout[-500:]}{done.stderr[-500:]}"
-    frequency = crossover()
+    frequency = falling(one_pole, 1e3, 1e10)
     assert values["ugf"] == pytest.approx(frequency, rel=5e-3)
-    assert values["pm"] == pytest.approx(180 + math.degrees(cmath.phase(expected(frequency))), abs=0.5)
-    assert values["dcgain"] == pytest.approx(20 * math.log10(abs(expected(1e3))), abs=0.05)
+    assert values["pm"] == pytest.approx(180 + math.degrees(cmath.phase(one_pole(frequency))), abs=0.5)
+    assert values["dcgain"] == pytest.approx(20 * math.log10(abs(one_pole(1e3))), abs=0.05)
+
+
+def test_balanced_probes_recover_a_differential_loop_at_its_last_crossing(tmp_path):
+    done, values = simulate(CASES / "loop_probe_differential.sp", tmp_path)
+    for name in ("ugf", "pm", "ugf_first", "dcgain"):
+        assert name in values, f"ngspice printed no {name}: {done.stdout[-500:]}{done.stderr[-500:]}"
+    first = falling(servo_and_band_pass, 1e3, 3e5)
+    last = falling(servo_and_band_pass, 1e7, 1e10)
+    assert values["ugf_first"] == pytest.approx(first, rel=5e-3)
+    assert values["ugf"] == pytest.approx(last, rel=5e-3)
+    assert values["pm"] == pytest.approx(180 + math.degrees(cmath.phase(servo_and_band_pass(last))), abs=0.5)
+    assert values["dcgain"] == pytest.approx(20 * math.log10(abs(servo_and_band_pass(1e3))), abs=0.05)
+
+
+# the loop testbench's post step
+
+def post(folder, lines):
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, "-m", "cosca.post", "loop"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done, {name: float(value) for name, value in figures.items()}
+
+
+def loop_log(descending=False, **changes):
+    states = list(range(5, 0, -1)) if descending else list(range(1, 6))
+    stems = {
+        "cm_error": [0.02, -3.5, 1.0, 2.0, 0.5],
+        "ugf": [120e6, 104e6, 230e6, 170e6, 60e6],
+        "pm": [80, 78, 66, 71, 85],
+        "cm_ugf": [50e6, 43e6, 80e6, 60e6, 28e6],
+        "cm_pm": [84, 85, 53, 82, 87],
+        "cmfb_ugf": [2e6, 1.3e6, 1.3e6, 1.2e6, 1.3e6],
+        "cmfb_pm": [140, 130, 108, 113, 105],
+        "fvf_ugf": [950e6, 947e6, 962e6, 954e6, 956e6],
+        "fvf_pm": [78, 77.5, 78.2, 78.3, 77.7],
+        "m11_headroom": [114, 113, 112, 115, 116],
+        "m12c_headroom": [256, 257, 255, 258, 259],
+    }
+    stems.update(changes)
+    if descending:
+        stems = {stem: list(reversed(values)) for stem, values in stems.items()}
+    return [f"{stem}{state} = {value}" for stem, values in stems.items() for state, value in zip(states, values)]
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_loop_takes_the_lowest_state_in_either_order(tmp_path, descending):
+    done, figures = post(tmp_path, loop_log(descending))
+    assert done.returncode == 0, done.stderr
+    assert figures["pm_deg"] == 66
+    assert figures["cm_pm_deg"] == 53
+    assert figures["fvf_pm_deg"] == 77.5
+    assert figures["cmfb_pm_deg"] == 105
+    assert figures["ugf_mhz"] == 104
+    assert figures["cm_ugf_mhz"] == 28
+    assert figures["m11_headroom_mv"] == 112
+    assert figures["m12c_headroom_mv"] == 255
+    assert figures["cm_error_mv"] == -3.5
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_loop_keeps_the_sign_of_the_largest_common_mode_error(tmp_path, descending):
+    done, figures = post(tmp_path, loop_log(descending, cm_error=[4.0, -3.5, 1.0, 2.0, 0.5]))
+    assert done.returncode == 0, done.stderr
+    assert figures["cm_error_mv"] == 4.0
+
+
+def test_loop_reads_a_phase_past_minus_180_as_a_negative_margin(tmp_path):
+    done, figures = post(tmp_path, loop_log(cm_pm=[84, 85, 350, 82, 87]))
+    assert done.returncode == 0, done.stderr
+    assert figures["cm_pm_deg"] == -10
+
+
+def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
+    done, _ = post(tmp_path, loop_log(cm_error=[0.02, -12.5, 1.0, 2.0, 0.5]))
+    assert done.returncode == 1
+    assert "-12.5 mV" in done.stderr
+
+
+@pytest.mark.parametrize("missing", ["fvf_pm3", "m11_headroom2", "cm_ugf5", "pm1", "cm_error4"])
+def test_loop_fails_on_a_missing_figure(tmp_path, missing):
+    lines = [line for line in loop_log() if not line.startswith(f"{missing} ")]
+    done, _ = post(tmp_path, lines)
+    assert done.returncode == 1
+    assert missing.rstrip("0123456789") in done.stderr
+
+
+def test_loop_fails_on_a_garbled_figure(tmp_path):
+    lines = [line.replace("fvf_pm2 = 77.5", "fvf_pm2 = nan") for line in loop_log()]
+    done, _ = post(tmp_path, lines)
+    assert done.returncode == 1

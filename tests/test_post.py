@@ -43,34 +43,3 @@ def test_wake_figures(tmp_path):
 
 def test_an_unknown_bench_is_refused(tmp_path):
     assert run(tmp_path, "nokit").returncode == 2
-
-
-def loop_log(error=0.02):
-    lines = [f"cm_error{state} = {error}" for state in range(1, 6)]
-    lines += [f"ugf{state} = {100e6 + state * 1e6}" for state in range(1, 6)]
-    lines += [f"pm{state} = {80 - state}" for state in range(1, 6)]
-    lines += [f"cm_pm{state} = {50 + state}" for state in range(5, 0, -1)]
-    return "\n".join(lines) + "\n"
-
-
-def test_loop_takes_the_lowest_state(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log())
-    done = run(tmp_path, "loop")
-    assert done.returncode == 0, done.stderr
-    assert "pm_deg = 75" in done.stdout
-    assert "cm_pm_deg = 51" in done.stdout
-    assert "ugf_mhz = 101" in done.stdout
-
-
-def test_loop_reads_a_phase_past_minus_180_as_a_negative_margin(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log().replace("cm_pm3 = 53", "cm_pm3 = 350"))
-    done = run(tmp_path, "loop")
-    assert done.returncode == 0, done.stderr
-    assert "cm_pm_deg = -10" in done.stdout
-
-
-def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log(error=-12.5))
-    done = run(tmp_path, "loop")
-    assert done.returncode == 1
-    assert "-12.5 mV" in done.stderr

@@ -1,24 +1,19 @@
-CMFB loop gain near 0 dB
-========================
+Common-mode margin of the loop testbench
+========================================
 
 Symptom
 -------
 
-The loop testbench first printed a common-mode margin of 26 to 34 degrees with a crossover of 0.3 to 0.6 MHz, far below the differential crossover of about 110 MHz. Its deck at tt from the CI run of commit 067e71e, run by hand with the loop's magnitude and phase written out (accumulate state, 40 points a decade), showed three 0 dB crossings of the common-mode loop: falling at 0.52 MHz, rising at 12.9 MHz and falling again at 112 MHz. Between 10 and 110 MHz the loop gain stayed within 2 dB of 0 dB, with its phase near -180 degrees.
+The loop testbench printed a common-mode margin of 4.9 to 7.1 degrees over the corners, 5.7 degrees at tt, each in the Ch-across-Cint state, with a common-mode loop gain that stayed within 2 dB of 0 dB from 10 to 110 MHz (loop testbench, schematic, the CI run named in the README's results table). The review of the first cut found that a 5 fC common-mode charge kick on the outputs decays with no ringing at tt, ss and ff, which a loop with 6 degrees of margin cannot do.
 
-Cause of the wrong figure
--------------------------
+Cause
+-----
 
-The servo that holds the CMFB node at its balance (100 MOhm from a source of gain 100, see the note on the loop testbench's operating point) feeds the same node as the CMFB's sense capacitors. It dominates the returned signal below about 2 MHz and hands over to the capacitors above. The first falling crossing, which the testbench read, is that handover, not the CMFB loop's crossover.
+The testbench held four copies of the integrator, one for each probe, on shared frozen control nets and a shared bank_gate. The common-mode current probe injects 1 A into the CMFB node, whose impedance is about 6 kOhm, so in AC its copy swings by kilovolts. Through the switches' gate capacitance and the shared nets that swing reaches the copy that holds the voltage probe, and the voltage ratio read there is pinned near -1. The flat gain near 0 dB was that crosstalk, not the circuit. An earlier version of this note read it as a second common-mode loop through the pMOS pair and Cint and proposed to cut the CMFB's gain well below 1. That cut would have made the wake-up common-mode row worse, because the output common mode 200 ns after release is set by how fast and how completely the switched-capacitor CMFB removes its initial error, and a lower gain leaves more of that error and removes it more slowly.
 
-Fix of the measurement
-----------------------
+Fix
+---
 
-Each margin is now read at the loop's last 0 dB crossing, its crossover, and the post step reads a phase past -180 degrees back as a negative margin. With that, the deck at tt gives common-mode margins of 5.7 to 25 degrees over the five states, the lowest with Ch across Cint, and a common-mode crossover within 5% of the differential one in the accumulate states (signoff sim of the loop testbench at tt, schematic). The differential figures did not change, since that loop crosses 0 dB once.
+The testbench now holds one copy of the circuit and runs the voltage and current injections of each probe as successive AC analyses, with every probe magnitude zero except the one in use. The common-mode loop is broken between the amplifier's outputs and the nets they drive (the CMFB's sense capacitors, Cint and the output switches), where both common-mode paths pass: the CMFB, and the pair's own common-mode transconductance through Cint, which the FVF tail does not reject. The CMFB's own return ratio, broken at its output, is printed as a note.
 
-Cause in the circuit, not fixed yet
------------------------------------
-
-In the same run the summing nodes' common mode moved with the output common mode, within 5 dB of it from 10 kHz to 100 MHz, through Cint, and the gain from the CMFB input (M3c, M4c) to the output common mode was at most 7 dB from 10 to 100 MHz. The reading taken from this is that the amplifier's pMOS pair, whose FVF tail is shared with the M11 shunt at vcmi, acts as a second common-mode loop through Cint as fast as the differential one, so the CMFB loop sees a flat gain near 1 set by a ratio of transconductances rather than a loop that rolls off through 0 dB. That reading is not proven by a separate testbench yet.
-
-Next steps: measure the inner common-mode loop on its own (break at the summing nodes in common mode), then either give the CMFB a gain well below 1 above the inner loop's crossover, so it only sets the DC level, or make it the dominant loop with its own compensation. The row stays in signoff/pending until then. No design attempt has been made on this row yet.
+With that, the loop testbench at tt gives a common-mode margin of 80.5 degrees at a 28 to 80 MHz crossover over the five states, the lowest in the Cint-alone state, and 105 degrees on the CMFB's own return ratio (commit 7348003, schematic). The differential margin is 71.6 degrees, also in the Cint-alone state.
