@@ -53,3 +53,12 @@ mac: all
 halving: all
 	for corner in slow fast; do \
 	  signoff sim runs/halving.toml halving --corner $$corner --samples 0 --out build/halving_$$corner || exit 1; done
+
+# outside CI: each block's own testbench at the crossings of the corners
+CROSSINGS := "ss 1.14 85 typ" "ff 1.14 85 typ" "ss 1.14 0 bcs" "ff 1.26 85 wcs"
+BLOCK_BENCHES := ota_ab bias_gen sc_cmfb tgate cim_cell
+.PHONY: crossings
+crossings: all
+	status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  python3 benches/blocks/corner.py benches/blocks/$${bench}_tb.sp $$corner \
+	    build/crossings/$$(echo $$corner | tr ' ' _) || status=1; done; done; exit $$status

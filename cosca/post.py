@@ -56,41 +56,54 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     return figures
 
 
-def loop(values: dict, vdd: float, folder: Path) -> dict:
-    states = range(1, 6)
+def each_state(values: dict, stem: str) -> list[float]:
+    found = [values.get(f"{stem}{state}") for state in range(1, 6)]
+    if None in found:
+        raise MeasureError(f"the run printed no {stem} for every state")
+    if any(math.isnan(value) or math.isinf(value) for value in found):
+        raise MeasureError(f"{stem}: a value is not a number")
+    return found
 
-    def each(stem):
-        found = [values.get(f"{stem}{state}") for state in states]
-        if None in found:
-            raise MeasureError(f"the run printed no {stem} for every state")
-        if any(math.isnan(value) or math.isinf(value) for value in found):
-            raise MeasureError(f"{stem}: a value is not a number")
-        return found
 
-    def margin(stem):
-        # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
-        # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
-        return min((value + 180) % 360 - 180 for value in each(stem))
+def lowest_margin(values: dict, stem: str) -> float:
+    # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
+    # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
+    return min((value + 180) % 360 - 180 for value in each_state(values, stem))
 
-    errors = each("cm_error")
-    worst = max(errors, key=abs)
+
+def common_mode_error(values: dict) -> float:
+    worst = max(each_state(values, "cm_error"), key=abs)
     if abs(worst) > 10:
         raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
+    return worst
+
+
+def loop(values: dict, vdd: float, folder: Path) -> dict:
+    worst = common_mode_error(values)
     return {
-        "pm_deg": margin("pm"),
-        "cm_pm_deg": margin("cm_pm"),
-        "fvf_pm_deg": margin("fvf_pm"),
-        "cmfb_pm_deg": margin("cmfb_pm"),
-        "ugf_mhz": min(each("ugf")[:2]) / 1e6,
-        "cm_ugf_mhz": min(each("cm_ugf")) / 1e6,
-        "fvf_ugf_mhz": min(each("fvf_ugf")) / 1e6,
-        "m11_headroom_mv": min(each("m11_headroom")),
-        "m12c_headroom_mv": min(each("m12c_headroom")),
+        "pm_deg": lowest_margin(values, "pm"),
+        "cm_pm_deg": lowest_margin(values, "cm_pm"),
+        "fvf_pm_deg": lowest_margin(values, "fvf_pm"),
+        "cmfb_pm_deg": lowest_margin(values, "cmfb_pm"),
+        "ugf_mhz": min(each_state(values, "ugf")[:2]) / 1e6,
+        "cm_ugf_mhz": min(each_state(values, "cm_ugf")) / 1e6,
+        "fvf_ugf_mhz": min(each_state(values, "fvf_ugf")) / 1e6,
+        "m11_headroom_mv": min(each_state(values, "m11_headroom")),
+        "m12c_headroom_mv": min(each_state(values, "m12c_headroom")),
         "cm_error_mv": worst,
     }
 
 
-BENCHES = {"loop": loop, "inl": inl, "settle": settle, "wake": wake, "mac": mac, "mac_long": lambda v, d, f: mac(v, d, f, "mac_long")}
+def core_loop(values: dict, vdd: float, folder: Path) -> dict:
+    worst = common_mode_error(values)
+    return {
+        "pm_deg": lowest_margin(values, "pm"),
+        "ugf_mhz": min(each_state(values, "ugf")[:2]) / 1e6,
+        "cm_error_mv": worst,
+    }
+
+
+BENCHES = {"loop": loop, "core_loop": core_loop, "inl": inl, "settle": settle, "wake": wake, "mac": mac, "mac_long": lambda v, d, f: mac(v, d, f, "mac_long")}
 
 
 def main(argv: list[str]) -> int:

@@ -125,7 +125,8 @@ module cosca_seq (
   assign first_plane      = (plane_index_next == 2'd0);
   assign early            = (t <= 4'd5);
   assign accumulate       = (t >= 4'd7) && (t <= 4'd14);
-  assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd7);
+  // cm_init holds until vcmo and vbn, which the cmfb samples, have settled (about 35 ns after release)
+  assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd11);
   assign wake_alternate   = (s == WAKE) && !wake_cm_init;
   assign odd              = tick[0] ^ 1'b1;
 
@@ -190,8 +191,14 @@ module cosca_seq (
       default: ;
     endcase
 
-    if (s != WAKE && t <= 4'd6)                cm1_d = 1'b1;
-    if (s != WAKE && t >= 4'd8 && t <= 4'd14)  cm2_d = 1'b1;
+    // the reset period refreshes at the tick rate, as the wake-up does, so the cmfb has settled before each plane
+    if (s == RESET) begin
+      cm1_d = (t <= 4'd14) && !odd;
+      cm2_d = (t <= 4'd14) && odd;
+    end else if (s != WAKE) begin
+      cm1_d = (t <= 4'd6);
+      cm2_d = (t >= 4'd8) && (t <= 4'd14);
+    end
   end
 
   // registered controls

@@ -143,3 +143,36 @@ def test_loop_fails_on_a_garbled_figure(tmp_path):
     lines = [line.replace("fvf_pm2 = 77.5", "fvf_pm2 = nan") for line in loop_log()]
     done, _ = post(tmp_path, lines)
     assert done.returncode == 1
+
+
+def core_log(descending=False, margins=(76, 73, 62, 60, 77)):
+    states = list(range(5, 0, -1)) if descending else list(range(1, 6))
+    stems = {"cm_error": [0.46, 0.46, -0.9, 0.47, 0.47], "ugf": [216e6, 247e6, 382e6, 398e6, 174e6], "pm": list(margins)}
+    if descending:
+        stems = {stem: list(reversed(values)) for stem, values in stems.items()}
+    return [f"{stem}{state} = {value}" for stem, values in stems.items() for state, value in zip(states, values)]
+
+
+def post_core(folder, lines):
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, "-m", "cosca.post", "core_loop"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_core_loop_takes_the_lowest_state_in_either_order(tmp_path, descending):
+    done, figures = post_core(tmp_path, core_log(descending))
+    assert done.returncode == 0, done.stderr
+    assert figures["pm_deg"] == 60
+    assert figures["ugf_mhz"] == 216
+    assert figures["cm_error_mv"] == -0.9
+
+
+def test_core_loop_fails_on_a_missing_state(tmp_path):
+    lines = [line for line in core_log() if not line.startswith("pm4 ")]
+    done, _ = post_core(tmp_path, lines)
+    assert done.returncode == 1
+    assert "pm" in done.stderr

@@ -76,7 +76,8 @@ foreach k 1 2 3 4 5
 end
 
 * wake-up: last exit from a 0.1% band about the settled level
-foreach node vbn vbnc vbpc v1 v2 v3 v4 v5
+meas tran final_vtail avg v(vtail) from=380n to=390n
+foreach node vbn vbnc vbpc v1 v2 v3 v4 v5 vtail
   let err = abs(v($node)-final_{$node})
   let band = 1e-3*final_{$node}
   meas tran t_exit when err=band cross=last from=100n to=390n
@@ -97,6 +98,10 @@ echo "kick_v2_peak_mv = $&kick_v2_peak_mv"
 meas tran t_exit2 when err2=2m cross=last from=401n to=600n
 let kick_v2_ns = t_exit2*1e9-401.1
 echo "kick_v2_ns = $&kick_v2_ns"
+let err_tail = abs(v(vtail)-v2_before)
+meas tran kick_tail_peak max err_tail from=401n to=600n
+let kick_vtail_peak_mv = kick_tail_peak*1000
+echo "kick_vtail_peak_mv = $&kick_vtail_peak_mv"
 meas tran v4_before avg v(v4) from=595n to=600n
 let err4 = abs(v(v4)-v4_before)
 meas tran kick4_peak max err4 from=601n to=800n

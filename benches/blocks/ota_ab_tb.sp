@@ -91,6 +91,28 @@ else
   echo "i_ota_ua: pass (300 max)"
 end
 
+* pair split and headroom of the saturated devices
+let i_m1_ua = abs(@n.xota.xm1.nsg13_lv_pmos[ids])*1e6
+let i_m1a_ua = abs(@n.xota.xm1a.nsg13_lv_pmos[ids])*1e6
+let i_m11_ua = abs(@n.xota.xm11.nsg13_lv_pmos[ids])*1e6
+let i_m13_ua = abs(@n.xota.xm13.nsg13_lv_pmos[ids])*1e6
+let pair_split_pct = (i_m1_ua/i_m1a_ua-1)*100
+echo "i_m1_ua = $&i_m1_ua"
+echo "i_m1a_ua = $&i_m1a_ua"
+echo "pair_split_pct = $&pair_split_pct"
+echo "i_m11_ua = $&i_m11_ua"
+echo "i_m13_ua = $&i_m13_ua"
+foreach device m11 m13 m1 m1a m7 m8 m9 m10
+  let vds = abs(@n.xota.x{$device}.nsg13_lv_pmos[vds])
+  let headroom_mv = (vds-abs(@n.xota.x{$device}.nsg13_lv_pmos[vdss]))*1000
+  echo "headroom_{$device}_mv = $&headroom_mv"
+end
+foreach device m12 m12c m3 m4 m5 m6
+  let vds = abs(@n.xota.x{$device}.nsg13_lv_nmos[vds])
+  let headroom_mv = (vds-abs(@n.xota.x{$device}.nsg13_lv_nmos[vdss]))*1000
+  echo "headroom_{$device}_mv = $&headroom_mv"
+end
+
 * dc gain over the output swing
 dc vstim -4m 4m 10u
 let vod = v(outp)-v(outn)
@@ -106,6 +128,25 @@ end
 if gain_n_db < gain_low
   let gain_low = gain_n_db
 end
+echo "gain_0_db = $&gain_0_db"
+echo "gain_low_db = $&gain_low"
+
+* headroom of the output devices at the top of each output's swing
+meas dc vstim_p find v(stim) when vod=0.4
+let top = vstim_p
+alter vstim dc=$&top
+op
+foreach device m8 m10
+  let vds = abs(@n.xota.x{$device}.nsg13_lv_pmos[vds])
+  let headroom_mv = (vds-abs(@n.xota.x{$device}.nsg13_lv_pmos[vdss]))*1000
+  echo "top_headroom_{$device}_mv = $&headroom_mv"
+end
+foreach device m5 m3
+  let vds = abs(@n.xota.x{$device}.nsg13_lv_nmos[vds])
+  let headroom_mv = (vds-abs(@n.xota.x{$device}.nsg13_lv_nmos[vdss]))*1000
+  echo "bottom_headroom_{$device}_mv = $&headroom_mv"
+end
+alter vstim dc=0
 if gain_low < 60
   let fails = fails + 1
   echo "gain_db: FAIL (60 min)"

@@ -15,8 +15,8 @@ def segment(name, top, bottom, length, note):
     return resistor(name, top, bottom, ladder["width"], length, note)
 
 
-def decoupling(name, tap, note):
-    return capacitor(name, tap, "vss", ladder["decoupling"], ladder["decoupling"], note)
+def decoupling(name, tap, note, side=ladder["decoupling"]):
+    return capacitor(name, tap, "vss", side, side, note)
 
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "iref"), ("ipin", "pd"), ("opin", "vbn"), ("opin", "vbnc"),
@@ -45,24 +45,24 @@ groups = [
     ("ladder", [
         mos("ladder_switch", "p", "ladder_top", "pd", "vdd", "vdd", "ladder_switch", "Ron about 20 Ohm"),
         segment("top", "ladder_top", "v5", ladder["top_length"], "segment less switch Ron"),
-        segment("5", "v5", "v4", ladder["length"], "2 kOhm, 100 uA ladder"),
-        segment("4", "v4", "v3", ladder["length"], "2 kOhm"),
-        segment("3", "v3", "v2", ladder["length"], "2 kOhm"),
-        segment("2", "v2", "v1", ladder["length"], "2 kOhm"),
-        segment("1", "v1", "vss", ladder["length"], "2 kOhm"),
+        segment("5", "v5", "v4", ladder["length"], "1.8 kOhm, 110 uA ladder"),
+        segment("4", "v4", "v3", ladder["length"], "1.8 kOhm"),
+        segment("3", "v3", "v2", ladder["length"], "1.8 kOhm"),
+        segment("2", "v2", "v1", ladder["length"], "1.8 kOhm"),
+        segment("1", "v1", "vss", ladder["length"], "1.8 kOhm"),
     ]),
     ("tap decoupling", [
-        decoupling("1", "v1", "0.35 pF, faster kick recovery"),
-        decoupling("2", "v2", "0.35 pF"),
-        decoupling("3", "v3", "0.35 pF"),
-        decoupling("4", "v4", "0.35 pF"),
-        decoupling("5", "v5", "0.35 pF"),
+        decoupling("1", "v1", "0.22 pF, faster kick recovery"),
+        decoupling("2", "v2", "0.22 pF"),
+        decoupling("3", "v3", "1 pF, vcmo for the cmfb refresh", ladder["vcmo_decoupling"]),
+        decoupling("4", "v4", "0.22 pF"),
+        decoupling("5", "v5", "0.22 pF"),
     ]),
     ("tail reference", [
         resistor("tail", "v2", "vtail", sizes["tail_filter"]["width"], sizes["tail_filter"]["length"],
-                 "20 kOhm from the VDD/3 tap"),
+                 "40 kOhm from the VDD/3 tap"),
         capacitor("tail", "vtail", "vss", sizes["tail_filter"]["decoupling"], sizes["tail_filter"]["decoupling"],
-                  "0.3 pF, 6 ns, keeps tap kicks off M11"),
+                  "0.15 pF, 6 ns, keeps tap kicks off M11"),
     ]),
     ("power-down", [
         mos("inv_p", "p", "pd_b", "pd", "vdd", "vdd", "inverter_p", "minimum"),

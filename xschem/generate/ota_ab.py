@@ -16,17 +16,17 @@ ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), (
 
 groups = [
     ("input pair", [
-        mos("1", "p", "fold1", "inp", "tail", "tail", "input_pair", "gm/Id 14 at Ia, L for ro"),
+        mos("1", "p", "fold1", "inp", "tail", "tail", "input_pair", "Ia = I12, 15 uA"),
         mos("1a", "p", "nmirror_p", "inp", "tail", "tail", "input_pair", "same as M1"),
         mos("2", "p", "fold2", "inn", "tail", "tail", "input_pair", "same as M1"),
         mos("2a", "p", "nmirror_n", "inn", "tail", "tail", "input_pair", "same as M1"),
     ]),
     ("fvf tail", [
         mos("11", "p", "fvf_drive", "vtail", "tail", "tail", "input_pair", "M1 density, Ia = I12"),
-        mos("12c", "n", "fvf_drive", "vbnc", "tail_sink", "vss", "sink_cascode", "matches M3c drain level"),
-        mos("12", "n", "tail_sink", "vbn", "vss", "vss", "sink", "3 bias units, 15 uA"),
-        mos("13", "p", "tail", "fvf_gate", "shunt_source", "vdd", "shunt", "4 Ia + I12 at Vsg 0.5"),
-        mos("tail_switch", "p", "shunt_source", "pd", "vdd", "vdd", "tail_switch", "about 10 mV drop at 45 uA"),
+        mos("12c", "n", "fvf_drive", "vbn", "tail_sink", "vss", "sink_cascode", "self-cascode on vbn, low fvf_drive at ss"),
+        mos("12", "n", "tail_sink", "vbn", "vss", "vss", "sink", "as 12u/2u with M12c, 15 uA"),
+        mos("13", "p", "tail", "fvf_gate", "shunt_source", "vdd", "shunt", "4 Ia + I12, narrow for Vsg, M11 at ff"),
+        mos("tail_switch", "p", "shunt_source", "pd", "vdd", "vdd", "tail_switch", "small drop at 75 uA"),
     ]),
     ("nmos mirror, inp side", [
         mos("6a", "n", "nmirror_p", "vbnc", "mid4a", "vss", "n_cascode", "wide-swing cascode"),
@@ -69,8 +69,8 @@ groups = [
         mos("off_pp", "p", "pmirror_p", "pd_b", "vdd", "vdd", "off_p", "small, light load"),
     ]),
     ("load compensation", [
-        capacitor("comp_p", "outp", "vss", sizes["compensation"], sizes["compensation"], "sets Cint-alone crossover"),
-        capacitor("comp_n", "outn", "vss", sizes["compensation"], sizes["compensation"], "sets Cint-alone crossover"),
+        capacitor("comp_p", "outp", "vss", sizes["compensation"], sizes["compensation"], "0.3 pF, Cint-alone margin"),
+        capacitor("comp_n", "outn", "vss", sizes["compensation"], sizes["compensation"], "0.3 pF, Cint-alone margin"),
     ]),
 ]
 

@@ -69,33 +69,33 @@ note(280, -760, "series pMOS 2u for a 100 ps edge")
 nor("MG1", 1320, -820, "cm2_late", "refresh_b", "refresh", "refresh_gate_mid",
     "early cm1 phase, held\nuntil cm2 switches open")
 inverter("MI2", 720, -820, "refresh", "refresh_late_b", 0.5, 1, "late cm1 phase")
-inverter("MI3", 920, -820, "refresh_late_b", "refresh_late", 1, 2, "drives 4u of nMOS gate")
+inverter("MI3", 920, -820, "refresh_late_b", "refresh_late", 1.5, 3, "drives 6u of nMOS gate")
 inverter("MI4", 520, -620, "cm2", "cm2_b", 0.5, 1, "input buffer")
 nor("MG2", 1800, -820, "refresh_late", "cm2_b", "cm2_early", "cm2_gate_mid",
     "early cm2 phase, held\nuntil cm1 switches open")
 inverter("MI6", 920, -620, "cm2_early", "cm2_late_b", 0.5, 1, "late cm2 phase")
-inverter("MI8", 1120, -620, "cm2_late_b", "cm2_late", 1, 2, "drives 4u of nMOS gate")
+inverter("MI8", 1120, -620, "cm2_late_b", "cm2_late", 1.5, 3, "drives 6u of nMOS gate")
 inverter("MI7", 1120, -820, "cm_init", "cm_init_b", 0.5, 1, "one 2u pMOS gate")
 
 note(200, -500, "sense caps", 0.3)
-cap("Ccp", 240, -420, "vcmfb", "outp", 5.3, "43 fF, 1.4x Cs, 100 fF load budget\nbottom plate on the output")
-cap("Ccn", 540, -420, "vcmfb", "outn", 5.3, "43 fF")
+cap("Ccp", 240, -420, "vcmfb", "outp", 4.4, "30 fF, 130 fF load with Cs\nbottom plate on the output")
+cap("Ccn", 540, -420, "vcmfb", "outn", 4.4, "30 fF")
 note(200, -340, "refresh caps", 0.3)
-cap("Csp", 240, -260, "plus_vcmfb_side", "plus_output_side", 4.4, "30 fF, 73 fF on each output with Cc")
-cap("Csn", 540, -260, "minus_vcmfb_side", "minus_output_side", 4.4, "30 fF")
+cap("Csp", 240, -260, "plus_vcmfb_side", "plus_output_side", 8, "100 fF, about half the vcmfb\ncharge moves per refresh")
+cap("Csn", 540, -260, "minus_vcmfb_side", "minus_output_side", 8, "100 fF")
 
 note(200, -150, "refresh switches", 0.3)
-tgate("MS1p", 220, -60, "plus_output_side", "vcmo", "refresh_late", "refresh_late_b", 2,
-      "at VDD/2, about 14k at ss,\n0.4 ns with Cs")
-tgate("MS2p", 420, -60, "plus_vcmfb_side", "vbias_local", "refresh", "refresh_late_b", 1,
-      "near vbias, 13k at ss,\nmatches MS4")
-tgate("MS3p", 620, -60, "plus_output_side", "outp", "cm2_late", "cm2_late_b", 2,
-      "output swing, about 14k at ss;\n2u moves the wake-up cm\nstep, see the wake bench")
-tgate("MS4p", 820, -60, "plus_vcmfb_side", "vcmfb", "cm2_early", "cm2_late_b", 1, "near vbias")
-tgate("MS1n", 220, 200, "minus_output_side", "vcmo", "refresh_late", "refresh_late_b", 2, "at VDD/2")
-tgate("MS2n", 420, 200, "minus_vcmfb_side", "vbias_local", "refresh", "refresh_late_b", 1, "near vbias")
-tgate("MS3n", 620, 200, "minus_output_side", "outn", "cm2_late", "cm2_late_b", 2, "output swing")
-tgate("MS4n", 820, 200, "minus_vcmfb_side", "vcmfb", "cm2_early", "cm2_late_b", 1, "near vbias")
+tgate("MS1p", 220, -60, "plus_output_side", "vcmo", "refresh_late", "refresh_late_b", 3,
+      "at VDD/2, about 9k at ss,\n0.9 ns with Cs")
+tgate("MS2p", 420, -60, "plus_vcmfb_side", "vbias_local", "refresh", "refresh_late_b", 1.5,
+      "near vbias, 9k at ss,\nmatches MS4")
+tgate("MS3p", 620, -60, "plus_output_side", "outp", "cm2_late", "cm2_late_b", 3,
+      "output swing, about 9k at ss")
+tgate("MS4p", 820, -60, "plus_vcmfb_side", "vcmfb", "cm2_early", "cm2_late_b", 1.5, "near vbias")
+tgate("MS1n", 220, 200, "minus_output_side", "vcmo", "refresh_late", "refresh_late_b", 3, "at VDD/2")
+tgate("MS2n", 420, 200, "minus_vcmfb_side", "vbias_local", "refresh", "refresh_late_b", 1.5, "near vbias")
+tgate("MS3n", 620, 200, "minus_output_side", "outn", "cm2_late", "cm2_late_b", 3, "output swing")
+tgate("MS4n", 820, 200, "minus_vcmfb_side", "vcmfb", "cm2_early", "cm2_late_b", 1.5, "near vbias")
 
 note(1000, -500, "local bias node", 0.3)
 note(1000, -470, "The refresh switches take vbias through 10k and 50 fF, so their injection\n"
