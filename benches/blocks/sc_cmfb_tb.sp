@@ -24,13 +24,13 @@ vbias_source bias_source 0 0.42
 rbias bias_source vbias 5k
 cbias vbias 0 200f
 
-* sequencer outputs through 1 kOhm: cm_init for 8 ticks, 12 wake-up refreshes, then one per 16 ticks
-vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {8*tick-edge} 1 1)
+* sequencer outputs through 1 kOhm: cm_init for 12 ticks, 10 wake-up refreshes, then one per 16 ticks
+vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {12*tick-edge} 1 1)
 rinit init_source cm_init 1k
-vcm1_wake cm1_wake 0 pulse(0 {high} {8*tick} {edge} {edge} {tick-edge} {2*tick} 12)
+vcm1_wake cm1_wake 0 pulse(0 {high} {12*tick} {edge} {edge} {tick-edge} {2*tick} 10)
 vcm1_run cm1_source cm1_wake pulse(0 {high} {32*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm1 cm1_source cm1 1k
-vcm2_wake cm2_wake 0 pulse(0 {high} {9*tick} {edge} {edge} {tick-edge} {2*tick} 12)
+vcm2_wake cm2_wake 0 pulse(0 {high} {13*tick} {edge} {edge} {tick-edge} {2*tick} 10)
 vcm2_run cm2_source cm2_wake pulse(0 {high} {40*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm2 cm2_source cm2 1k
 

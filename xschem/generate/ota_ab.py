@@ -69,8 +69,8 @@ groups = [
         mos("off_pp", "p", "pmirror_p", "pd_b", "vdd", "vdd", "off_p", "small, light load"),
     ]),
     ("load compensation", [
-        capacitor("comp_p", "outp", "vss", sizes["compensation"], sizes["compensation"], "0.3 pF, Cint-alone margin"),
-        capacitor("comp_n", "outn", "vss", sizes["compensation"], sizes["compensation"], "0.3 pF, Cint-alone margin"),
+        capacitor("comp_p", "outp", "vss", sizes["compensation"], sizes["compensation"], "0.4 pF, margin with Ch across Cint"),
+        capacitor("comp_n", "outn", "vss", sizes["compensation"], sizes["compensation"], "0.4 pF, margin with Ch across Cint"),
     ]),
 ]
 

@@ -1,0 +1,60 @@
+CMFB wake-up
+============
+
+Design
+------
+
+After pd is released the sequencer holds cm_init for the first 12 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 at the tick rate for the other 20 ticks, and again through the reset period of every conversion. The plane and hold periods refresh once each. Each refresh moves about half of the sense capacitors' error (Cs of 100 fF against Cc of 30 fF and about 130 fF of M3c and M4c gate on the CMFB node), so the 18 or so refreshes between the end of cm_init and the reading at 200 ns leave a negligible part of the error that cm_init starts with.
+
+Symptom
+-------
+
+The output common mode 200 ns after pd release differed from its steady value by 0.13% at fs and 0.30% at fast against 0.1% (wake testbench, schematic, the CI run named in the README's results table). cm_init ended about 25 ns after release, while the references settle in up to 80 ns, so the first refreshes sampled unsettled references.
+
+Cause
+-----
+
+Three effects add up. The CMFB samples only vcmo and vbn, which settle to 0.1% within about 30 ns of release, but the refreshes made while they move leave their error behind. With cm_init asserted, the CMFB node sits at vbn and the output common mode sits wherever the amplifier's open-loop balance puts it (0.25 V at fs in the wake testbench), so the refreshes start from an error of several hundred mV. And the common mode that the tick-rate refreshes of the wake-up settle to differs by about 10 mV from the one that the once-a-period refreshes of a conversion settle to, and three of those before the reading removed only part of the difference.
+
+Attempts
+--------
+
+Every attempt includes the amplifier and bias changes of the notes on the FVF tail and the ladder. Each row is the wake testbench at fast and fs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - fast
+     - fs
+   * - 1
+     - cm_init for 24 ticks, then 8 ticks of refresh; Cc 43 to 30 fF, Cs 30 to 45 fF; M3c and M4c at 0.5 um
+     - 0.224%
+     - 0.0079%
+   * - 2
+     - as 1, with M3c and M4c back at 1 um, because at 0.5 um their balance moved the common mode 28 to 43 mV above vcmo
+     - 0.780%
+     - 1.63%
+   * - 3
+     - cm_init for 12 ticks; Cs 100 fF with wider refresh switches
+     - 0.364%
+     - 0.306%
+   * - 4
+     - as 3, the local bias resistor 10 to 2 kOhm
+     - 0.358%
+     - 0.339%
+   * - 5
+     - as 3, cm_init for 24 ticks
+     - 0.226%
+     - 0.807%
+   * - 6
+     - as 3, 1 pF on the vcmo tap
+     - 0.357%
+     - 0.270%
+   * - 7
+     - as 6, the reset period refreshes at the tick rate
+     - 0.055%
+     - 0.093%
+
+Attempt 2 showed that the refresh ratio sets the result once the larger M3c gates load the CMFB node, and attempt 4 ruled out the local bias node. Attempt 7 is kept. The margin at fs is small, and the remaining error is the difference between the two refresh rates' settling points.
