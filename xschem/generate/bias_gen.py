@@ -15,8 +15,8 @@ def segment(name, top, bottom, length, note):
     return resistor(name, top, bottom, ladder["width"], length, note)
 
 
-def decoupling(name, tap, note, side=ladder["decoupling"]):
-    return capacitor(name, tap, "vss", side, side, note)
+def decoupling(name, tap, note):
+    return capacitor(name, tap, "vss", ladder["decoupling"], ladder["decoupling"], note)
 
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "iref"), ("ipin", "pd"), ("opin", "vbn"), ("opin", "vbnc"),
@@ -54,7 +54,7 @@ groups = [
     ("tap decoupling", [
         decoupling("1", "v1", "0.22 pF, faster kick recovery"),
         decoupling("2", "v2", "0.22 pF"),
-        decoupling("3", "v3", "1 pF, vcmo for the cmfb refresh", ladder["vcmo_decoupling"]),
+        decoupling("3", "v3", "0.22 pF"),
         decoupling("4", "v4", "0.22 pF"),
         decoupling("5", "v5", "0.22 pF"),
     ]),
