@@ -1,5 +1,6 @@
 """Prints the figures of one column testbench run: python3 -m cosca.post BENCH."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -78,25 +79,49 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     return figures
 
 
-def loop(values: dict, vdd: float, folder: Path) -> dict:
-    states = range(1, 6)
-    errors = [values.get(f"cm_error{state}") for state in states]
-    if None in errors:
-        raise MeasureError("the run printed no operating point for every state")
-    worst = max(errors, key=abs)
-    if abs(worst) > 10:
-        raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
-    margins = [values.get(f"pm{state}") for state in states] + [values.get(f"cm_pm{state}") for state in states]
-    crossings = [values.get(f"ugf{state}") for state in states]
-    if None in margins or None in crossings:
-        raise MeasureError("a state printed no crossover or margin")
+def each_state(values: dict, stem: str) -> list[float]:
+    found = [values.get(f"{stem}{state}") for state in range(1, 6)]
+    if None in found:
+        raise MeasureError(f"the run printed no {stem} for every state")
+    if any(math.isnan(value) or math.isinf(value) for value in found):
+        raise MeasureError(f"{stem}: a value is not a number")
+    return found
+
+
+def lowest_margin(values: dict, stem: str) -> float:
     # the testbench prints 180 degrees plus the loop phase, which ngspice wraps into (-180, 180];
     # a margin is read back into (-180, 180], so a loop past -180 degrees gives a negative margin
-    margins = [(margin + 180) % 360 - 180 for margin in margins]
+    return min((value + 180) % 360 - 180 for value in each_state(values, stem))
+
+
+def common_mode_error(values: dict) -> float:
+    worst = max(each_state(values, "cm_error"), key=abs)
+    if abs(worst) > 10:
+        raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
+    return worst
+
+
+def loop(values: dict, vdd: float, folder: Path) -> dict:
+    worst = common_mode_error(values)
     return {
-        "pm_deg": min(margins[:5]),
-        "cm_pm_deg": min(margins[5:]),
-        "ugf_mhz": min(crossings[:2]) / 1e6,
+        "pm_deg": lowest_margin(values, "pm"),
+        "cm_pm_deg": lowest_margin(values, "cm_pm"),
+        "fvf_pm_deg": lowest_margin(values, "fvf_pm"),
+        "cmfb_pm_deg": lowest_margin(values, "cmfb_pm"),
+        "ugf_mhz": min(each_state(values, "ugf")[:2]) / 1e6,
+        "cm_ugf_mhz": min(each_state(values, "cm_ugf")) / 1e6,
+        "fvf_ugf_mhz": min(each_state(values, "fvf_ugf")) / 1e6,
+        "m11_headroom_mv": min(each_state(values, "m11_headroom")),
+        "m12c_headroom_mv": min(each_state(values, "m12c_headroom")),
+        "cm_error_mv": worst,
+    }
+
+
+def core_loop(values: dict, vdd: float, folder: Path) -> dict:
+    worst = common_mode_error(values)
+    return {
+        "pm_deg": lowest_margin(values, "pm"),
+        "ugf_mhz": min(each_state(values, "ugf")[:2]) / 1e6,
         "cm_error_mv": worst,
     }
 
@@ -107,6 +132,7 @@ def sequencer_header(values: dict, vdd: float, folder: Path) -> dict:
 
 BENCHES = {
     "loop": loop,
+    "core_loop": core_loop,
     "inl": inl,
     "settle": settle,
     "wake": wake,

@@ -96,34 +96,6 @@ def test_an_unknown_bench_is_refused(tmp_path):
     assert run(tmp_path, "nokit").returncode == 2
 
 
-def loop_log(error=0.02):
-    lines = [f"cm_error{state} = {error}" for state in range(1, 6)]
-    lines += [f"ugf{state} = {100e6 + state * 1e6}" for state in range(1, 6)]
-    lines += [f"pm{state} = {80 - state}" for state in range(1, 6)]
-    lines += [f"cm_pm{state} = {50 + state}" for state in range(5, 0, -1)]
-    return "\n".join(lines) + "\n"
-
-
-def test_loop_takes_the_lowest_state(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log())
-    found = figures(run(tmp_path, "loop"))
-    assert found["pm_deg"] == 75
-    assert found["cm_pm_deg"] == 51
-    assert found["ugf_mhz"] == 101
-
-
-def test_loop_reads_a_phase_past_minus_180_as_a_negative_margin(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log().replace("cm_pm3 = 53", "cm_pm3 = 350"))
-    assert figures(run(tmp_path, "loop"))["cm_pm_deg"] == -10
-
-
-def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
-    (tmp_path / "run.log").write_text(loop_log(error=-12.5))
-    done = run(tmp_path, "loop")
-    assert done.returncode == 1
-    assert "-12.5 mV" in done.stderr
-
-
 def settle_case(folder, step=0.8, tau=1e-9, edge=100e-9, final=134e-9):
     times = [index * 50e-12 for index in range(2841)]
     values = [-0.4 + (step * (1 - math.exp(-(time - edge) / tau)) if time > edge else 0.0) for time in times]

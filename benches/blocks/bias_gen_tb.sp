@@ -23,10 +23,10 @@ xmout iref gref vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.
 vpd pd_drive 0 pwl(0 {vsup} 100n {vsup} 100.1n 0)
 rpd pd_drive pd 1k
 
-xbias vdd_bias vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 bias_gen
+xbias vdd_bias vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 vtail bias_gen
 
 * load: the ota, with a bench-only common-mode loop standing in for the cmfb
-xota vdd vss v2 v2 outp outn vcmfb v2 vbn vbnc vbpc pd ota_ab
+xota vdd vss v2 v2 outp outn vcmfb vtail vbn vbnc vbpc pd fvf fvf ota_ab
 bcm vcmfb 0 v=v(vbn)+((v(outp)+v(outn))/2-v(v3))
 xclp outp vss cap_cmim w=9.95u l=9.95u m=1
 xcln outn vss cap_cmim w=9.95u l=9.95u m=1
@@ -76,7 +76,8 @@ foreach k 1 2 3 4 5
 end
 
 * wake-up: last exit from a 0.1% band about the settled level
-foreach node vbn vbnc vbpc v1 v2 v3 v4 v5
+meas tran final_vtail avg v(vtail) from=380n to=390n
+foreach node vbn vbnc vbpc v1 v2 v3 v4 v5 vtail
   let err = abs(v($node)-final_{$node})
   let band = 1e-3*final_{$node}
   meas tran t_exit when err=band cross=last from=100n to=390n
@@ -97,6 +98,10 @@ echo "kick_v2_peak_mv = $&kick_v2_peak_mv"
 meas tran t_exit2 when err2=2m cross=last from=401n to=600n
 let kick_v2_ns = t_exit2*1e9-401.1
 echo "kick_v2_ns = $&kick_v2_ns"
+let err_tail = abs(v(vtail)-v2_before)
+meas tran kick_tail_peak max err_tail from=401n to=600n
+let kick_vtail_peak_mv = kick_tail_peak*1000
+echo "kick_vtail_peak_mv = $&kick_vtail_peak_mv"
 meas tran v4_before avg v(v4) from=595n to=600n
 let err4 = abs(v(v4)-v4_before)
 meas tran kick4_peak max err4 from=601n to=800n
