@@ -53,3 +53,23 @@ mac: all
 halving: all
 	for corner in slow fast; do \
 	  signoff sim runs/halving.toml halving --corner $$corner --samples 0 --out build/halving_$$corner || exit 1; done
+
+# drawn core: Magic draws it, a KLayout step adds EXTBlock, make joins its schematic for LVS
+PYTHON_EXE ?= python3
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice
+
+build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/finish_gds.py
+	@rm -rf build/layout/magic && mkdir -p build/layout/magic
+	cd build/layout/magic && LAYOUT_GDS=../ota_core_open.magic.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core_open.tcl >../magic.log 2>&1 </dev/null
+	@grep -q '^layout: ota_core_open' build/layout/magic.log || { grep '^layout:' build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/ota_core_open.magic.gds $@
+
+build/layout/ota_core_open.spice: spice/ota_core.spice build/netlist/ota_ab.spice build/netlist/sc_cmfb.spice build/netlist/bias_gen.spice
+	@mkdir -p build/layout
+	{ echo "* ota_core_open with its leaves, joined by make; the estimated wire loads are left out"; \
+	  cat build/netlist/ota_ab.spice build/netlist/sc_cmfb.spice build/netlist/bias_gen.spice; \
+	  sed -n '/^\.subckt ota_core_open /,/^\.ends/p' spice/ota_core.spice | grep -v '^cw_'; } >$@
+	@grep -q '^\.subckt ota_core_open ' $@ || { echo "no ota_core_open in spice/ota_core.spice"; exit 1; }

@@ -1,7 +1,7 @@
 # ota_core_open: ota_ab, sc_cmfb and bias_gen drawn in rows of kit devices
 # run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota_core_open.tcl <gds out>
 
-# sizes: total width, length, fingers (um); resistors width, length; capacitors side
+# sizes in um: MOS total width, length, fingers; resistor width, length, series segments; capacitor side
 array set size {
     a_M1 {4 0.2 2}  a_M1a {4 0.2 2}  a_M2 {4 0.2 2}  a_M2a {4 0.2 2}  a_M11 {4 0.2 2}
     a_M12c {2 0.3 2}  a_M12 {3 1 2}  a_M13 {4 0.13 4}  a_Mtail_switch {8 0.13 4}
@@ -35,6 +35,7 @@ array set size {
     b_Mladder_switch {40 0.13 8}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
     b_Rtop {2 14.77}  b_R5 {2 15.16}  b_R4 {2 15.16}  b_R3 {2 15.16}  b_R2 {2 15.16}  b_R1 {2 15.16}
     b_C1 15  b_C2 15  b_C3 15  b_C4 15  b_C5 15
+    b_Rtail {0.5 38 2}  b_Ctail 14
 }
 
 # connections: MOS drain gate source, resistor and capacitor first and second terminal
@@ -76,6 +77,7 @@ array set net {
     b_Mnc_top {vbnc vbnc b_ncm}  b_Mnc_bottom {b_ncm vbnc vss}  b_Moff_vbnc {vbnc pd vss}
     b_Mladder_switch {b_top pd vdd}
     b_Rtop {b_top v5}  b_R5 {v5 v4}  b_R4 {v4 v3}  b_R3 {v3 v2}  b_R2 {v2 v1}  b_R1 {v1 vss}
+    b_Rtail {v2 vtail}  b_Ctail {vtail vss}
     b_C1 {v1 vss}  b_C2 {v2 vss}  b_C3 {v3 vss}  b_C4 {v4 vss}  b_C5 {v5 vss}
     b_Minv_p {b_pdb pd vdd}  b_Minv_n {b_pdb pd vss}
 }
@@ -102,8 +104,8 @@ set rows {
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch}}
     {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
-    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 c_Rb}}
-    {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n b_C1 b_C2 b_C3 b_C4 b_C5}}
+    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb ~b_Rtail b_Rtail b_Rtail ~b_Rtail}}
+    {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n b_C1 b_C2 b_C3 b_C4 b_C5 b_Ctail}}
 }
 
 set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
@@ -186,12 +188,21 @@ proc tie_strip {kind netname x1 x2 y} {
     stub $netname metal2 [expr {$x1 + 0.3}] [expr {$ymid + 0.15}] down
 }
 
-proc unit_nets {unit body} {
-    global net
+# a resistor of several segments is drawn as that many units in series
+proc unit_nets {unit body {occurrence 1}} {
+    global net size
     if {[string match ~* $unit]} {
         return [list $body $body $body]
     }
-    return $net($unit)
+    set nets $net($unit)
+    if {[llength $nets] == 2 && [llength $size($unit)] == 3} {
+        set segments [lindex $size($unit) 2]
+        lassign $nets first second
+        if {$occurrence > 1} {set first ${unit}_[expr {$occurrence - 1}]}
+        if {$occurrence < $segments} {set second ${unit}_$occurrence}
+        set nets [list $first $second]
+    }
+    return $nets
 }
 
 # channel nets: terminals of the row above come down, gates and resistor tops of the row below go up
@@ -201,11 +212,14 @@ for {set index 0} {$index <= $row_count} {incr index} {
     set up($index) {}
 }
 set index 0
+array set seen {}
 foreach row $rows {
     lassign $row kind body units
     lappend down($index) $body
     foreach unit $units {
-        set nets [unit_nets $unit $body]
+        if {![info exists seen($unit)]} {set seen($unit) 0}
+        incr seen($unit)
+        set nets [unit_nets $unit $body $seen($unit)]
         switch $kind {
             n - p { lappend down($index) [lindex $nets 0] [lindex $nets 2]
                     lappend up([expr {$index + 1}]) [lindex $nets 1] }
@@ -273,7 +287,7 @@ for {set index 0} {$index <= $row_count} {incr index} {
             if {![info exists used($device)]} {set used($device) 0}
             incr used($device)
         }
-        set nets [unit_nets $unit $body]
+        set nets [unit_nets $unit $body [expr {$dummy ? 1 : $used($device)}]]
         switch $kind {
             n - p {
                 lassign $size($device) width length fingers
@@ -297,7 +311,8 @@ for {set index 0} {$index <= $row_count} {incr index} {
                 set top [expr {max($top, $yg + 0.55)}]
             }
             r {
-                lassign $size($device) width length
+                lassign $size($device) width length segments
+                if {$segments ne ""} {set length [expr {double($length) / $segments}]}
                 lassign [cell_of r w $width l $length] cell bbox r1_at r2_at
                 set x0 [expr {$x - [lindex $bbox 0]}]
                 set y0 [expr {$y_bottom - [lindex $bbox 1]}]
