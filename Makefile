@@ -61,7 +61,7 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice
 
 build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/finish_gds.py
-	@rm -rf build/layout/magic && mkdir -p build/layout/magic
+	@rm -rf build/layout/magic $@ && mkdir -p build/layout/magic
 	cd build/layout/magic && LAYOUT_GDS=../ota_core_open.magic.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core_open.tcl >../magic.log 2>&1 </dev/null
 	@grep -q '^layout: ota_core_open' build/layout/magic.log || { grep '^layout:' build/layout/magic.log; exit 1; }

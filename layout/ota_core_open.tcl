@@ -86,26 +86,28 @@ array set net {
 set rows {
     {n vss {~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3
             ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
-            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c}}
-    {n vss {~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
+            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
+            ~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
             ~a_M12c a_M12c a_M12c ~a_M12c
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n
             a_Minv_n a_Moff_np a_Moff_nn}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
     {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
-            ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np}}
+            ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np
+            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch
+            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
+            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch}}
     {p vdd {~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9
             ~a_M7 a_M7 a_M8 a_M8b a_M7b a_M8 a_M7 ~a_M7
             a_Minv_p a_Moff_pn a_Moff_pp
             ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
-            b_Moff_vbpc b_Minv_p}}
-    {p vdd {a_M13 a_M13 a_M13 a_M13 a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch
-            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
-            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch}}
+            b_Moff_vbpc b_Minv_p a_M13 a_M13 a_M13 a_M13}}
     {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
     {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb ~b_Rtail b_Rtail b_Rtail ~b_Rtail}}
-    {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n b_C1 b_C2 b_C3 b_C4 b_C5 b_Ctail}}
+    {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n}}
+    {c vss {b_C1 b_C2 b_C3 b_Ctail}}
+    {c vss {b_C4 b_C5}}
 }
 
 set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
@@ -117,7 +119,7 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -158,7 +160,7 @@ proc cell_of {kind args} {
 }
 
 proc place {cell name x y} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
     identify $name
 }
@@ -378,6 +380,8 @@ foreach device [array names size] {
 
 # wiring: every stub runs straight to its net's track in the channel
 array set span {}
+array set net_x {}
+set taken {}
 foreach item $stubs {
     lassign $item name layer x y direction channel
     set key $channel,$direction,$name
@@ -388,6 +392,10 @@ foreach item $stubs {
         rect $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.15}]
     }
     via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
+    lappend net_x($name) $x
+    if {$layer eq "metal4"} {
+        lappend taken [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+    }
     if {[info exists span($key)]} {
         lassign $span($key) x1 x2
         set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
@@ -396,26 +404,43 @@ foreach item $stubs {
     }
 }
 
-# nets on more than one track get a Metal4 column beside the rows
+# nets on more than one track get a Metal4 column near the middle of their terminals,
+# clear of the capacitor stubs and of each other
 array set tracks_of {}
 foreach key [array names span] {
     lappend tracks_of([lindex [split $key ,] 2]) $key
 }
-set column_x [expr {$x_right + 1.5}]
+proc clear_of {x y1 y2} {
+    global taken
+    foreach item $taken {
+        lassign $item tx ty1 ty2
+        if {abs($tx - $x) < 0.6 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
+    }
+    return 1
+}
 array set column {}
 foreach name [lsort [array names tracks_of]] {
-    if {[llength $tracks_of($name)] > 1} {
-        set column($name) $column_x
-        set column_x [expr {$column_x + 0.6}]
+    if {[llength $tracks_of($name)] < 2} continue
+    set heights {}
+    foreach key $tracks_of($name) {lappend heights $track($key)}
+    set y1 [tcl::mathfunc::min {*}$heights]
+    set y2 [tcl::mathfunc::max {*}$heights]
+    set middle [snap [expr {[tcl::mathfunc::round [expr {([::tcl::mathop::+ {*}$net_x($name)] / [llength $net_x($name)]) / 0.3}]] * 0.3}]]
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
+        if {$x > $x_start && [clear_of $x $y1 $y2]} break
     }
+    set column($name) [snap $x]
+    lappend taken [list $x $y1 $y2]
 }
 foreach key [array names span] {
     lassign [split $key ,] channel direction name
     lassign $span($key) x1 x2
     set yt $track($key)
     if {[info exists column($name)]} {
-        set x2 $column($name)
-        via via3 $x2 $yt
+        set x1 [expr {min($x1, $column($name))}]
+        set x2 [expr {max($x2, $column($name))}]
+        via via3 $column($name) $yt
     }
     set x2 [expr {max($x2, $x1 + 0.7)}]
     rect metal3 [expr {$x1 - 0.15}] [expr {$yt - 0.1}] [expr {$x2 + 0.15}] [expr {$yt + 0.1}]
