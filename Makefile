@@ -73,3 +73,8 @@ build/layout/ota_core_open.spice: spice/ota_core.spice build/netlist/ota_ab.spic
 	  cat build/netlist/ota_ab.spice build/netlist/sc_cmfb.spice build/netlist/bias_gen.spice; \
 	  sed -n '/^\.subckt ota_core_open /,/^\.ends/p' spice/ota_core.spice | grep -v '^cw_'; } >$@
 	@grep -q '^\.subckt ota_core_open ' $@ || { echo "no ota_core_open in spice/ota_core.spice"; exit 1; }
+
+# the project's own check of LU.b and the wide-metal spacing rules on the drawn core
+.PHONY: layout-rules
+layout-rules: build/layout/ota_core_open.gds
+	$(PYTHON_EXE) -m cosca.layout_rules $<
