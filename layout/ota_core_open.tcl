@@ -84,27 +84,27 @@ array set net {
 
 # rows from the bottom: kind, body net, units; ~X is a dummy shaped like a unit of X
 set rows {
-    {n vss {~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3
-            ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
-            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
-            ~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
-            ~a_M12c a_M12c a_M12c ~a_M12c
-            b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n
-            a_Minv_n a_Moff_np a_Moff_nn}}
-    {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
-            ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
-    {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
-            ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np
-            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch
+    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb ~b_Rtail b_Rtail b_Rtail ~b_Rtail}}
+    {p vdd {b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
-            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch}}
+            ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
+            b_Moff_vbpc b_Minv_p}}
     {p vdd {~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9
             ~a_M7 a_M7 a_M8 a_M8b a_M7b a_M8 a_M7 ~a_M7
             a_Minv_p a_Moff_pn a_Moff_pp
-            ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
-            b_Moff_vbpc b_Minv_p a_M13 a_M13 a_M13 a_M13}}
+            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13 a_M13 a_M13}}
+    {n vss {~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3
+            ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
+            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
+            ~a_M12c a_M12c a_M12c ~a_M12c
+            ~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
+            b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n
+            a_Minv_n a_Moff_np a_Moff_nn}}
     {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
-    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb ~b_Rtail b_Rtail b_Rtail ~b_Rtail}}
+    {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
+            ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
+    {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
+            ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np}}
     {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n}}
     {c vss {b_C1 b_C2 b_C3 b_Ctail}}
     {c vss {b_C4 b_C5}}
@@ -124,6 +124,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {layer x y {half 0.1}} {
+    set x [snap $x]
+    set y [snap $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -295,8 +297,8 @@ for {set index 0} {$index <= $row_count} {incr index} {
                 lassign $size($device) width length fingers
                 set finger [expr {double($width) / $fingers}]
                 lassign [cell_of $kind w $finger l $length] cell bbox d_at g_at s_at
-                set x0 [expr {$x + $length / 2.0 + 0.34}]
-                set y0 [expr {$y_bottom + $finger / 2.0}]
+                set x0 [snap [expr {$x + $length / 2.0 + 0.34}]]
+                set y0 [snap [expr {$y_bottom + $finger / 2.0}]]
                 place $cell $name $x0 $y0
                 lassign $nets drain gate source
                 foreach terminal [list $drain $source] offset [list [lindex $d_at 0] [lindex $s_at 0]] {
@@ -316,8 +318,8 @@ for {set index 0} {$index <= $row_count} {incr index} {
                 lassign $size($device) width length segments
                 if {$segments ne ""} {set length [expr {double($length) / $segments}]}
                 lassign [cell_of r w $width l $length] cell bbox r1_at r2_at
-                set x0 [expr {$x - [lindex $bbox 0]}]
-                set y0 [expr {$y_bottom - [lindex $bbox 1]}]
+                set x0 [snap [expr {$x - [lindex $bbox 0]}]]
+                set y0 [snap [expr {$y_bottom - [lindex $bbox 1]}]]
                 place $cell $name $x0 $y0
                 lassign $nets first second
                 stub $first metal2 $x0 [expr {$y0 + [lindex $r1_at 1]}] up
@@ -329,8 +331,8 @@ for {set index 0} {$index <= $row_count} {incr index} {
                 set side $size($device)
                 lassign [cell_of c w $side l $side] cell bbox
                 set half [expr {$side / 2.0}]
-                set x0 [expr {$x + $half + 0.6}]
-                set y0 [expr {$y_bottom + $half + 0.6}]
+                set x0 [snap [expr {$x + $half + 0.6}]]
+                set y0 [snap [expr {$y_bottom + $half + 0.6}]]
                 place $cell $name $x0 $y0
                 lassign $nets top_plate bottom_plate
 
