@@ -89,17 +89,15 @@ set rows {
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
             b_Moff_vbpc b_Minv_p}}
-    {p vdd {~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9
+    {p vdd {a_Minv_p a_Moff_pn ~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9 a_Moff_pp
             ~a_M7 a_M7 a_M8 a_M8b a_M7b a_M8 a_M7 ~a_M7
-            a_Minv_p a_Moff_pn a_Moff_pp
             a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13 a_M13 a_M13}}
-    {n vss {~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3
+    {n vss {a_Minv_n a_Moff_np ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_nn
             ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
             ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
             ~a_M12c a_M12c a_M12c ~a_M12c
             ~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
-            b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n
-            a_Minv_n a_Moff_np a_Moff_nn}}
+            b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
     {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
@@ -242,6 +240,18 @@ proc unique {items} {
     return $result
 }
 
+# nets met one after another are often a differential pair, so every other one is
+# moved to the far side of the channel to keep the pair off neighbouring tracks
+proc spread {names} {
+    set near {}
+    set far {}
+    foreach {first second} $names {
+        lappend near $first
+        if {$second ne ""} {set far [linsert $far 0 $second]}
+    }
+    return [concat $near $far]
+}
+
 load ota_core_open
 tech unlock *
 box 0 0 0 0
@@ -255,8 +265,8 @@ set x_right 0.0
 array set used {}
 array set track {}
 for {set index 0} {$index <= $row_count} {incr index} {
-    set low [unique $up($index)]
-    set high [unique $down($index)]
+    set low [spread [unique $up($index)]]
+    set high [spread [unique $down($index)]]
     set y [expr {$y + 0.6}]
     foreach name $low {
         set track($index,up,$name) $y
@@ -416,7 +426,7 @@ proc clear_of {x y1 y2} {
     global taken
     foreach item $taken {
         lassign $item tx ty1 ty2
-        if {abs($tx - $x) < 0.6 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
+        if {abs($tx - $x) < 0.9 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
     }
     return 1
 }

@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(source, target, width=900):
+def main(source, target, largest=1000):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -36,10 +36,10 @@ def main(source, target, width=900):
         properties.dither_pattern = pattern
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width())
-    view.save_image(target, width, height)
+    box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
+    scale = largest / max(box.width(), box.height())
+    view.zoom_box(box)
+    view.save_image(target, round(box.width() * scale), round(box.height() * scale))
 
 
 if __name__ == "__main__":
