@@ -240,16 +240,29 @@ proc unique {items} {
     return $result
 }
 
-# nets met one after another are often a differential pair, so every other one is
-# moved to the far side of the channel to keep the pair off neighbouring tracks
-proc spread {names} {
+# high-impedance nets take the tracks nearest their devices, each followed by a quieter net,
+# so that short wires serve them and no pair sits on neighbouring tracks
+set sensitive {a_nmp a_nmn a_pmp a_pmn fold1 fold2 outp outn tail a_shunt fvf_drive fvf_gate cmfb_out cmfb_in
+               c_po c_mo c_pv c_mv sensep sensen inp inn}
+proc track_order {names} {
+    global sensitive
     set near {}
-    set far {}
-    foreach {first second} $names {
-        lappend near $first
-        if {$second ne ""} {set far [linsert $far 0 $second]}
+    set rest {}
+    foreach name $names {
+        if {[lsearch -exact $sensitive $name] >= 0} {lappend near $name} else {lappend rest $name}
     }
-    return [concat $near $far]
+    set order {}
+    while {[llength $near] || [llength $rest]} {
+        if {[llength $near]} {
+            lappend order [lindex $near 0]
+            set near [lrange $near 1 end]
+        }
+        if {[llength $rest]} {
+            lappend order [lindex $rest 0]
+            set rest [lrange $rest 1 end]
+        }
+    }
+    return $order
 }
 
 load ota_core_open
@@ -265,8 +278,8 @@ set x_right 0.0
 array set used {}
 array set track {}
 for {set index 0} {$index <= $row_count} {incr index} {
-    set low [spread [unique $up($index)]]
-    set high [spread [unique $down($index)]]
+    set low [track_order [unique $up($index)]]
+    set high [lreverse [track_order [unique $down($index)]]]
     set y [expr {$y + 0.6}]
     foreach name $low {
         set track($index,up,$name) $y
