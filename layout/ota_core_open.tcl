@@ -89,10 +89,10 @@ set rows {
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
             b_Moff_vbpc b_Minv_p}}
-    {p vdd {a_Minv_p a_Moff_pn ~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9 a_Moff_pp
+    {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9 a_Moff_pn a_Moff_pp
             ~a_M7 a_M7 a_M8 a_M8b a_M7b a_M8 a_M7 ~a_M7
             a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13 a_M13 a_M13}}
-    {n vss {a_Minv_n a_Moff_np ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_nn
+    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_np a_Moff_nn
             ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
             ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
             ~a_M12c a_M12c a_M12c ~a_M12c
