@@ -3,29 +3,29 @@
 
 # sizes in um: MOS total width, length, fingers; resistor width, length, series segments; capacitor side
 array set size {
-    a_M1 {4 0.2 2}  a_M1a {4 0.2 2}  a_M2 {4 0.2 2}  a_M2a {4 0.2 2}  a_M11 {4 0.2 2}
-    a_M12c {2 0.3 2}  a_M12 {3 1 2}  a_M13 {4 0.13 4}  a_Mtail_switch {8 0.13 4}
-    a_M3 {2 0.2 2}  a_M4 {2 0.2 2}  a_M3a {1 0.2 1}  a_M3b {1 0.2 1}  a_M4a {1 0.2 1}  a_M4b {1 0.2 1}
-    a_M5 {4 0.5 2}  a_M6 {4 0.5 2}  a_M5a {2 0.5 1}  a_M5b {2 0.5 1}  a_M6a {2 0.5 1}  a_M6b {2 0.5 1}
-    a_M9 {3 0.15 2}  a_M10 {3 0.15 2}  a_M9b {1.5 0.15 1}  a_M10b {1.5 0.15 1}
-    a_M7 {5 0.3 2}  a_M8 {5 0.3 2}  a_M7b {2.5 0.3 1}  a_M8b {2.5 0.3 1}
-    a_M3c {3.35 1 2}  a_M4c {3.35 1 2}
+    a_M1 {8 0.2 4}  a_M1a {8 0.2 4}  a_M2 {8 0.2 4}  a_M2a {8 0.2 4}  a_M11 {8 0.2 4}
+    a_M12c {12 1 4}  a_M12 {12 1 4}  a_M13 {2 0.13 2}  a_Mtail_switch {16 0.13 8}
+    a_M3 {4 0.2 4}  a_M4 {4 0.2 4}  a_M3a {2 0.2 2}  a_M3b {2 0.2 2}  a_M4a {2 0.2 2}  a_M4b {2 0.2 2}
+    a_M5 {8 0.5 4}  a_M6 {8 0.5 4}  a_M5a {4 0.5 2}  a_M5b {4 0.5 2}  a_M6a {4 0.5 2}  a_M6b {4 0.5 2}
+    a_M9 {6 0.15 4}  a_M10 {6 0.15 4}  a_M9b {3 0.15 2}  a_M10b {3 0.15 2}
+    a_M7 {10 0.3 4}  a_M8 {10 0.3 4}  a_M7b {5 0.3 2}  a_M8b {5 0.3 2}
+    a_M3c {6.7 1 4}  a_M4c {6.7 1 4}
     a_Minv_p {0.6 0.13 1}  a_Minv_n {0.3 0.13 1}
     a_Moff_np {0.5 0.13 1}  a_Moff_nn {0.5 0.13 1}  a_Moff_pn {0.5 0.13 1}  a_Moff_pp {0.5 0.13 1}
-    a_Ccomp_p 9.95  a_Ccomp_n 9.95
+    a_Ccomp_p 16  a_Ccomp_n 16
 
     c_MNORp1 {2 0.13 1}  c_MNORp2 {2 0.13 1}  c_MNORn1 {0.5 0.13 1}  c_MNORn2 {0.5 0.13 1}
     c_MG1p1 {2 0.13 1}  c_MG1p2 {2 0.13 1}  c_MG1n1 {0.5 0.13 1}  c_MG1n2 {0.5 0.13 1}
     c_MG2p1 {2 0.13 1}  c_MG2p2 {2 0.13 1}  c_MG2n1 {0.5 0.13 1}  c_MG2n2 {0.5 0.13 1}
-    c_MI2p {1 0.13 1}  c_MI2n {0.5 0.13 1}  c_MI3p {2 0.13 1}  c_MI3n {1 0.13 1}
+    c_MI2p {1 0.13 1}  c_MI2n {0.5 0.13 1}  c_MI3p {3 0.13 1}  c_MI3n {1.5 0.13 1}
     c_MI4p {1 0.13 1}  c_MI4n {0.5 0.13 1}  c_MI6p {1 0.13 1}  c_MI6n {0.5 0.13 1}
-    c_MI7p {1 0.13 1}  c_MI7n {0.5 0.13 1}  c_MI8p {2 0.13 1}  c_MI8n {1 0.13 1}
-    c_MS1pn {2 0.13 1}  c_MS1pp {2 0.13 1}  c_MS1nn {2 0.13 1}  c_MS1np {2 0.13 1}
-    c_MS2pn {1 0.13 1}  c_MS2pp {1 0.13 1}  c_MS2nn {1 0.13 1}  c_MS2np {1 0.13 1}
-    c_MS3pn {2 0.13 1}  c_MS3pp {2 0.13 1}  c_MS3nn {2 0.13 1}  c_MS3np {2 0.13 1}
-    c_MS4pn {1 0.13 1}  c_MS4pp {1 0.13 1}  c_MS4nn {1 0.13 1}  c_MS4np {1 0.13 1}
+    c_MI7p {1 0.13 1}  c_MI7n {0.5 0.13 1}  c_MI8p {3 0.13 1}  c_MI8n {1.5 0.13 1}
+    c_MS1pn {3 0.13 1}  c_MS1pp {3 0.13 1}  c_MS1nn {3 0.13 1}  c_MS1np {3 0.13 1}
+    c_MS2pn {1.5 0.13 1}  c_MS2pp {1.5 0.13 1}  c_MS2nn {1.5 0.13 1}  c_MS2np {1.5 0.13 1}
+    c_MS3pn {3 0.13 1}  c_MS3pp {3 0.13 1}  c_MS3nn {3 0.13 1}  c_MS3np {3 0.13 1}
+    c_MS4pn {1.5 0.13 1}  c_MS4pp {1.5 0.13 1}  c_MS4nn {1.5 0.13 1}  c_MS4np {1.5 0.13 1}
     c_MS5n {2 0.13 1}  c_MS5p {2 0.13 1}
-    c_Ccp 5.3  c_Ccn 5.3  c_Csp 4.4  c_Csn 4.4  c_Cb 5.7
+    c_Ccp 4.4  c_Ccn 4.4  c_Csp 8  c_Csn 8  c_Cb 5.7
     c_Rb {0.5 19}
 
     b_Miref_switch {2 0.13 1}  b_Mdiode {4 1 2}  b_Moff_vbn {0.5 0.13 1}  b_Msink_pc {2 1 1}
@@ -33,15 +33,15 @@ array set size {
     b_Msrc_top {0.65 1 1}  b_Msrc_bottom {1.75 0.3 1}
     b_Mnc_top {1.4 0.5 1}  b_Mnc_bottom {0.3 1.15 1}  b_Moff_vbnc {0.5 0.13 1}
     b_Mladder_switch {40 0.13 8}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
-    b_Rtop {2 14.77}  b_R5 {2 15.16}  b_R4 {2 15.16}  b_R3 {2 15.16}  b_R2 {2 15.16}  b_R1 {2 15.16}
-    b_C1 15  b_C2 15  b_C3 15  b_C4 15  b_C5 15
-    b_Rtail {0.5 38 2}  b_Ctail 14
+    b_Rtop {2 13.51}  b_R5 {2 13.9}  b_R4 {2 13.9}  b_R3 {2 13.9}  b_R2 {2 13.9}  b_R1 {2 13.9}
+    b_C1 12  b_C2 12  b_C3 25  b_C4 12  b_C5 12
+    b_Rtail {0.5 76 4}  b_Ctail 10
 }
 
 # connections: MOS drain gate source, resistor and capacitor first and second terminal
 array set net {
     a_M1 {fold1 inp tail}  a_M1a {a_nmp inp tail}  a_M2 {fold2 inn tail}  a_M2a {a_nmn inn tail}
-    a_M11 {fvf_drive vtail tail}  a_M12c {fvf_drive vbnc a_sink}  a_M12 {a_sink vbn vss}
+    a_M11 {fvf_drive vtail tail}  a_M12c {fvf_drive vbn a_sink}  a_M12 {a_sink vbn vss}
     a_M13 {tail fvf_gate a_shunt}  a_Mtail_switch {a_shunt pd vdd}
     a_M6a {a_nmp vbnc a_m4a}  a_M4a {a_m4a a_nmp vss}  a_M4 {fold2 a_nmp vss}
     a_M3b {a_m3b a_nmp vss}  a_M5b {a_pmn vbnc a_m3b}  a_M5a {a_nmn vbnc a_m3a}
@@ -84,28 +84,33 @@ array set net {
 
 # rows from the bottom: kind, body net, units; ~X is a dummy shaped like a unit of X
 set rows {
-    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb ~b_Rtail b_Rtail b_Rtail ~b_Rtail}}
+    {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb
+            ~b_Rtail b_Rtail b_Rtail b_Rtail b_Rtail ~b_Rtail}}
     {p vdd {b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
-            b_Moff_vbpc b_Minv_p}}
-    {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M10b a_M9b a_M10 a_M9 ~a_M9 a_Moff_pn a_Moff_pp
-            ~a_M7 a_M7 a_M8 a_M8b a_M7b a_M8 a_M7 ~a_M7
-            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13 a_M13 a_M13}}
-    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_np a_Moff_nn
-            ~a_M5 a_M5 a_M6 a_M5a a_M6a a_M6b a_M5b a_M6 a_M5 ~a_M5
-            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c
-            ~a_M12c a_M12c a_M12c ~a_M12c
-            ~b_Mdiode b_Mdiode a_M12 b_Msink_pc a_M12 b_Mdiode ~b_Mdiode
+            b_Moff_vbpc b_Minv_p
+            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch
+            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13}}
+    {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M9 a_M10 a_M9b a_M10b a_M10b a_M9b a_M10 a_M9 a_M10 a_M9 ~a_M9
+            a_Moff_pn a_Moff_pp
+            ~a_M7 a_M7 a_M8 a_M7 a_M8 a_M7b a_M8b a_M8b a_M7b a_M8 a_M7 a_M8 a_M7 ~a_M7}}
+    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4b a_M3b a_M3a a_M4a a_M4 a_M3 a_M4 a_M3 ~a_M3
+            a_Moff_np a_Moff_nn
+            ~a_M5 a_M5 a_M6 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6b a_M5b a_M5a a_M6a a_M6 a_M5 a_M6 a_M5 ~a_M5}}
+    {n vss {~a_M3c a_M3c a_M4c a_M3c a_M4c a_M4c a_M3c a_M4c a_M3c ~a_M3c
+            ~a_M12 a_M12 a_M12c a_M12 a_M12c a_M12c a_M12 a_M12c a_M12 ~a_M12
+            ~b_Mdiode b_Mdiode b_Msink_pc b_Mdiode ~b_Mdiode
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
-    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
+    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1
+             ~a_M11 a_M11 a_M11 a_M11 a_M11 ~a_M11}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
     {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
             ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np}}
     {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n}}
-    {c vss {b_C1 b_C2 b_C3 b_Ctail}}
-    {c vss {b_C4 b_C5}}
+    {c vss {b_C1 b_C2 b_C4 b_C5}}
+    {c vss {b_C3 b_Ctail}}
 }
 
 set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
