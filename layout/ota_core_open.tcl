@@ -1,15 +1,16 @@
 # ota_core_open: ota_ab, sc_cmfb and bias_gen drawn in rows of kit devices
 # run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota_core_open.tcl <gds out>
 
-# sizes in um: MOS total width, length, fingers; resistor width, length, series segments; capacitor side
+# sizes in um: MOS total width, length, fingers and fingers drawn per unit; resistor width, length,
+# series segments; capacitor side
 array set size {
-    a_M1 {8 0.2 4}  a_M1a {8 0.2 4}  a_M2 {8 0.2 4}  a_M2a {8 0.2 4}  a_M11 {8 0.2 4}
-    a_M12c {12 1 4}  a_M12 {12 1 4}  a_M13 {2 0.13 2}  a_Mtail_switch {16 0.13 8}
-    a_M3 {4 0.2 4}  a_M4 {4 0.2 4}  a_M3a {2 0.2 2}  a_M3b {2 0.2 2}  a_M4a {2 0.2 2}  a_M4b {2 0.2 2}
-    a_M5 {8 0.5 4}  a_M6 {8 0.5 4}  a_M5a {4 0.5 2}  a_M5b {4 0.5 2}  a_M6a {4 0.5 2}  a_M6b {4 0.5 2}
-    a_M9 {6 0.15 4}  a_M10 {6 0.15 4}  a_M9b {3 0.15 2}  a_M10b {3 0.15 2}
-    a_M7 {10 0.3 4}  a_M8 {10 0.3 4}  a_M7b {5 0.3 2}  a_M8b {5 0.3 2}
-    a_M3c {6.7 1 4}  a_M4c {6.7 1 4}
+    a_M1 {8 0.2 4 2}  a_M1a {8 0.2 4 2}  a_M2 {8 0.2 4 2}  a_M2a {8 0.2 4 2}  a_M11 {8 0.2 4 2}
+    a_M12c {12 1 4 2}  a_M12 {12 1 4 2}  a_M13 {2 0.13 2 2}  a_Mtail_switch {16 0.13 8 2}
+    a_M3 {4 0.2 4 2}  a_M4 {4 0.2 4 2}  a_M3a {2 0.2 2 2}  a_M3b {2 0.2 2 2}  a_M4a {2 0.2 2 2}  a_M4b {2 0.2 2 2}
+    a_M5 {8 0.5 4 2}  a_M6 {8 0.5 4 2}  a_M5a {4 0.5 2 2}  a_M5b {4 0.5 2 2}  a_M6a {4 0.5 2 2}  a_M6b {4 0.5 2 2}
+    a_M9 {6 0.15 4 2}  a_M10 {6 0.15 4 2}  a_M9b {3 0.15 2 2}  a_M10b {3 0.15 2 2}
+    a_M7 {10 0.3 4 2}  a_M8 {10 0.3 4 2}  a_M7b {5 0.3 2 2}  a_M8b {5 0.3 2 2}
+    a_M3c {6.7 1 4 2}  a_M4c {6.7 1 4 2}
     a_Minv_p {0.6 0.13 1}  a_Minv_n {0.3 0.13 1}
     a_Moff_np {0.5 0.13 1}  a_Moff_nn {0.5 0.13 1}  a_Moff_pn {0.5 0.13 1}  a_Moff_pp {0.5 0.13 1}
     a_Ccomp_p 16  a_Ccomp_n 16
@@ -28,11 +29,11 @@ array set size {
     c_Ccp 4.4  c_Ccn 4.4  c_Csp 8  c_Csn 8  c_Cb 5.7
     c_Rb {0.5 19}
 
-    b_Miref_switch {2 0.13 1}  b_Mdiode {4 1 2}  b_Moff_vbn {0.5 0.13 1}  b_Msink_pc {2 1 1}
+    b_Miref_switch {2 0.13 1}  b_Mdiode {4 1 2 2}  b_Moff_vbn {0.5 0.13 1}  b_Msink_pc {2 1 1}
     b_Mpc_top {0.65 1 1}  b_Mpc_bottom {1.75 0.3 1}  b_Moff_vbpc {0.5 0.13 1}
     b_Msrc_top {0.65 1 1}  b_Msrc_bottom {1.75 0.3 1}
     b_Mnc_top {1.4 0.5 1}  b_Mnc_bottom {0.3 1.15 1}  b_Moff_vbnc {0.5 0.13 1}
-    b_Mladder_switch {40 0.13 8}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
+    b_Mladder_switch {40 0.13 8 2}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
     b_Rtop {2 13.51}  b_R5 {2 13.9}  b_R4 {2 13.9}  b_R3 {2 13.9}  b_R2 {2 13.9}  b_R1 {2 13.9}
     b_C1 12  b_C2 12  b_C3 25  b_C4 12  b_C5 12
     b_Rtail {0.5 76 4}  b_Ctail 10
@@ -47,8 +48,8 @@ array set net {
     a_M3b {a_m3b a_nmp vss}  a_M5b {a_pmn vbnc a_m3b}  a_M5a {a_nmn vbnc a_m3a}
     a_M3a {a_m3a a_nmn vss}  a_M3 {fold1 a_nmn vss}  a_M4b {a_m4b a_nmn vss}  a_M6b {a_pmp vbnc a_m4b}
     a_M9b {a_m9b a_pmn vdd}  a_M7b {a_pmn vbpc a_m9b}  a_M10b {a_m10b a_pmp vdd}  a_M8b {a_pmp vbpc a_m10b}
-    a_M9 {a_m9 a_pmn vdd}  a_M7 {outn vbpc a_m9}  a_M10 {a_m10 a_pmp vdd}  a_M8 {outp vbpc a_m10}
-    a_M5 {outn vbnc fold1}  a_M6 {outp vbnc fold2}  a_M3c {fold1 cmfb_in vss}  a_M4c {fold2 cmfb_in vss}
+    a_M9 {a_m9 a_pmn vdd}  a_M7 {a_m9 vbpc outn}  a_M10 {a_m10 a_pmp vdd}  a_M8 {a_m10 vbpc outp}
+    a_M5 {fold1 vbnc outn}  a_M6 {fold2 vbnc outp}  a_M3c {fold1 cmfb_in vss}  a_M4c {fold2 cmfb_in vss}
     a_Minv_p {a_pdb pd vdd}  a_Minv_n {a_pdb pd vss}
     a_Moff_np {a_nmp pd vss}  a_Moff_nn {a_nmn pd vss}  a_Moff_pn {a_pmn a_pdb vdd}  a_Moff_pp {a_pmp a_pdb vdd}
     a_Ccomp_p {outp vss}  a_Ccomp_n {outn vss}
@@ -87,23 +88,17 @@ set rows {
     {r vss {~b_R1 b_R1 b_R2 b_R3 b_R4 b_R5 b_Rtop ~b_R1 ~c_Rb c_Rb ~c_Rb
             ~b_Rtail b_Rtail b_Rtail b_Rtail b_Rtail ~b_Rtail}}
     {p vdd {b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
-            b_Mladder_switch b_Mladder_switch b_Mladder_switch b_Mladder_switch
             ~b_Mpc_top b_Mpc_top b_Msrc_top ~b_Msrc_top ~b_Mpc_bottom b_Mpc_bottom b_Msrc_bottom ~b_Msrc_bottom
             b_Moff_vbpc b_Minv_p
-            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch
-            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13 a_M13}}
-    {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M9 a_M10 a_M9b a_M10b a_M10b a_M9b a_M10 a_M9 a_M10 a_M9 ~a_M9
-            a_Moff_pn a_Moff_pp
-            ~a_M7 a_M7 a_M8 a_M7 a_M8 a_M7b a_M8b a_M8b a_M7b a_M8 a_M7 a_M8 a_M7 ~a_M7}}
-    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4b a_M3b a_M3a a_M4a a_M4 a_M3 a_M4 a_M3 ~a_M3
-            a_Moff_np a_Moff_nn
-            ~a_M5 a_M5 a_M6 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6b a_M5b a_M5a a_M6a a_M6 a_M5 a_M6 a_M5 ~a_M5}}
-    {n vss {~a_M3c a_M3c a_M4c a_M3c a_M4c a_M4c a_M3c a_M4c a_M3c ~a_M3c
-            ~a_M12 a_M12 a_M12c a_M12 a_M12c a_M12c a_M12 a_M12c a_M12 ~a_M12
-            ~b_Mdiode b_Mdiode b_Msink_pc b_Mdiode ~b_Mdiode
+            a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13}}
+    {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M9b a_M10b a_M10 a_M9 ~a_M9 a_Moff_pn a_Moff_pp
+            ~a_M7 a_M7 a_M8 a_M7b a_M8b a_M8 a_M7 ~a_M7}}
+    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_np a_Moff_nn
+            ~a_M5 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6 a_M5 ~a_M5}}
+    {n vss {~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c ~a_M12 a_M12 a_M12c a_M12c a_M12 ~a_M12
+            ~b_Msink_pc b_Mdiode b_Msink_pc ~b_Msink_pc
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
-    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1
-             ~a_M11 a_M11 a_M11 a_M11 a_M11 ~a_M11}}
+    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
     {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
@@ -141,12 +136,11 @@ proc cell_of {kind args} {
         return $shape($key)
     }
     switch $kind {
-        n { set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$args nf 1 guard 0 topc 1 botc 0 \
+        n - p {
+            set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            set cell [magic::gencell_makecell sg13g2::$model {*}$args guard 0 topc 1 botc 0 conn_gates 1 \
                           viasrc 0 viadrn 0 viagate 0 doports 1]
-            set labels {D G S} }
-        p { set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos {*}$args nf 1 guard 0 topc 1 botc 0 \
-                          viasrc 0 viadrn 0 viagate 0 doports 1]
-            set labels {D G S} }
+            set labels {G} }
         r { set cell [magic::gencell_makecell sg13g2::rppd {*}$args guard 0 bar 0 doports 1]
             set labels {R1 R2} }
         c { set cell [magic::gencell_makecell sg13g2::cap_cmim {*}$args doports 1]
@@ -256,18 +250,20 @@ proc track_order {names} {
     foreach name $names {
         if {[lsearch -exact $sensitive $name] >= 0} {lappend near $name} else {lappend rest $name}
     }
+
+    # once the quieter nets run out, an empty track stands between two sensitive ones
     set order {}
-    while {[llength $near] || [llength $rest]} {
-        if {[llength $near]} {
-            lappend order [lindex $near 0]
-            set near [lrange $near 1 end]
-        }
+    foreach name $near {
+        lappend order $name
         if {[llength $rest]} {
             lappend order [lindex $rest 0]
             set rest [lrange $rest 1 end]
+        } else {
+            lappend order {}
         }
     }
-    return $order
+    if {[llength $order] && [lindex $order end] eq ""} {set order [lrange $order 0 end-1]}
+    return [concat $order $rest]
 }
 
 load ota_core_open
@@ -275,7 +271,7 @@ tech unlock *
 box 0 0 0 0
 
 # placement, each row above its channel
-set pitch 0.5
+set pitch 0.6
 set gap 0.42
 set y 0.0
 set x_start 1.0
@@ -287,12 +283,12 @@ for {set index 0} {$index <= $row_count} {incr index} {
     set high [lreverse [track_order [unique $down($index)]]]
     set y [expr {$y + 0.6}]
     foreach name $low {
-        set track($index,up,$name) $y
+        if {$name ne ""} {set track($index,up,$name) $y}
         set y [expr {$y + $pitch}]
     }
     set y [expr {$y + 0.3}]
     foreach name $high {
-        set track($index,down,$name) $y
+        if {$name ne ""} {set track($index,down,$name) $y}
         set y [expr {$y + $pitch}]
     }
     set y [expr {$y + 0.4}]
@@ -322,15 +318,21 @@ for {set index 0} {$index <= $row_count} {incr index} {
         set nets [unit_nets $unit $body [expr {$dummy ? 1 : $used($device)}]]
         switch $kind {
             n - p {
-                lassign $size($device) width length fingers
+                lassign $size($device) width length fingers per_unit
+                if {$per_unit eq ""} {set per_unit 1}
                 set finger [expr {double($width) / $fingers}]
-                lassign [cell_of $kind w $finger l $length] cell bbox d_at g_at s_at
-                set x0 [snap [expr {$x + $length / 2.0 + 0.34}]]
+                lassign [cell_of $kind w $finger l $length nf $per_unit] cell bbox g_at
+                set strip_pitch [expr {$length + 0.38}]
+                set extent [expr {$per_unit * $strip_pitch + 0.3}]
+                set x0 [snap [expr {$x + $extent / 2.0}]]
                 set y0 [snap [expr {$y_bottom + $finger / 2.0}]]
                 place $cell $name $x0 $y0
                 lassign $nets drain gate source
-                foreach terminal [list $drain $source] offset [list [lindex $d_at 0] [lindex $s_at 0]] {
-                    set xs [expr {$x0 + $offset}]
+
+                # strips alternate; with an even finger count the drain is the inner strip
+                for {set strip 0} {$strip <= $per_unit} {incr strip} {
+                    set terminal [expr {($strip + $per_unit) % 2 ? $drain : $source}]
+                    set xs [expr {$x0 + ($strip - $per_unit / 2.0) * $strip_pitch}]
                     rect metal1 [expr {$xs - 0.13}] [expr {$y_bottom - 0.6}] [expr {$xs + 0.13}] $y0
                     via via1 $xs [expr {$y_bottom - 0.45}]
                     stub $terminal metal2 $xs [expr {$y_bottom - 0.3}] down
@@ -339,7 +341,7 @@ for {set index 0} {$index <= $row_count} {incr index} {
                 rect metal1 [expr {$x0 - 0.13}] $yg [expr {$x0 + 0.13}] [expr {$yg + 0.55}]
                 via via1 $x0 [expr {$yg + 0.4}]
                 stub $gate metal2 $x0 [expr {$yg + 0.25}] up
-                set x [expr {$x + $length + 0.68 + $gap}]
+                set x [expr {$x + $extent + $gap}]
                 set top [expr {max($top, $yg + 0.55)}]
             }
             r {
@@ -397,11 +399,9 @@ for {set index 0} {$index <= $row_count} {incr index} {
 }
 
 foreach device [array names size] {
-    if {[llength $size($device)] == 3} {
-        set expected [lindex $size($device) 2]
-    } else {
-        set expected 1
-    }
+    lassign $size($device) width length fingers per_unit
+    if {$per_unit eq ""} {set per_unit 1}
+    set expected [expr {$fingers eq "" ? 1 : $fingers / $per_unit}]
     if {![info exists used($device)] || $used($device) != $expected} {
         puts stderr "layout: $device placed [expr {[info exists used($device)] ? $used($device) : 0}] times, sized for $expected"
         exit 1
