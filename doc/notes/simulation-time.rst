@@ -35,7 +35,7 @@ A five-conversion copy of the inl testbench (695 ns, tt, schematic) with ``rusag
      - 7019
      - within 35 uV
 
-The shifts are nearly common to all levels: between level 0 and level 4 the step changed by 12 uV at reltol 3e-3, 0.0002 LSB per LSB. The inl, mac and mac_long testbenches now run at reltol 3e-3 with steps up to 250 ps. settle keeps reltol 1e-4 and 50 ps, since its band is 0.8 mV, and wake keeps reltol 1e-3, since it bounds the reference's movement to 0.01%, about 60 uV of common mode.
+The shifts are nearly common to all levels: from level 0 to level 4 the span grew by 12 uV at reltol 3e-3, a gain change of 0.006%. The inl, mac and mac_long testbenches now run at reltol 3e-3 with steps up to 250 ps. settle keeps reltol 1e-4 and 50 ps, since its band is 0.8 mV, and wake keeps reltol 1e-3, since it bounds the reference's movement to 0.01%, about 60 uV of common mode.
 
 Run times at tt on the schematic, wall clock on the shared 8-core machine while one other simulation of this work and other work ran, so each figure can be off by a third:
 
@@ -60,8 +60,8 @@ Run times at tt on the schematic, wall clock on the shared 8-core machine while 
    * - mac_long
      - 2092 ns
      - 8.2 min
-     - see below
-     - sum_err_lsb 0.0049
+     - 6.4 min
+     - sum_err_lsb 0.0049 and 0.0052, read_errors 0 and 0
    * - settle
      - 340 ns
      - 2.6 min
