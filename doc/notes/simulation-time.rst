@@ -55,7 +55,7 @@ Run times at tt on the schematic, wall clock on the shared 8-core machine while 
    * - mac
      - 892 ns
      - 4.3 min
-     - 3.1 min
+     - 2.6 min
      - sum_err_lsb 0.0045 and 0.0050, read_errors 0 and 0
    * - mac_long
      - 2092 ns
@@ -73,4 +73,4 @@ Run times at tt on the schematic, wall clock on the shared 8-core machine while 
      - unchanged
      - cm_err_pct 0.028, plane_err_pct 0.0057
 
-"Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Every figure is from a single run of this work's branch.
+"Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Every figure is from a single run of this work's branch. The planted fault in the cells' row gate reruns mac at every corner, which adds five mac runs to CI.
