@@ -73,4 +73,4 @@ Run times at tt on the schematic, wall clock on the shared 8-core machine while 
      - unchanged
      - cm_err_pct 0.028, plane_err_pct 0.0057
 
-"Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Every figure is from a single run of this work's branch. The planted fault in the cells' row gate reruns mac at every corner, which adds five mac runs to CI.
+"Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Each figure is from a single run: before, inl and settle at commit 699e971 and mac and mac_long at 435d2a1; after, inl and mac_long at a1a0ae8 and mac at 82331f9; wake at 6c440ed. The planted fault in the cells' row gate reruns mac at every corner, which adds five mac runs to CI.
