@@ -44,9 +44,11 @@ def settle(values: dict, vdd: float, folder: Path) -> dict:
 
 def wake(values: dict, vdd: float, folder: Path) -> dict:
     cm, plane = series(values, "cmo", 3), series(values, "plane", 3)
-    path = folder / "cells.spice"
+    # the drawn core is flat once extracted, so the capacitors are read from the leaf's schematic netlist,
+    # which LVS holds equal to the layout
+    path = Path(os.environ.get("COSCA_CMFB_NETLIST", "build/netlist/sc_cmfb.spice"))
     if not path.exists():
-        raise MeasureError("the run has no cells.spice to read the CMFB capacitors from")
+        raise MeasureError(f"no {path} to read the CMFB capacitors from")
     constant = refresh_time_constant(*cmfb_caps(path.read_text()), values["refresh_period"])
     elapsed = values["reference_at"] - values["release"]
     if elapsed < REFERENCE_TIME_CONSTANTS * constant:

@@ -16,7 +16,8 @@ LSB = 1.2 / 24
 
 
 def run(folder, bench):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin",
+                   "COSCA_CMFB_NETLIST": str(folder / "sc_cmfb.spice")}
     return subprocess.run([sys.executable, "-m", "cosca.post", bench], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -51,7 +52,7 @@ def test_a_garbled_log_fails(tmp_path):
 
 
 def wake_log(folder, reference_at=851e-9, plane1=0.39999, cmo1=0.6):
-    shutil.copy(CASES / "sc_cmfb_caps.spice", folder / "cells.spice")
+    shutil.copy(CASES / "sc_cmfb_caps.spice", folder / "sc_cmfb.spice")
     lines = ["cmo0 = 0.6006", f"cmo1 = {cmo1}", "cmo2 = 0.6", "plane0 = 0.399", f"plane1 = {plane1}", "plane2 = 0.4"]
     lines += ["release = 5.1e-08", f"reference_at = {reference_at}", "refresh_period = 4e-08"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -86,9 +87,9 @@ def test_wake_fails_on_a_reference_before_ten_time_constants(tmp_path):
 
 def test_wake_fails_without_the_cmfb_netlist(tmp_path):
     wake_log(tmp_path)
-    (tmp_path / "cells.spice").unlink()
+    (tmp_path / "sc_cmfb.spice").unlink()
     assert run(tmp_path, "wake").returncode == 1
-    (tmp_path / "cells.spice").write_text(".subckt sc_cmfb a b\nXCb a b cap_cmim w=5u l=5u\n.ends\n")
+    (tmp_path / "sc_cmfb.spice").write_text(".subckt sc_cmfb a b\nXCb a b cap_cmim w=5u l=5u\n.ends\n")
     assert run(tmp_path, "wake").returncode == 1
 
 
