@@ -131,6 +131,13 @@ end
 echo "gain_0_db = $&gain_0_db"
 echo "gain_low_db = $&gain_low"
 
+if gain_low < 60
+  let fails = fails + 1
+  echo "gain_db: FAIL (60 min)"
+else
+  echo "gain_db: pass (60 min)"
+end
+
 * headroom of the output devices at the top of each output's swing
 meas dc vstim_p find v(stim) when vod=0.4
 let top = vstim_p
@@ -147,12 +154,6 @@ foreach device m5 m3
   echo "bottom_headroom_{$device}_mv = $&headroom_mv"
 end
 alter vstim dc=0
-if gain_low < 60
-  let fails = fails + 1
-  echo "gain_db: FAIL (60 min)"
-else
-  echo "gain_db: pass (60 min)"
-end
 
 * common-mode control, loop opened
 alter vkcm dc=0

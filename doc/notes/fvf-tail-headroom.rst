@@ -20,7 +20,7 @@ Fix
 - M13 keeps a width of 2 um at twice the current (four times the density), which raises its Vsg and lowers M11's drain.
 - M12c takes its gate from vbn instead of vbnc, and with M12 (both 12 um by 1 um) forms a self-cascode that acts as a 12 um by 2 um sink, 15 uA from the 10 uA diode. It leaves M11's drain free to go about 0.15 V lower at slow than the cascode on vbnc did.
 
-M11's Vsd less Vdsat, the lowest over the five states of the loop testbench, is now 81 mV at fast, 323 mV at tt and 524 mV at slow, and M12c's is 341, 217 and 85 mV (loop testbench, schematic; figures of the commit that carries this note). ota_ab's testbench with the bias generator gives 14.7 uA in M11 at ss, 1.14 V, 0 C and 16.9 uA at ff, 1.26 V, 85 C. The accumulate crossover of the loop testbench is 159 MHz at tt and 154 MHz at slow.
+M11's Vsd less Vdsat, the lowest over the five states of the loop testbench, is now 81 mV at fast, 323 mV at tt and 524 mV at slow, and M12c's is 341, 217 and 85 mV (loop testbench, schematic, commit 13a1929). ota_ab's testbench with the bias generator gives 14.7 uA in M11 at ss, 1.14 V, 0 C and 16.9 uA at ff, 1.26 V, 85 C. The accumulate crossover of the loop testbench is 140 MHz at tt, 135 MHz at slow and 150 MHz at fast, with differential margins of 71.1, 71.9 and 69.1 degrees, and settle gives 9.9 ns at slow (same commit, schematic). The output load capacitors grew from 0.15 to 0.4 pF to keep the bare core's margin with Ch across Cint at 62 degrees or more (core_loop testbench).
 
 Open
 ----

@@ -15,7 +15,7 @@ Fix
 ---
 
 - M11's gate takes its own copy of v2, through 40 kOhm of rppd into 0.15 pF (vtail), so a kick on v2 reaches M11 about six times smaller (32 mV for a 203 mV kick at ss).
-- The ladder's segments are 0.92 times as long, which raises the ladder current to about 110 uA at tt. The generator and ladder draw 116 uA at ss and 150 uA at ff, 1.26 V, 85 C with the lowest resistors, at the 150 uA budget.
+- The ladder's segments are 0.92 times as long, which raises the ladder current to about 110 uA at tt. The generator and ladder draw 114 uA at ss and 147 uA at ff, 1.26 V, 85 C with the lowest resistors, against the 150 uA budget.
 - The tap decoupling falls from 0.35 pF to 0.22 pF.
 
-v2 now recovers in 13.1 ns and v4 in 11.4 ns at ss, 8.7 and 8.2 ns at ff, and every reference, vtail included, settles to 0.1% within 59 ns of pd release (bias generator testbench, schematic).
+v2 now recovers in 13.3 ns and v4 in 11.6 ns at ss, 1.14 V, 0 C (8.8 and 8.4 ns at ff, 1.26 V, 85 C), and every reference, vtail included, settles to 0.1% within 59 ns of pd release (bias generator testbench, schematic, commit cc51d46). A 1 pF capacitor on the vcmo tap alone, tried for the CMFB's wake-up, slowed v2 to 18.3 ns and v4 to 16.4 ns at ss, because the taps share the string, and was taken out.
