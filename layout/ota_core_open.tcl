@@ -444,7 +444,7 @@ proc clear_of {x y1 y2} {
     global taken
     foreach item $taken {
         lassign $item tx ty1 ty2
-        if {abs($tx - $x) < 0.9 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
+        if {abs($tx - $x) < 1.5 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
     }
     return 1
 }
