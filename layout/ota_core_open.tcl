@@ -411,7 +411,6 @@ foreach device [array names size] {
 
 # wiring: every stub runs straight to its net's track in the channel
 array set span {}
-array set net_x {}
 set taken {}
 foreach item $stubs {
     lassign $item name layer x y direction channel
@@ -423,7 +422,6 @@ foreach item $stubs {
         rect $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.15}]
     }
     via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
-    lappend net_x($name) $x
     if {$layer eq "metal4"} {
         lappend taken [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
     }
@@ -449,6 +447,26 @@ proc clear_of {x y1 y2} {
     }
     return 1
 }
+# the column goes where the tracks it joins are shortest in total
+proc best_column {keys} {
+    global span
+    set best ""
+    foreach key $keys {
+        foreach candidate $span($key) {
+            set total 0
+            foreach other $keys {
+                lassign $span($other) x1 x2
+                set total [expr {$total + max($x2, $candidate) - min($x1, $candidate)}]
+            }
+            if {$best eq "" || $total < $best_total} {
+                set best $candidate
+                set best_total $total
+            }
+        }
+    }
+    return [snap [expr {round($best / 0.3) * 0.3}]]
+}
+
 array set column {}
 foreach name [lsort [array names tracks_of]] {
     if {[llength $tracks_of($name)] < 2} continue
@@ -456,7 +474,7 @@ foreach name [lsort [array names tracks_of]] {
     foreach key $tracks_of($name) {lappend heights $track($key)}
     set y1 [tcl::mathfunc::min {*}$heights]
     set y2 [tcl::mathfunc::max {*}$heights]
-    set middle [snap [expr {[tcl::mathfunc::round [expr {([::tcl::mathop::+ {*}$net_x($name)] / [llength $net_x($name)]) / 0.3}]] * 0.3}]]
+    set middle [best_column $tracks_of($name)]
     for {set step 0} {$step < 1000} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
         if {$x > $x_start && [clear_of $x $y1 $y2]} break
