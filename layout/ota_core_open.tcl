@@ -272,7 +272,7 @@ tech unlock *
 box 0 0 0 0
 
 # placement, each row above its channel
-set pitch 0.6
+set pitch 0.8
 set gap 0.42
 set y 0.0
 set x_start 1.0
