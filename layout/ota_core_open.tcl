@@ -1,5 +1,5 @@
-# ota_core_open: ota_ab, sc_cmfb and bias_gen drawn in rows of kit devices
-# run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota_core_open.tcl <gds out>
+# ota_core_open: ota_ab, sc_cmfb and bias_gen in rows of the kit's generated devices
+# make layout runs it in Magic with the kit's magicrc; LAYOUT_GDS names the GDS it writes
 
 # sizes in um: MOS total width, length, fingers and fingers drawn per unit; resistor width, length,
 # series segments; capacitor side
@@ -232,6 +232,7 @@ foreach row $rows {
     }
     incr index
 }
+
 proc unique {items} {
     set result {}
     foreach item $items {
