@@ -35,7 +35,7 @@ array set size {
     b_Mnc_top {1.4 0.5 1}  b_Mnc_bottom {0.3 1.15 1}  b_Moff_vbnc {0.5 0.13 1}
     b_Mladder_switch {40 0.13 8 2}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
     b_Rtop {2 13.51}  b_R5 {2 13.9}  b_R4 {2 13.9}  b_R3 {2 13.9}  b_R2 {2 13.9}  b_R1 {2 13.9}
-    b_C1 12  b_C2 12  b_C3 25  b_C4 12  b_C5 12
+    b_C1 12  b_C2 12  b_C3 12  b_C4 12  b_C5 12
     b_Rtail {0.5 76 4}  b_Ctail 10
 }
 
@@ -105,8 +105,8 @@ set rows {
     {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
             ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np}}
     {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n}}
-    {c vss {b_C1 b_C2 b_C4 b_C5}}
-    {c vss {b_C3 b_Ctail}}
+    {c vss {b_C1 b_C2 b_C3 b_C4 b_C5}}
+    {c vss {b_Ctail}}
 }
 
 set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
