@@ -1,5 +1,5 @@
-# ota_core_open: ota_ab, sc_cmfb and bias_gen drawn in rows of kit devices
-# run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota_core_open.tcl <gds out>
+# ota_core_open: ota_ab, sc_cmfb and bias_gen in rows of the kit's generated devices
+# make layout runs it in Magic with the kit's magicrc; LAYOUT_GDS names the GDS it writes
 
 # sizes in um: MOS total width, length, fingers and fingers drawn per unit; resistor width, length,
 # series segments; capacitor side
@@ -35,7 +35,7 @@ array set size {
     b_Mnc_top {1.4 0.5 1}  b_Mnc_bottom {0.3 1.15 1}  b_Moff_vbnc {0.5 0.13 1}
     b_Mladder_switch {40 0.13 8 2}  b_Minv_p {0.6 0.13 1}  b_Minv_n {0.3 0.13 1}
     b_Rtop {2 13.51}  b_R5 {2 13.9}  b_R4 {2 13.9}  b_R3 {2 13.9}  b_R2 {2 13.9}  b_R1 {2 13.9}
-    b_C1 12  b_C2 12  b_C3 25  b_C4 12  b_C5 12
+    b_C1 12  b_C2 12  b_C3 12  b_C4 12  b_C5 12
     b_Rtail {0.5 76 4}  b_Ctail 10
 }
 
@@ -94,18 +94,19 @@ set rows {
     {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M9b a_M10b a_M10 a_M9 ~a_M9 a_Moff_pn a_Moff_pp
             ~a_M7 a_M7 a_M8 a_M7b a_M8b a_M8 a_M7 ~a_M7}}
     {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_np a_Moff_nn
-            ~a_M5 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6 a_M5 ~a_M5}}
-    {n vss {~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c ~a_M12 a_M12 a_M12c a_M12c a_M12 ~a_M12
+            ~a_M5 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6 a_M5 ~a_M5
+            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c}}
+    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
+    {n vss {~a_M12 a_M12 a_M12c a_M12c a_M12 ~a_M12
             ~b_Msink_pc b_Mdiode b_Msink_pc ~b_Msink_pc
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
-    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
     {p vdd {c_MNORp1 c_MNORp2 c_MG1p1 c_MG1p2 c_MI2p c_MI3p c_MI4p c_MG2p1 c_MG2p2 c_MI6p c_MI8p c_MI7p
             ~c_MS1pp c_MS1pp c_MS3pp c_MS2pp c_MS4pp c_MS5p c_MS4np c_MS2np c_MS3np c_MS1np ~c_MS1np}}
     {c vss {a_Ccomp_p c_Csp c_Ccp c_Cb c_Ccn c_Csn a_Ccomp_n}}
-    {c vss {b_C1 b_C2 b_C4 b_C5}}
-    {c vss {b_C3 b_Ctail}}
+    {c vss {b_C1 b_C2 b_C3 b_C4 b_C5}}
+    {c vss {b_Ctail}}
 }
 
 set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
@@ -231,6 +232,7 @@ foreach row $rows {
     }
     incr index
 }
+
 proc unique {items} {
     set result {}
     foreach item $items {
@@ -271,7 +273,7 @@ tech unlock *
 box 0 0 0 0
 
 # placement, each row above its channel
-set pitch 0.6
+set pitch 0.8
 set gap 0.42
 set y 0.0
 set x_start 1.0
@@ -410,7 +412,6 @@ foreach device [array names size] {
 
 # wiring: every stub runs straight to its net's track in the channel
 array set span {}
-array set net_x {}
 set taken {}
 foreach item $stubs {
     lassign $item name layer x y direction channel
@@ -422,7 +423,6 @@ foreach item $stubs {
         rect $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.15}]
     }
     via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
-    lappend net_x($name) $x
     if {$layer eq "metal4"} {
         lappend taken [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
     }
@@ -444,10 +444,30 @@ proc clear_of {x y1 y2} {
     global taken
     foreach item $taken {
         lassign $item tx ty1 ty2
-        if {abs($tx - $x) < 0.9 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
+        if {abs($tx - $x) < 1.5 && $ty1 < $y2 + 1.0 && $y1 < $ty2 + 1.0} {return 0}
     }
     return 1
 }
+# the column goes where the tracks it joins are shortest in total
+proc best_column {keys} {
+    global span
+    set best ""
+    foreach key $keys {
+        foreach candidate $span($key) {
+            set total 0
+            foreach other $keys {
+                lassign $span($other) x1 x2
+                set total [expr {$total + max($x2, $candidate) - min($x1, $candidate)}]
+            }
+            if {$best eq "" || $total < $best_total} {
+                set best $candidate
+                set best_total $total
+            }
+        }
+    }
+    return [snap [expr {round($best / 0.3) * 0.3}]]
+}
+
 array set column {}
 foreach name [lsort [array names tracks_of]] {
     if {[llength $tracks_of($name)] < 2} continue
@@ -455,7 +475,7 @@ foreach name [lsort [array names tracks_of]] {
     foreach key $tracks_of($name) {lappend heights $track($key)}
     set y1 [tcl::mathfunc::min {*}$heights]
     set y2 [tcl::mathfunc::max {*}$heights]
-    set middle [snap [expr {[tcl::mathfunc::round [expr {([::tcl::mathop::+ {*}$net_x($name)] / [llength $net_x($name)]) / 0.3}]] * 0.3}]]
+    set middle [best_column $tracks_of($name)]
     for {set step 0} {$step < 1000} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
         if {$x > $x_start && [clear_of $x $y1 $y2]} break
