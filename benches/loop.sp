@@ -100,14 +100,11 @@ foreach state 1 2 3 4 5
   alter vcm1 dc=$cm1_levels[$state]
   alter vcm2 dc=$cm2_levels[$state]
 
-  * operating point and the fvf devices' headroom
+  * operating point. The fvf devices' headroom is printed by the ota_ab testbench: the drawn core is flat
+  * once extracted, and its devices are renumbered, so this testbench cannot reach them
   op
   let cm_error$state = ((v(outp) + v(outn)) / 2 - v(vcmo)) * 1e3
-  let vds = abs(@n.xintegrator.xcore.xamp.xm11.nsg13_lv_pmos[vds])
-  let m11_headroom$state = (vds - abs(@n.xintegrator.xcore.xamp.xm11.nsg13_lv_pmos[vdss])) * 1e3
-  let vds = abs(@n.xintegrator.xcore.xamp.xm12c.nsg13_lv_nmos[vds])
-  let m12c_headroom$state = (vds - abs(@n.xintegrator.xcore.xamp.xm12c.nsg13_lv_nmos[vdss])) * 1e3
-  print cm_error$state m11_headroom$state m12c_headroom$state
+  print cm_error$state
 
   * differential, at the amplifier's inputs
   alter vdm_p ac=1

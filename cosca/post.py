@@ -113,8 +113,6 @@ def loop(values: dict, vdd: float, folder: Path) -> dict:
         "ugf_mhz": min(each_state(values, "ugf")[:2]) / 1e6,
         "cm_ugf_mhz": min(each_state(values, "cm_ugf")) / 1e6,
         "fvf_ugf_mhz": min(each_state(values, "fvf_ugf")) / 1e6,
-        "m11_headroom_mv": min(each_state(values, "m11_headroom")),
-        "m12c_headroom_mv": min(each_state(values, "m12c_headroom")),
         "cm_error_mv": worst,
     }
 

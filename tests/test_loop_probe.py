@@ -88,8 +88,6 @@ def loop_log(descending=False, **changes):
         "cmfb_pm": [140, 130, 108, 113, 105],
         "fvf_ugf": [950e6, 947e6, 962e6, 954e6, 956e6],
         "fvf_pm": [78, 77.5, 78.2, 78.3, 77.7],
-        "m11_headroom": [114, 113, 112, 115, 116],
-        "m12c_headroom": [256, 257, 255, 258, 259],
     }
     stems.update(changes)
     if descending:
@@ -107,8 +105,6 @@ def test_loop_takes_the_lowest_state_in_either_order(tmp_path, descending):
     assert figures["cmfb_pm_deg"] == 105
     assert figures["ugf_mhz"] == 104
     assert figures["cm_ugf_mhz"] == 28
-    assert figures["m11_headroom_mv"] == 112
-    assert figures["m12c_headroom_mv"] == 255
     assert figures["cm_error_mv"] == -3.5
 
 
@@ -131,7 +127,7 @@ def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
     assert "-12.5 mV" in done.stderr
 
 
-@pytest.mark.parametrize("missing", ["fvf_pm3", "m11_headroom2", "cm_ugf5", "pm1", "cm_error4"])
+@pytest.mark.parametrize("missing", ["fvf_pm3", "cmfb_pm2", "cm_ugf5", "pm1", "cm_error4"])
 def test_loop_fails_on_a_missing_figure(tmp_path, missing):
     lines = [line for line in loop_log() if not line.startswith(f"{missing} ")]
     done, _ = post(tmp_path, lines)
