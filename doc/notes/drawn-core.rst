@@ -1,7 +1,7 @@
 Drawn amplifier core
 ====================
 
-The cell ota_core_open (ota_ab, sc_cmfb and bias_gen, with the loop break pin pairs of the core interface) is drawn by ``layout/ota_core_open.tcl`` in Magic from the kit's own device generators: MOS transistors, rppd resistors and cap_cmim capacitors. ``make layout`` writes ``build/layout/ota_core_open.gds`` and the schematic that LVS compares it with, ``build/layout/ota_core_open.spice`` (the three leaf netlists and the ota_core_open definition of ``spice/ota_core.spice`` without its estimated wire loads). Magic leaves EXTBlock off its rppd cells, so a KLayout step (``layout/finish_gds.py``) copies each resistor's pSD to EXTBlock. The picture (``doc/layout.png``) is rendered from the GDS of commit 687eab6.
+The cell ota_core_open (ota_ab, sc_cmfb and bias_gen, with the loop break pin pairs of the core interface) is drawn by ``layout/ota_core_open.tcl`` in Magic from the kit's own device generators: MOS transistors, rppd resistors and cap_cmim capacitors. ``make layout`` writes ``build/layout/ota_core_open.gds`` and the schematic that LVS compares it with, ``build/layout/ota_core_open.spice`` (the three leaf netlists and the ota_core_open definition of ``spice/ota_core.spice`` without its estimated wire loads). Magic leaves EXTBlock off its rppd cells, so a KLayout step (``layout/finish_gds.py``) copies each resistor's pSD to EXTBlock. The picture (``doc/layout.png``) is rendered from the GDS of commit 837c8d8.
 
 Every device size is in the table at the top of the script: total width, length, the schematic's finger count and the fingers drawn in each unit. The script stops when a device is not placed exactly as many times as its sizes call for. A finger width that is no multiple of 10 nm (M3c and M4c, 1.675 um) is drawn 5 nm wider by the generator, which LVS accepts within its 1%.
 
@@ -38,7 +38,7 @@ Devices stand in rows, one well kind to a row, with a tie strip along the bottom
      - phase logic and the switches, the two halves mirrored about MS5
      - vss, vdd
    * - capacitors
-     - Ccomp, the CMFB capacitors (Ccomp_p Csp Ccp Cb Ccn Csn Ccomp_n, symmetric about Cb), then the ladder's and the tail filter's capacitors
+     - Ccomp and the CMFB capacitors (Ccomp_p Csp Ccp Cb Ccn Csn Ccomp_n, symmetric about Cb), then the ladder's C1 to C5, then Ctail
      - 
 
 The mirror, cascode and input devices are drawn as two-finger units whose inner strip is the drain (for M5 and M6 the folding node, for M7 and M8 the cascode source), so each unit puts one strip on its high-impedance net.
@@ -51,7 +51,7 @@ Every drain and source strip drops on Metal2 into the channel below its row, eve
 Checks
 ------
 
-Figures from commit 687eab6, extracted with ``parasitics = "c"``.
+Figures from commit 837c8d8, extracted with ``parasitics = "c"``.
 
 .. list-table::
    :header-rows: 1
@@ -61,13 +61,13 @@ Figures from commit 687eab6, extracted with ``parasitics = "c"``.
      - result
    * - kit DRC, LVS, extraction
      - ``signoff run signoff/ota_core.toml --only drc,lvs,pex``
-     - no violation; LVS matches; 850 fF of wiring
+     - no violation; LVS matches; 843 fF of wiring (ota_core_open.wiring_fF)
    * - LU.b and the wide-metal spacing rules
      - ``make layout-rules``
      - no violation
    * - area
      - ota_core_open.area_um2
-     - 23,373 um\ :sup:`2`
+     - 22,204 um\ :sup:`2`
 
 The drawn core's loop margin is read by the core_loop testbench as the lowest over its five states, which is the state with Ch across Cint (P = 1) at every corner:
 
@@ -87,4 +87,4 @@ The drawn core's loop margin is read by the core_loop testbench as the lowest ov
      - 56.6 deg
      - 62.2 deg
 
-The extracted figures are from ``signoff sim signoff/ota_core.toml core_loop --corner C --samples 0`` on commit 687eab6. The schematic figures are from the same testbench with ``--schematic``, on leaf netlists that are the same in every commit from fe6ec22 on. The fast corner keeps 1.6 deg above the specification's 55 deg, so a size change that loads the mirror nodes needs this testbench run again on the extracted core.
+All six figures are from ``signoff sim signoff/ota_core.toml core_loop --corner C --samples 0`` on commit 837c8d8, the schematic ones with ``--schematic``. The fast corner keeps 1.6 deg above the specification's 55 deg, so a size change that loads the mirror nodes needs this testbench run again on the extracted core.
