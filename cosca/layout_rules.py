@@ -3,8 +3,6 @@
 The rules and their numbers are those of the SG13G2 Layout Rules: LU.b in section 7.2 (Latch-up), M1.e and M1.f
 in section 5.16 (Metal1), Mn.e and Mn.f in section 5.17 (Metal(n), n = 2 to 5), and TM2.bR in section 5.25
 (TopMetal2). Layer numbers are from the kit's layer map (sg13g2 stream layer mapping table).
-
-Usage: python -m cosca.layout_rules LAYOUT.gds [CELL]
 """
 
 import math
