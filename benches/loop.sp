@@ -109,13 +109,13 @@ foreach state 1 2 3 4 5
   * differential, at the amplifier's inputs
   alter vdm_p ac=1
   alter vdm_n ac=-1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   set voltage = $curplot
   alter vdm_p ac=0
   alter vdm_n ac=0
   alter idm_p ac=1
   alter idm_n ac=-1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   alter idm_p ac=0
   alter idm_n ac=0
   let tv = -({$voltage}.v(sump) - {$voltage}.v(sumn)) / ({$voltage}.v(gate_p) - {$voltage}.v(gate_n))
@@ -130,13 +130,13 @@ foreach state 1 2 3 4 5
   * common mode, between the amplifier's outputs and the nets they drive
   alter vcm_p ac=1
   alter vcm_n ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   set voltage = $curplot
   alter vcm_p ac=0
   alter vcm_n ac=0
   alter icm_p ac=1
   alter icm_n ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   alter icm_p ac=0
   alter icm_n ac=0
   let tv = -({$voltage}.v(drive_p) + {$voltage}.v(drive_n)) / ({$voltage}.v(outp) + {$voltage}.v(outn))
@@ -150,11 +150,11 @@ foreach state 1 2 3 4 5
 
   * the cmfb's own loop, at its output
   alter vcmfb ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   set voltage = $curplot
   alter vcmfb ac=0
   alter icmfb ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   alter icmfb ac=0
   let tv = -{$voltage}.v(cmfb_out) / {$voltage}.v(cmfb_in)
   let forward = -i(vcmfb)
@@ -167,11 +167,11 @@ foreach state 1 2 3 4 5
 
   * the fvf tail's local loop, at M13's gate
   alter vfvf ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   set voltage = $curplot
   alter vfvf ac=0
   alter ifvf ac=1
-  ac dec 20 1k 100g
+  ac dec 10 100k 100g
   alter ifvf ac=0
   let tv = -{$voltage}.v(fvf_drive) / {$voltage}.v(fvf_gate)
   let forward = -i(vfvf)
