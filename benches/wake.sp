@@ -27,8 +27,11 @@ let late = held + 36n
 meas tran plane1 find vout at=$&late
 meas tran outp1 find v(outp) at=$&late
 meas tran outn1 find v(outn) at=$&late
-meas tran refresh_first when v(cm1)=$&half rise=1 td=$&late
-meas tran refresh_second when v(cm1)=$&half rise=2 td=$&late
+* the slowest refresh, once a period: the plane's cm1 and the hold's. The reset period before them refreshes at
+* the tick rate, so the search starts in its last tick
+let plane_start = held - 41.25n
+meas tran refresh_first when v(cm1)=$&half rise=1 td=$&plane_start
+meas tran refresh_second when v(cm1)=$&half rise=2 td=$&plane_start
 meas tran held when v(valid)=$&half rise=6
 let reference_at = held + 36n
 meas tran plane2 find vout at=$&reference_at

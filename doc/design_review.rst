@@ -74,3 +74,108 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - tests/test_sequencer.py: a one-cycle start at tick 5 with planes = 3, then planes = 0, gives four accumulates; a request in the hold starts the next reset at tick 0 after it. Passes.
 
 Left as risks by the reviewers: transmission gates passing VDD/2 at ss, 1.14 V, 0 C (sized from that corner in the tgate testbench), the FVF tail's headroom at ss and 0 C, the FVF's local loop, and the 6T cell's margins (read and write checked at tt, sf and fs in the cell testbench).
+
+Review of the first cut
+-----------------------
+
+F1 to F10 come from a reading of the first cut with its testbenches rerun at tt and side testbenches at tt, ss and ff, all on the schematic. Figures in the last column are from the CI run named in the README's results table unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - F1
+     - mac_long's post step read mac's three words, so the eight-sum row judged three sums and an error of 3 LSB in the sixth sum passed.
+     - high
+     - mac_long's post step reads its own eight words.
+     - tests/test_post.py runs the post command of signoff/cosca.toml on a log whose only error is 3 LSB in the sixth sum and expects 3, and checks that every post step names its own testbench. mac_long at tt: @MAC_LONG@. Passes.
+   * - F2
+     - Every conversion ran with all weights 1, so a cell whose NAND ignores q passed every row.
+     - high
+     - mac and mac_long write all ones and run the all-zero and all-one anchors, then write 0xA5C3 (eight zeros), read it back through bl and blb with the bench precharge, and run every later conversion on it, with ideals from the written weights.
+     - mac at every corner: @MAC@. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q input to vdd; mac must fail under it (the faults check of the CI run). Passes.
+   * - F3
+     - An integrator with half of Cint doubles every LSB and passed inl, mac and settle.
+     - medium
+     - The project's own row gain holds the 16-row full scale within 0.25 LSB of 16 LSB of VDD/24 at every corner. settle's post step fails when its step is more than 2% from 16 LSB.
+     - inl, gain_err_lsb: @GAIN@. tests/test_post.py refuses settle steps 3% and a factor of 2 off. Passes.
+   * - F4
+     - The wake reference, read at the third conversion, still moved: 0.303% at fast against the third conversion, 0.312% against the eighth.
+     - medium
+     - Conversions run back to back and the reference is the sixth, 800 ns after release. The post step reads Cc and Cs from the CMFB's netlist, takes the refresh time constant as the period over ln((Cc + Cs)/Cc), and fails when the reference comes before ten time constants or still moves by more than 0.01% from the conversion before it (ref_move_pct).
+     - wake at every corner: @WAKEREF@. Passes.
+   * - F5
+     - The loop testbench's four copies shared the frozen controls and bank_gate, and the 1 A common-mode current probe pinned the voltage ratio at -1, so cm_pm_deg read 4.9 to 7.1 degrees.
+     - high
+     - One copy with successive AC runs. The common-mode loop is broken between the amplifier's outputs and the nets they drive (drive_p, drive_n against outp, outn), where both common-mode paths pass. The CMFB's own return ratio is printed as a note, and the FVF loop is broken at M13's gate. The note on the CMFB loop gain is corrected.
+     - loop at every corner: @LOOP@. tests/test_loop_probe.py checks the probe formula on an analytic loop with three 0 dB crossings, the lowest figure in both orders, and a missing figure. Passes.
+   * - F6
+     - M11 of the FVF tail was in triode at ff, 1.26 V, 85 C (Vsd 78 mV against Vdsat 182 mV).
+     - high
+     - M13 narrowed to 2 um (a larger Vsg), and M12c made a self-cascode on vbn (see the note on the FVF tail's headroom).
+     - The ota_ab testbench prints every saturated device's headroom; the loop testbench printed M11's Vsd - Vdsat in every state on the schematic: 81 mV at fast to 524 mV at slow (signoff sim at each corner, commit 68d3038). The loop testbench no longer prints it, because it must run on the extracted core, whose devices are renumbered. Passes.
+   * - F7
+     - The tail sink gave 7.5 uA, not the 15 uA of its note, and the accumulate crossover was 107 MHz at tt.
+     - medium
+     - Every bias device doubled in width at its length, for a 15 uA tail. The notes give the true currents.
+     - loop, ugf_mhz: @UGF@. M1 and M1a still split by 14% at ss (ota_ab testbench), which is open. Passes.
+   * - F8
+     - The OTA's DC gain was 45.5 to 53 dB against the plan's 60 dB.
+     - medium
+     - Two recorded attempts, neither kept: longer mirrors gave 1.8 dB and cost the Cint-alone margin (46 degrees), longer cascodes gave 1.7 dB at mid-swing only (see the note on the OTA's DC gain).
+     - The ota_ab testbench prints the gain at every corner: 45.1 to 49.6 dB lowest over the swing, 49.1 to 52.6 dB at mid-swing (commit 68d3038). Open, listed pending (ota_dc_gain). No row of the specification gates it; inl and mac are met.
+   * - F9
+     - The ladder missed its own 15 ns kick recovery at slow (v2 15.9 ns), and v2 also drove M11's gate.
+     - medium
+     - M11 takes vtail, its own RC-filtered copy of the VDD/3 tap (40 kOhm, 0.15 pF); the ladder segments are 8% shorter and the taps carry 0.22 pF.
+     - bias_gen testbench at ss: v2 13.3 ns, v4 11.6 ns (commit 68d3038). Passes.
+   * - F10
+     - The power testbench drove the column from the cosimulated sequencer's bridges, so no switch-gate charge passed through vsupply, and the pd testbench counted its own write and precharge devices on the macro's vdd.
+     - low
+     - The kit-cell sequencer drives the column in the power and pd testbenches (benches/sequencer_cells.inc), and the bit-line devices sit on the bench supply.
+     - power at tt: @POWER@; pd at fast: @PD@. Passes.
+
+Review of the plan's changes
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R11
+     - With the release flip-flops behind the header, no flip-flop is reset while powered, so the sequencer could skip its wake-up.
+     - high
+     - The release synchroniser and the isolation gates are on the always-on vdd (cosca_seq_aon); the core's flip-flops stay in reset until the synchroniser's second clk edge after pd falls, and the header restores their supply within one clk period.
+     - header testbench at slow and fast: the core supply at 95% in @RAMP@ of pd falling, and no mismatch between the kit cells and the RTL at any tick through pd entry and exit (header_ramp and header_logic, the project's own rows). Passes.
+   * - R12
+     - Clamps holding kit-cell outputs high would feed the cut supply back through each output pMOS, so the header would cut nothing.
+     - high
+     - Isolation gates (and2 and nand2b, whose isolating input alone decides the output), not clamps; the pd testbench holds the headered netlist.
+     - pd at fast: @PD@ against 2 uA, the sequencer core behind its header. Passes.
+   * - R13
+     - Once extracted, the loop testbench's probes would sit inside one flat net.
+     - high
+     - The drawn cell is ota_core_open with each break point as a pin pair, joined by ota_core in SPICE, and LVS checks every pin.
+     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (@CORE@). The column's loop testbench does not run on the extracted core yet: its operating point fails there (listed pending as column_extracted).
+   * - R14
+     - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
+     - medium
+     - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), and the reset period refreshes at the tick rate. Nine attempts are recorded in the note on the CMFB's wake-up.
+     - wake at every corner: @WAKECM@. Passes.
+   * - R15
+     - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
+     - medium
+     - The reference is read at least ten refresh time constants after release and its remaining movement is bounded (see F4).
+     - wake at every corner (see F4). Passes.
+
+Two plan changes found in this work are not in the plan's sequencing table yet: the wake-up holds cm_init for 12 ticks and then refreshes at the tick rate for 20, and the reset period also refreshes at the tick rate.
