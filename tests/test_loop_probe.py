@@ -67,10 +67,10 @@ def test_balanced_probes_recover_a_differential_loop_at_its_last_crossing(tmp_pa
 
 # the loop testbench's post step
 
-def post(folder, lines):
+def post(folder, lines, bench="loop"):
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, "-m", "cosca.post", "loop"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "cosca.post", bench], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     return done, {name: float(value) for name, value in figures.items()}
@@ -150,12 +150,7 @@ def core_log(descending=False, margins=(76, 73, 62, 60, 77)):
 
 
 def post_core(folder, lines):
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, "-m", "cosca.post", "core_loop"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done, {name: float(value) for name, value in figures.items()}
+    return post(folder, lines, "core_loop")
 
 
 @pytest.mark.parametrize("descending", [False, True])
