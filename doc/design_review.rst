@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. Every figure in the table is from the schematic, from the CI run named in the README's results table, unless the row names another run. "Passes" names the state of that testbench in that run; where a case needs a run that does not exist yet, it says so.
+Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. Every figure in the table is from the schematic, from the CI run named in the README's results table, unless the row names another run or says extracted. "Passes" names the state of that testbench in that run; where a case needs a run that does not exist yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - Four planes, every row and bit at 1, slow corner. Halving and then adding at full weight carries the sum to R + 30 LSB before the last halving, 0.52 V per output, and the OTA clips.
      - high
      - For more than one plane, Ch (precharged to R, or 2R before plane 0) sits across Cint for the whole accumulate, so the sharing halves the sum and the plane lands at half weight. P = 1 keeps a full LSB per cell.
-     - mac at every corner prints the all-one sum against R + 15 LSB (full_sum_lsb) and the largest excursion of either output from vcmo (excursion_v). The all-one sum is 14.97 LSB at tt, 15.07 at slow and 14.92 at fast. The excursion, 0.43 V at tt, is the transient peak at the driver edge of a 16-row plane and at the first connection of the ADC capacitors from 0 V, not a held value. Passes (mac, mac_long).
+     - mac at every corner prints the all-one sum against R + 15 LSB (full_sum_lsb) and the largest excursion of either output from vcmo (excursion_v). The all-one sum is 14.96 LSB at tt, 15.04 at slow and 14.91 at fast. The excursion, 0.38 V at tt and 0.40 V at fs, is the transient peak at the driver edge of a 16-row plane and at the first connection of the ADC capacitors from 0 V, not a held value. Passes (mac, mac_long).
    * - R2
      - Wake-up: the ADC's 0.5 pF capacitors, at 0 V from the supply ramp, were connected 17.5 ns before the 200 ns reading.
      - high
      - ph_s runs from tick 0 of the hold, 35 ns before the reading. The DM and CM crossover with 0.5 pF per side is a loop-testbench state.
-     - wake at every corner with the ADC capacitors starting at 0 V: plane_err_pct passes everywhere (0.017% at fast is the worst). cm_err_pct misses at fs and fast, where the common-mode loop has not recovered from the capacitors' kick by the reading (listed pending). loop, sampling state: DM crossover 74 MHz at slow.
+     - wake at every corner with the ADC capacitors starting at 0 V: plane_err_pct 0.016% at slow is the worst, and cm_err_pct 0.092% at fs (see R14). loop, sampling state: DM crossover 120 MHz and CM crossover 33 MHz at slow, under the plan's 45 MHz budget for the common mode, with the wake rows met. Passes.
    * - R3
      - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
      - medium
@@ -31,7 +31,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - Phase margin read in accumulate only; the halving and Cint-alone states have 1.7 to 2.6 times the crossover.
      - medium
      - pm_deg and cm_pm_deg are the lowest over five frozen states: accumulate (P = 1), accumulate with Ch across Cint, Cint alone, Ch across Cint (P = 1) and sampling with the ADC capacitors.
-     - loop at every corner (schematic): the lowest DM margin is 71.5 degrees at tt and 69.2 degrees at fast, in the Cint-alone state; the accumulate crossover is 107 MHz at tt, a little under the 110 MHz budget. The lowest CM margin, read at the loop's last 0 dB crossing, is 4.9 degrees at fast to 7.1 degrees at slow against 45, in the state with Ch across Cint (P = 1); the CMFB loop gain stays near 0 dB from 10 to 110 MHz (see the note on the CMFB loop gain). Listed pending.
+     - loop at every corner (schematic): the lowest DM margin is 69.0 degrees at fast and 71.1 at tt, in the Cint-alone state, and the accumulate crossover 131.8 to 150.2 MHz. The lowest CM margin, read on the loop broken at the amplifier's outputs (see F5), is 79.7 degrees at fast. Passes.
    * - R5
      - One plane, fast corner, 16 rows: the lines floated in the hold while the drivers returned, stepping each line by about 1 V.
      - medium
@@ -46,17 +46,17 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - After pd release the SC CMFB got two or three refreshes before the 200 ns reading.
      - medium
      - cm_init for the first 8 wake-up ticks, then cm1 and cm2 alternating at the tick rate for 24 ticks.
-     - wake, cm_err_pct: 0.022% at tt, 0.0075% at slow, 0.097% at sf, 0.13% at fs and 0.30% at fast against 0.1%. The refreshes converge; what remains is the kick of the ADC capacitors and a wake-up residual of the refresh switches (see the note on CMFB refresh injection). Listed pending.
+     - wake, cm_err_pct: 0.077% at tt, 0.023% at slow, 0.053% at sf, 0.092% at fs and 0.064% at fast against 0.1%, after the wake-up changes of R14. Passes, with a small margin at fs.
    * - R8
      - In power-down the macro sank the 10 uA reference current, and a separate source hid it.
      - medium
      - The iref pin is opened in power-down, and every testbench feeds iref from a kit pMOS mirror on the macro's vdd.
-     - pd at fast, with the sequencer's kit-cell netlist on the same vdd and clk stopped: 2.59 uA against 2 uA. The column with iref's mirror draws 0.54 uA of it, the sequencer's cells about 2.03 uA (their own testbench). Listed pending.
+     - pd at fast, with the sequencer's kit-cell netlist on the same vdd and clk stopped: 0.882 uA against 2 uA, since the sequencer's core sits behind its header (see R11 and R12; it was 2.59 uA with the core on vdd). Passes.
    * - R9
      - The 400 MHz sequencer adds 0.6 to 0.9 mW that a cosimulated sequencer hides.
      - medium
      - The power and pd testbenches hold the sequencer's Yosys netlist of kit cells (221 cells, 66 flip-flops) on the same supply, clocked and driven like the cosimulated copy, each output on 20 fF. The plan's clock gating of the x, xd and status registers is not in the RTL yet, so every flip-flop runs at 400 MHz.
-     - power at tt: 0.88 mW against 1.2 mW over one four-plane conversion, the sequencer's cells included. Passes. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget.
+     - power at tt: 1.018 mW against 1.2 mW over one four-plane conversion, with the kit-cell sequencer driving the column (see F10). Passes. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget before the header; the clock gating is not made yet.
    * - R10
      - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
      - low
@@ -66,7 +66,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
      - high
      - clk must be stopped while pd is high and running at its release. pd now resets the sequencer asynchronously into the wake-up state (reset synchroniser set by pd or rst_n), so the wake-up runs after every release.
-     - tests/test_sequencer.py (pd with the clock stopped forces wake-up). The pd testbench stops clk and holds the sequencer's kit-cell netlist at fast: 2.59 uA, listed pending (see R8).
+     - tests/test_sequencer.py (pd with the clock stopped forces wake-up), and the header testbench, which checks the kit-cell sequencer against the RTL at every tick through pd entry and exit at slow and fast (see R11). The pd testbench stops clk: 0.882 uA at fast. Passes.
    * - C2
      - A one-cycle start while idle could be lost, or its plane count read after the user changed it.
      - medium
@@ -93,27 +93,27 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - mac_long's post step read mac's three words, so the eight-sum row judged three sums and an error of 3 LSB in the sixth sum passed.
      - high
      - mac_long's post step reads its own eight words.
-     - tests/test_post.py runs the post command of signoff/cosca.toml on a log whose only error is 3 LSB in the sixth sum and expects 3, and checks that every post step names its own testbench. mac_long at tt: @MAC_LONG@. Passes.
+     - tests/test_post.py runs the post command of signoff/cosca.toml on a log whose only error is 3 LSB in the sixth sum and expects 3, and checks that every post step names its own testbench. mac_long at tt: 0.0071 LSB over eight sums, read_errors 0. Passes.
    * - F2
      - Every conversion ran with all weights 1, so a cell whose NAND ignores q passed every row.
      - high
      - mac and mac_long write all ones and run the all-zero and all-one anchors, then write 0xA5C3 (eight zeros), read it back through bl and blb with the bench precharge, and run every later conversion on it, with ideals from the written weights.
-     - mac at every corner: @MAC@. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q input to vdd; mac must fail under it (the faults check of the CI run). Passes.
+     - mac at every corner: 0.0040 to 0.0070 LSB (worst at tt), read_errors 0 at every corner. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q input to vdd; mac must fail under it (the faults check of the CI run). Passes.
    * - F3
      - An integrator with half of Cint doubles every LSB and passed inl, mac and settle.
      - medium
      - The project's own row gain holds the 16-row full scale within 0.25 LSB of 16 LSB of VDD/24 at every corner. settle's post step fails when its step is more than 2% from 16 LSB.
-     - inl, gain_err_lsb: @GAIN@. tests/test_post.py refuses settle steps 3% and a factor of 2 off. Passes.
+     - inl, gain_err_lsb: 0.066 LSB at slow to 0.090 LSB at fast. tests/test_post.py refuses settle steps 3% and a factor of 2 off. Passes.
    * - F4
      - The wake reference, read at the third conversion, still moved: 0.303% at fast against the third conversion, 0.312% against the eighth.
      - medium
      - Conversions run back to back and the reference is the sixth, 800 ns after release. The post step reads Cc and Cs from the CMFB's netlist, takes the refresh time constant as the period over ln((Cc + Cs)/Cc), and fails when the reference comes before ten time constants or still moves by more than 0.01% from the conversion before it (ref_move_pct).
-     - wake at every corner: @WAKEREF@. Passes.
+     - wake at every corner: the reference moves by at most 0.0076% (fast) from the conversion before it. In that run the testbench took the reset period's tick-rate refresh (5 ns apart) as the refresh period; the testbench now reads the spacing of the plane's and the hold's refreshes (40 ns), which puts the reference 29 time constants after release (signoff sim of wake at tt, schematic, after the CI run). Passes.
    * - F5
      - The loop testbench's four copies shared the frozen controls and bank_gate, and the 1 A common-mode current probe pinned the voltage ratio at -1, so cm_pm_deg read 4.9 to 7.1 degrees.
      - high
      - One copy with successive AC runs. The common-mode loop is broken between the amplifier's outputs and the nets they drive (drive_p, drive_n against outp, outn), where both common-mode paths pass. The CMFB's own return ratio is printed as a note, and the FVF loop is broken at M13's gate. The note on the CMFB loop gain is corrected.
-     - loop at every corner: @LOOP@. tests/test_loop_probe.py checks the probe formula on an analytic loop with three 0 dB crossings, the lowest figure in both orders, and a missing figure. Passes.
+     - loop at every corner: pm_deg 69.0 degrees at fast to 71.9 at slow, cm_pm_deg 79.7 to 80.7, fvf_pm_deg 96.7 to 105.3, and the CMFB's own margin 87.5 to 95.4 (a note). tests/test_loop_probe.py checks the probe formula on an analytic loop with three 0 dB crossings, the lowest figure in both orders, and a missing figure. Passes.
    * - F6
      - M11 of the FVF tail was in triode at ff, 1.26 V, 85 C (Vsd 78 mV against Vdsat 182 mV).
      - high
@@ -123,7 +123,7 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - The tail sink gave 7.5 uA, not the 15 uA of its note, and the accumulate crossover was 107 MHz at tt.
      - medium
      - Every bias device doubled in width at its length, for a 15 uA tail. The notes give the true currents.
-     - loop, ugf_mhz: @UGF@. M1 and M1a still split by 14% at ss (ota_ab testbench), which is open. Passes.
+     - loop, ugf_mhz: accumulate crossover 131.8 MHz at fs to 150.2 MHz at fast. M1 and M1a still split by 14% at ss (ota_ab testbench), which is open. Passes.
    * - F8
      - The OTA's DC gain was 45.5 to 53 dB against the plan's 60 dB.
      - medium
@@ -138,7 +138,7 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - The power testbench drove the column from the cosimulated sequencer's bridges, so no switch-gate charge passed through vsupply, and the pd testbench counted its own write and precharge devices on the macro's vdd.
      - low
      - The kit-cell sequencer drives the column in the power and pd testbenches (benches/sequencer_cells.inc), and the bit-line devices sit on the bench supply.
-     - power at tt: @POWER@; pd at fast: @PD@. Passes.
+     - power at tt: 1.018 mW against 1.2 mW; pd at fast: 0.882 uA. Passes.
 
 Review of the plan's changes
 ----------------------------
@@ -156,22 +156,22 @@ Review of the plan's changes
      - With the release flip-flops behind the header, no flip-flop is reset while powered, so the sequencer could skip its wake-up.
      - high
      - The release synchroniser and the isolation gates are on the always-on vdd (cosca_seq_aon); the core's flip-flops stay in reset until the synchroniser's second clk edge after pd falls, and the header restores their supply within one clk period.
-     - header testbench at slow and fast: the core supply at 95% in @RAMP@ of pd falling, and no mismatch between the kit cells and the RTL at any tick through pd entry and exit (header_ramp and header_logic, the project's own rows). Passes.
+     - header testbench at slow and fast: the core supply at 95% in 1.64 ns at slow and 1.04 ns at fast of pd falling, and no mismatch between the kit cells and the RTL at any tick through pd entry and exit (header_ramp and header_logic, the project's own rows). Passes.
    * - R12
      - Clamps holding kit-cell outputs high would feed the cut supply back through each output pMOS, so the header would cut nothing.
      - high
      - Isolation gates (and2 and nand2b, whose isolating input alone decides the output), not clamps; the pd testbench holds the headered netlist.
-     - pd at fast: @PD@ against 2 uA, the sequencer core behind its header. Passes.
+     - pd at fast: 0.882 uA against 2 uA, the sequencer core behind its header. Passes.
    * - R13
      - Once extracted, the loop testbench's probes would sit inside one flat net.
      - high
      - The drawn cell is ota_core_open with each break point as a pin pair, joined by ota_core in SPICE, and LVS checks every pin.
-     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (@CORE@). The column's loop testbench does not run on the extracted core yet: its operating point fails there (listed pending as column_extracted).
+     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench does not run on the extracted core yet: its operating point fails there (listed pending as column_extracted).
    * - R14
      - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
      - medium
      - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), and the reset period refreshes at the tick rate. Nine attempts are recorded in the note on the CMFB's wake-up.
-     - wake at every corner: @WAKECM@. Passes.
+     - wake at every corner: cm_err_pct 0.023% at slow to 0.092% at fs. Passes.
    * - R15
      - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
      - medium
