@@ -11,7 +11,7 @@ Cause
 
 The cause of the failed operating point is not found yet. The same testbench converges on the schematic core, where its operating point also needs ngspice's transient fallback (signoff notes this on every loop run), and the drawn core's own loop testbench (core_loop), which has no servos, converges on the extracted netlist at tt, slow and fast. The extracted netlist adds 843 fF of wiring capacitance on 115 devices, and its dummy devices stay in the netlist.
 
-Scaled from these two runs, the whole CI run would take roughly 80 to 90 minutes, against the 30 minutes that it aims at and the 57 minutes that it takes on the schematic.
+Scaled from these two runs, the whole CI run would take roughly 80 to 90 minutes, against the 30 minutes that it aims at and the 49 minutes that it takes on the schematic.
 
 State
 -----

@@ -20,7 +20,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit d859313 ("Pending list: rows met at every corner on the schematic removed"), with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 57 minutes on 8 cores. Later commits change documents and tests, and correct how the wake testbench reads the CMFB's refresh period (see the design review table, F4); its figures for the rows are unchanged by that.
+Figures come from `.ci/run` on a clean clone of commit bdf6d87 ("Results from the clean-clone CI run"), with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 49 minutes on 8 cores. An earlier clean-clone run of d859313, before the wake testbench read the CMFB's refresh period correctly (see the design review table, F4), gave the same table. Later commits change documents only.
 
 The column rows are from the schematic. The drawn core (ota_core_open, 22204 um2, layout in doc/layout.png) is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist. The column testbenches do not run on the extracted core yet (signoff/pending, column_extracted), so where a title says extracted, the figure here is still from the schematic. The model, the sequencer's logic testbench and its flow are not built yet. The limits are the specification's.
 
