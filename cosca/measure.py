@@ -39,15 +39,16 @@ def printed(text: str) -> Printed:
     return values
 
 
-def series(values: dict[str, float], stem: str, count: int) -> list[float]:
-    """stem0 .. stem{count-1}, all of which must be there."""
-    repeated = [f"{stem}{index}" for index in range(count) if f"{stem}{index}" in getattr(values, "repeated", ())]
+def series(values: dict[str, float], stem: str, count: int, first: int = 0) -> list[float]:
+    """stem{first} .. stem{first+count-1}, all of which must be there."""
+    names = [f"{stem}{index}" for index in range(first, first + count)]
+    repeated = [name for name in names if name in getattr(values, "repeated", ())]
     if repeated:
         raise MeasureError(f"the run printed {', '.join(repeated[:3])} more than once, with different values")
-    missing = [f"{stem}{index}" for index in range(count) if f"{stem}{index}" not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"the run printed no {', '.join(missing[:3])}")
-    found = [values[f"{stem}{index}"] for index in range(count)]
+    found = [values[name] for name in names]
     if any(math.isnan(value) or math.isinf(value) for value in found):
         raise MeasureError(f"{stem}: a value is not a number")
     return found

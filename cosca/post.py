@@ -1,6 +1,5 @@
 """Prints the figures of one column testbench run: python3 -m cosca.post BENCH."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -82,12 +81,7 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
 
 
 def each_state(values: dict, stem: str) -> list[float]:
-    found = [values.get(f"{stem}{state}") for state in range(1, 6)]
-    if None in found:
-        raise MeasureError(f"the run printed no {stem} for every state")
-    if any(math.isnan(value) or math.isinf(value) for value in found):
-        raise MeasureError(f"{stem}: a value is not a number")
-    return found
+    return series(values, stem, 5, first=1)
 
 
 def lowest_margin(values: dict, stem: str) -> float:
