@@ -76,6 +76,13 @@ ifvf vss fvf_drive dc 0 ac 0
 
 .csparam supply={vdd}
 
+* in the accumulate state Ch's plates float behind open switches, where leakage alone sets them; the
+* operating point search starts them near the references that they hold in use (without this it fails
+* on the extracted core in that state)
+.nodeset v(xintegrator.half_in_p)={vdd/3} v(xintegrator.half_in_n)={vdd/3}
+.nodeset v(xintegrator.half_out_p)={vdd/3} v(xintegrator.half_out_n)={vdd/3}
+.nodeset v(xintegrator.select_p)={vdd/3} v(xintegrator.select_n)={vdd/3}
+
 .control
 save v(sump) v(sumn) v(gate_p) v(gate_n) v(drive_p) v(drive_n) v(outp) v(outn) v(vcmo) v(cmfb_out) v(cmfb_in) v(fvf_drive) v(fvf_gate) i(vdm_p) i(vdm_n) i(vcm_p) i(vcm_n) i(vcmfb) i(vfvf)
 

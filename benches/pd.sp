@@ -10,7 +10,7 @@ COSCA power-down current
 * devices sit on the bench supply
 .control
 save i(vsupply) v(vdd) v(xsequencer.xcells.vdd_core)
-tran 50p 600n uic
+tran 1n 600n uic
 meas tran supply avg i(vsupply) from=400n to=600n
 meas tran core_supply avg v(xsequencer.xcells.vdd_core) from=400n to=600n
 let ipd_ua = -supply * 1e6

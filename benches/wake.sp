@@ -27,8 +27,8 @@ let late = held + 36n
 meas tran plane1 find vout at=$&late
 meas tran outp1 find v(outp) at=$&late
 meas tran outn1 find v(outn) at=$&late
-* the slowest refresh, once a period: the plane's cm1 and the hold's. The reset period before them refreshes at
-* the tick rate, so the search starts in its last tick
+* the slowest refresh, from the plane's cm1 to the first of the next reset period, since the hold does not refresh.
+* The reset period before the plane refreshes every second tick, so the search starts in its last tick
 let plane_start = held - 41.25n
 meas tran refresh_first when v(cm1)=$&half rise=1 td=$&plane_start
 meas tran refresh_second when v(cm1)=$&half rise=2 td=$&plane_start

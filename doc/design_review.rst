@@ -166,16 +166,16 @@ Review of the plan's changes
      - Once extracted, the loop testbench's probes would sit inside one flat net.
      - high
      - The drawn cell is ota_core_open with each break point as a pin pair, joined by ota_core in SPICE, and LVS checks every pin.
-     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench does not run on the extracted core yet: its operating point fails there (listed pending as column_extracted).
+     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench runs on the extracted core too, once its operating point search starts Ch's floating plates near their references (note on the column testbenches on the extracted core). Passes.
    * - R14
      - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
      - medium
-     - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), and the reset period refreshes at the tick rate. Nine attempts are recorded in the note on the CMFB's wake-up.
-     - wake at every corner: cm_err_pct 0.023% at slow to 0.092% at fs. Passes.
+     - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), the wake-up and reset periods swap cm1 and cm2 every second tick, and the hold does not refresh. Twelve attempts are recorded in the note on the CMFB's wake-up, three of them on the extracted core.
+     - wake at every corner on the extracted core: see the README's results table. Passes.
    * - R15
      - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
      - medium
      - The reference is read at least ten refresh time constants after release and its remaining movement is bounded (see F4).
      - wake at every corner (see F4). Passes.
 
-Two plan changes found in this work are not in the plan's sequencing table yet: the wake-up holds cm_init for 12 ticks and then refreshes at the tick rate for 20, and the reset period also refreshes at the tick rate.
+Three plan changes found in this work are not in the plan's sequencing table yet: the wake-up holds cm_init for 12 ticks and then swaps cm1 and cm2 every second tick for 20, the reset period swaps them the same way, and the hold keeps cm2 with no refresh.

@@ -101,7 +101,8 @@ module cosca_seq_core (
   state_t     s;
   logic       wake_second_next;
   logic       single, first_plane, early, accumulate;
-  logic       wake_cm_init, wake_alternate, odd;
+  logic       wake_cm_init, wake_alternate, share;
+  logic [3:0] t_next;
 
   assign t                = tick + 4'd1;
   assign s                = state_next;
@@ -113,7 +114,10 @@ module cosca_seq_core (
   // cm_init holds until vcmo and vbn, which the cmfb samples, have settled (about 35 ns after release)
   assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd11);
   assign wake_alternate   = (s == WAKE) && !wake_cm_init;
-  assign odd              = tick[0] ^ 1'b1;
+  // the cmfb's capacitors swap every second tick, so that each transfer has two ticks for the common-mode
+  // loop to settle; the pairs fall so that the last before tick 15 is a whole one
+  assign t_next           = t + 4'd1;
+  assign share            = t_next[1];
 
   logic rst_d, ph_l_d, ph_a_d, ph_c_d, ph_p_d, sel2r_d, ph_s_d, cm1_d, cm2_d, cm_init_d;
   logic valid_d, busy_d;
@@ -142,8 +146,8 @@ module cosca_seq_core (
         ph_p_d    = 1'b1;
         sel2r_d   = 1'b1;
         cm_init_d = wake_cm_init;
-        cm1_d     = wake_alternate && !odd;
-        cm2_d     = wake_alternate && odd;
+        cm1_d     = wake_alternate && !share;
+        cm2_d     = wake_alternate && share;
       end
       IDLE, RESET: begin
         rst_d   = (t != 4'd15);
@@ -176,10 +180,13 @@ module cosca_seq_core (
       default: ;
     endcase
 
-    // the reset period refreshes at the tick rate, as the wake-up does, so the cmfb has settled before each plane
+    // the reset period refreshes as the wake-up does, so the cmfb has settled before each plane. The hold keeps cm2
+    // and does not refresh, so a hold that follows the wake-up holds the common mode of later ones
     if (s == RESET) begin
-      cm1_d = (t <= 4'd14) && !odd;
-      cm2_d = (t <= 4'd14) && odd;
+      cm1_d = (t <= 4'd14) && !share;
+      cm2_d = (t <= 4'd14) && share;
+    end else if (s == HOLD) begin
+      cm2_d = (t <= 4'd14);
     end else if (s != WAKE) begin
       cm1_d = (t <= 4'd6);
       cm2_d = (t >= 4'd8) && (t <= 4'd14);

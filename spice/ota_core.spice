@@ -3,16 +3,12 @@ xopen vdd vss iref pd inp inn outp outn outp outn cm1 cm2 cm_init v1 v2 v3 v4 v5
 + ota_core_open
 .ends
 
-* each loop break of the loop testbench is a pin pair, joined by ota_core above
+* each loop break of the loop testbench is a pin pair, joined by ota_core above. This is the drawn core's
+* schematic: signoff/cosca.toml gives ota_core_open its layout, so the column testbenches simulate its
+* extracted netlist in place of these three leaves
 .subckt ota_core_open vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
 + v1 v2 v3 v4 v5 cmfb_out cmfb_in fvf_drive fvf_gate vbn
 xamp vdd vss inp inn outp outn cmfb_in vtail vbn vbnc vbpc pd fvf_drive fvf_gate ota_ab
 xcmfb vdd vss sensep sensen cmfb_out v3 vbn cm1 cm2 cm_init sc_cmfb
 xbias vdd vss iref pd vbn vbnc vbpc v1 v2 v3 v4 v5 vtail bias_gen
-
-* estimated wire loads of the schematic; LVS leaves them out, and the extracted core carries its own
-cw_vcmfb cmfb_out vss 3f
-cw_vbn vbn vss 5f
-cw_vbnc vbnc vss 5f
-cw_vbpc vbpc vss 5f
 .ends

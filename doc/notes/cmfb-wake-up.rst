@@ -4,7 +4,7 @@ CMFB wake-up
 Design
 ------
 
-After pd is released the sequencer holds cm_init for the first 12 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 at the tick rate for the other 20 ticks, and again through the reset period of every conversion. The plane and hold periods refresh once each. Each refresh moves about half of the sense capacitors' error (Cs of 100 fF against Cc of 30 fF and about 130 fF of M3c and M4c gate on the CMFB node), so the 18 or so refreshes between the end of cm_init and the reading at 200 ns leave a negligible part of the error that cm_init starts with.
+After pd is released the sequencer holds cm_init for the first 12 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 every second tick for the other 20 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Each refresh moves about half of the sense capacitors' error (Cs of 100 fF against Cc of 30 fF and about 130 fF of M3c and M4c gate on the CMFB node).
 
 Symptom
 -------
@@ -66,3 +66,42 @@ Every attempt includes the amplifier and bias changes of the notes on the FVF ta
      - 0.093%
 
 Attempt 2 showed that the refresh ratio sets the result once the larger M3c gates load the CMFB node, and attempt 4 ruled out the local bias node. Attempt 9 is kept (commit cc51d46), and gives 0.074% at tt and 0.024% at slow. The margin at fs is small. The remaining error is the difference between the two refresh rates' settling points.
+
+On the extracted core
+---------------------
+
+With the column on the drawn core's extracted netlist, attempt 9 gave 0.179% at fs and 0.143% at fast (wake testbench, extracted core, signoff sim on the branch that moved the column to it). The references were not the cause: vcmo and vbn at the first hold were within 13 and 20 uV of their steady values. The voltage across Cc (the CMFB node less the output common mode) was compared conversion by conversion at fs, at the end of each cm2 phase. At the end of the first and the second plane period it agreed within 0.05 mV, and at the end of the first and the second hold it was 1.7 mV apart, so the hold's own refresh stored a different error after the wake-up than after a conversion. The ADC's sampling capacitors, which start at 0 V, were ruled out by a run that started them at the held output voltages (the first conversion's common mode moved by 0.08 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - 10
+     - as 9, cm1 and cm2 swap every second tick in the wake-up and reset periods
+     -
+     -
+     - 0.158%
+     -
+     - 0.135%
+   * - 11
+     - as 10, no refresh in the hold, which keeps cm2
+     - 0.019%
+     - 0.052%
+     - 0.075%
+     - 0.017%
+     - 0.0036%
+   * - 12
+     - as 11, with tick-rate swaps as in 9
+     - 0.014%
+     - 0.463%
+     - 0.036%
+     - 0.016%
+     - 0.020%
+
+Attempt 11 is kept. Attempt 12 is better at fast but fails at slow, which points at transfers that the slower common-mode loop there cannot finish in one tick. With no refresh in the hold the refresh spacing that the wake testbench reads is 80 ns (the plane's cm1 to the first of the next reset period), and the reference at 800 ns is 14.5 of those time constants after release. All figures are from signoff sim of the wake testbench on the extracted core, one run per corner.

@@ -1,7 +1,7 @@
 Drawn amplifier core
 ====================
 
-The cell ota_core_open (ota_ab, sc_cmfb and bias_gen, with the loop break pin pairs of the core interface) is drawn by ``layout/ota_core_open.tcl`` in Magic from the kit's own device generators: MOS transistors, rppd resistors and cap_cmim capacitors. ``make layout`` writes ``build/layout/ota_core_open.gds`` and the schematic that LVS compares it with, ``build/layout/ota_core_open.spice`` (the three leaf netlists and the ota_core_open definition of ``spice/ota_core.spice`` without its estimated wire loads). Magic leaves EXTBlock off its rppd cells, so a KLayout step (``layout/finish_gds.py``) copies each resistor's pSD to EXTBlock. The picture (``doc/layout.png``) is rendered from the GDS of commit 837c8d8.
+The cell ota_core_open (ota_ab, sc_cmfb and bias_gen, with the loop break pin pairs of the core interface) is drawn by ``layout/ota_core_open.tcl`` in Magic from the kit's own device generators: MOS transistors, rppd resistors and cap_cmim capacitors. ``make layout`` writes ``build/layout/ota_core_open.gds`` and the schematic that LVS compares it with, ``build/layout/ota_core_open.spice`` (the three leaf netlists and the ota_core_open definition of ``spice/ota_core.spice``). Magic leaves EXTBlock off its rppd cells, so a KLayout step (``layout/finish_gds.py``) copies each resistor's pSD to EXTBlock. The picture (``doc/layout.png``) is rendered from the GDS of commit 837c8d8.
 
 Every device size is in the table at the top of the script: total width, length, the schematic's finger count and the fingers drawn in each unit. The script stops when a device is not placed exactly as many times as its sizes call for. A finger width that is no multiple of 10 nm (M3c and M4c, 1.675 um) is drawn 5 nm wider by the generator, which LVS accepts within its 1%.
 

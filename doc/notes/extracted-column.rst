@@ -4,16 +4,21 @@ Column testbenches on the extracted core
 Symptom
 -------
 
-With ota_core_open given its layout key in signoff/cosca.toml, so that every column testbench simulates the extracted core, two runs were made with signoff sim at tt. mac ran and met its rows (0.0072 LSB, read_errors 0) in 5.4 minutes against 2.6 minutes on the schematic. The loop testbench failed in every state: the operating point did not converge (gmin and source stepping failed, then "Transient op failed, timestep too small"), so no margin was printed. inl took 12.4 minutes against 5.6 minutes on the schematic.
+With ota_core_open given its layout key in signoff/cosca.toml, so that every column testbench simulates the extracted core, the loop testbench failed in every state: the operating point did not converge (gmin and source stepping failed, then "Transient op failed, timestep too small", with every node at nan), so no margin was printed. An inl run was also timed at 12.4 minutes against 5.6 minutes on the schematic, which put the whole CI run past its budget.
 
 Cause
 -----
 
-The cause of the failed operating point is not found yet. The same testbench converges on the schematic core, where its operating point also needs ngspice's transient fallback (signoff notes this on every loop run), and the drawn core's own loop testbench (core_loop), which has no servos, converges on the extracted netlist at tt, slow and fast. The extracted netlist adds 843 fF of wiring capacitance on 115 devices, and its dummy devices stay in the netlist.
+The operating point was run alone, state by state, on the extracted netlist at tt (signoff sim's deck with its control block replaced by one op). With every control low it converges; of the five closed-loop states only the first, accumulate, fails, and states 2 to 5 converge from a cold start. In accumulate, ph_c, ph_p and the select switches are open, so the plates of Ch (half_in, half_out) and the select nodes are held by nothing but the switches' leakage and the 1e12 Ohm rshunt. Which iteration first returns nan was not traced. Starting those six nodes near their working voltage (below) is enough for the search to converge, which points at them. On the schematic the transient fallback reaches the solution; the extracted netlist's differences (dummy devices, wiring capacitance) were enough to lose it.
 
-Scaled from these two runs, the whole CI run would take roughly 80 to 90 minutes, against the 30 minutes that it aims at and the 49 minutes that it takes on the schematic.
+The run time was not the extracted netlist's. inl at tt was run twice side by side, with three other runs on the machine: 9.5 minutes on the schematic and 10.1 minutes on the extracted core. A short copy of the deck (455 ns, with ngspice's rusage) took 6369 and 6340 time points; the extracted one's device loading was about 30% slower per point. The earlier 12.4 minutes was measured with the machine loaded differently.
+
+Fix
+---
+
+The loop testbench gives the floating nodes a starting point (.nodeset at VDD/3, near the references that they hold in use). The solution is still the one that leakage sets, found from a better start: state 1 converges at once on the extracted core, and the loop testbench runs on it at tt (66.4 deg lowest margin, 1.9 minutes).
 
 State
 -----
 
-The column testbenches stay on the schematic core, with its estimated wire loads, and the drawn core is signed off in its own configuration (signoff/ota_core.toml) on its extracted netlist. The item is listed in signoff/pending (column_extracted). The next steps are to find which node the loop testbench's operating point loses on the extracted netlist, and to cut the run time of the longest column testbenches.
+In signoff/cosca.toml, ota_core_open takes its layout key in place of its three leaves, and the estimated wire loads in spice/ota_core.spice are gone, so every column testbench simulates the extracted core. cim_cell and tgate have no layout, so signoff still calls those rows schematic; the README's table says which rows run on the extracted core.
