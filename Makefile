@@ -58,8 +58,25 @@ stimulus:
 	python3 benches/stimulus.py
 	python3 spice/cap_bank.py
 
-mac: all
-	signoff sim signoff/cosca.toml mac --corner tt
+# the stimuli follow the conversions in cosca/cases.py
+STIMULI := $(wildcard benches/stimulus/*.inc)
+$(STIMULI) &: benches/stimulus.py cosca/cases.py
+	python3 benches/stimulus.py
+
+# the main job, and a conversion of one's own weights and activations (row 0 first), at one corner
+CORNER ?= tt
+WEIGHTS ?= 0xA5C3
+X ?= 15 0 7 8 1 14 3 12 5 10 9 6 11 4 13 2
+PLANES ?= 4
+.PHONY: convert
+mac: all layout benches/stimulus/mac.inc
+	signoff sim signoff/cosca.toml mac --corner $(CORNER) --samples 0 --out build/mac
+	python3 -m cosca.table mac build/mac/spec/mac/$(CORNER)/post.log
+
+convert: all layout
+	python3 -m cosca.convert --weights $(WEIGHTS) --activations "$(X)" --planes $(PLANES)
+	signoff sim runs/convert.toml convert --corner $(CORNER) --samples 0 --out build/convert/run
+	python3 -m cosca.table convert build/convert/run/spec/convert/$(CORNER)/post.log
 
 # outside CI: the sum after the first halving against R, at slow and fast
 .PHONY: halving

@@ -22,6 +22,7 @@ class Plan:
     ramp: float = 10e-9
     clock: str = "sine"
     pattern: int | None = None
+    anchors: int = cases.ANCHORS
     write_all: float = 20e-9
     start: float = 30e-9
     powered_down: bool = False
@@ -46,9 +47,9 @@ def schedule(plan: Plan) -> dict:
     starts, holds, time = [], [], begin
     pattern_at = None
     for index, words in enumerate(plan.words):
-        if plan.pattern is not None and index == cases.ANCHORS:
+        if plan.pattern is not None and index == plan.anchors:
             # the pattern is written once the last anchor is read, and read back before the next row drive
-            pattern_at = holds[-1] + 15 * tick
+            pattern_at = holds[-1] + 15 * tick if holds else plan.write_all + WRITE_SLOT
             done = pattern_at + cases.ROWS * (WRITE_SLOT + READ_SLOT) + tick
             while time + period + 8 * tick < done:
                 time += period

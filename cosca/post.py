@@ -1,5 +1,6 @@
 """Prints the figures of one column testbench run: python3 -m cosca.post BENCH."""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -80,6 +81,26 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     return figures
 
 
+def convert(values: dict, vdd: float, folder: Path) -> dict:
+    path = Path(os.environ.get("COSCA_CONVERT_REQUEST", "build/convert/request.json"))
+    if not path.exists():
+        raise MeasureError(f"no {path}: run python3 -m cosca.convert first")
+    try:
+        request = json.loads(path.read_text())
+        weights, ideal = int(request["weights"]), float(request["ideal_lsb"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path} is unreadable: {error}") from None
+    held = series(values, "held", 1)[0]
+    total = (held + 8 * lsb(vdd)) / lsb(vdd)
+    return {
+        "read_errors": read_errors(series(values, "bit", cases.ROWS), weights),
+        "held_v": held,
+        "sum0_lsb": total,
+        "ideal0_lsb": ideal,
+        "error0_lsb": total - ideal,
+    }
+
+
 def each_state(values: dict, stem: str) -> list[float]:
     return series(values, stem, 5, first=1)
 
@@ -133,6 +154,7 @@ BENCHES = {
     "mac": mac,
     "mac_long": lambda v, d, f: mac(v, d, f, "mac_long"),
     "header": sequencer_header,
+    "convert": convert,
 }
 
 

@@ -59,9 +59,11 @@ Worst is the worst figure over the five corners (over three for the drawn core, 
 
 The project needs the tools of this machine's `chip` image on PATH (xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, Magic, python3, and `$PYTHON_EXE` with KLayout's Python module) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the main job, a four-plane conversion at typical, which prints each held sum against its ideal value (`sumN_lsb` against `idealN_lsb`):
+Run the main job, the mac testbench's three four-plane conversions at typical, which prints each held sum against its ideal value on the console (`CORNER=slow` and the other corners choose another corner; the stimulus is typed out again when the conversions in cosca/cases.py change):
 
     make mac
+
+A conversion of one's own weights and activations is `make convert` (see below).
 
 Run the whole check, as CI does (builds every netlist and the drawn core's GDS, runs `signoff run` whole on signoff/cosca.toml and then on signoff/ota_core.toml, prints signoff/pending, runs the project's own layout rule check, then the project's tests):
 
@@ -96,3 +98,41 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | output | integrator and CMFB controls, each a register; sel1r is the registered complement of sel2r and selects the R precharge |
 | xd[15:0] | output | row drive, rising at tick 8 of a plane period and falling at tick 1 of the next |
 | busy, valid, plane[1:0] | output | busy from reset to the end of the hold, valid during the hold, plane the plane being added |
+
+## Column ports
+
+The column (`column` in spice/column.spice) is the analog macro that the sequencer drives.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.14 V to 1.26 V |
+| iref | input | 10 uA bias current into the macro, from a pMOS mirror on vdd; opened in power-down |
+| pd | input | power-down, high active; cuts the bias generator, the ladder and the amplifier |
+| wl[15:0] | input | word lines of the 6T cells, high active |
+| bl, blb | inout | bit lines, shared by all rows, for writing and reading the weights |
+| xd[15:0] | input | row drive from the sequencer; a row adds its charge when its weight is 1 and xd rises |
+| rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | input | integrator and CMFB controls from the sequencer |
+| outp, outn | output | integrator outputs; the held sum is vout = outp - outn, about vdd/2 common mode |
+| adcp, adcn | output | the shared ADC's sampling capacitors, through the column's ph_s switches |
+
+## Timing
+
+The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz bit clock). The testbenches use the following timing, which the figures in the results table hold for.
+
+| operation | timing |
+|---|---|
+| write a row | bl or blb pulled low for 2.6 ns, with wl high from 0.3 ns to 2.3 ns into that pulse; one row every 3 ns |
+| read a row back | bit-line precharge released, wl high from 0.5 ns to 2.5 ns, the bit-line difference sensed 1.9 ns after wl rises; one row every 5 ns |
+| request | start high on a clk edge, with planes set; taken from the second edge after release |
+| activations | x[15:0] set 5 ticks before each plane period and held through its tick 0 |
+| conversion | reset period, one period per plane, then the hold: P + 2 periods (240 ns at four planes) |
+| held sum | valid high through the hold; the testbenches read vout at tick 14 of the hold, 35 ns after valid rises |
+| power-down release | pd low with clk running; the first conversion can be requested at once and is held 200 ns after release |
+
+## A conversion of one's own
+
+`make convert` runs one conversion of a weight word and sixteen activations on the column at one corner, with the cosimulated sequencer. The weights are written and read back through the bit lines first, as in the mac testbench. It prints the held sum against its ideal, in LSB above R, where R is the reset level 8 LSB below zero:
+
+    make convert WEIGHTS=0xA5C3 X="15 0 7 8 1 14 3 12 5 10 9 6 11 4 13 2" PLANES=4 CORNER=tt
+
+WEIGHTS holds row 0 in bit 0. X lists the activations of rows 0 to 15, each of PLANES bits (1 to 4). CORNER is one of tt, slow, fast, sf and fs. The run takes about three minutes and leaves its deck and log in build/convert/run. The sum of P planes is R + LSB times the sum over planes k of n_k 2^(k-P), where n_k counts the rows whose weight and activation bit k are both 1 (one plane: R + n LSB). Offsets are before trim, so a single conversion's sum is off by the column's offset as well as its gain error.
