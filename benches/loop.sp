@@ -84,6 +84,8 @@ ifvf vss fvf_drive dc 0 ac 0
 .nodeset v(xintegrator.select_p)={vdd/3} v(xintegrator.select_n)={vdd/3}
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(sump) v(sumn) v(gate_p) v(gate_n) v(drive_p) v(drive_n) v(outp) v(outn) v(vcmo) v(cmfb_out) v(cmfb_in) v(fvf_drive) v(fvf_gate) i(vdm_p) i(vdm_n) i(vcm_p) i(vcm_n) i(vcmfb) i(vfvf)
 
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
@@ -133,6 +135,7 @@ foreach state 1 2 3 4 5
   let phase = 180 + ph(loop) * 180 / pi
   meas ac ugf$state when loopdb=0 fall=LAST
   meas ac pm$state find phase at=ugf$state
+  wrdata dm_loop$state.txt loopdb phase
 
   * common mode, between the amplifier's outputs and the nets they drive
   alter vcm_p ac=1

@@ -12,6 +12,9 @@ COSCA wake-up after power-down
 save v(vdd) v(outp) v(outn) v(adcp) v(adcn) v(valid) v(pd) v(cm1)
 tran 100p 853n uic
 let vout = v(adcp) - v(adcn)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(outp) v(outn) v(pd)
 let half = vecmax(v(vdd)) / 2
 
 * reading 200 ns after release
