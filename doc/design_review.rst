@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. Every figure in the table is from the schematic, from the CI run named in the README's results table, unless the row names another run or says extracted. "Passes" names the state of that testbench in that run; where a case needs a run that does not exist yet, it says so.
+Findings R1 to R10 came from a review of the column plan and the requirements outside the design work, each with a concrete failing case; the plan was fixed for them before design work began. C1 and C2 come from a second reading of the plan, in which nothing was simulated. The table keeps each finding with its fix and the testbench or run that covers it. Every figure in the tables is from the schematic, from the clean-clone CI run of bdf6d87, unless the row names another run or says extracted. Since then the column testbenches run on the drawn core's extracted netlist, and the README's results table gives their figures from the CI run that it names. "Passes" names the state of that testbench in that run; where a case needs a run that does not exist yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +166,12 @@ Review of the plan's changes
      - Once extracted, the loop testbench's probes would sit inside one flat net.
      - high
      - The drawn cell is ota_core_open with each break point as a pin pair, joined by ota_core in SPICE, and LVS checks every pin.
-     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench runs on the extracted core too, once its operating point search starts Ch's floating plates near their references (note on the column testbenches on the extracted core). Passes.
+     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench runs on the extracted core too, once its operating point search starts Ch's floating plates near their references (note on the column testbenches on the extracted core): pm_deg 64.3 degrees at fast to 67.6 in the clean-clone CI run of 7bcacd0. Passes.
    * - R14
      - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
      - medium
      - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), the wake-up and reset periods swap cm1 and cm2 every second tick, and the hold does not refresh. Twelve attempts are recorded in the note on the CMFB's wake-up, three of them on the extracted core.
-     - wake at every corner on the extracted core: see the README's results table. Passes.
+     - wake at every corner on the extracted core (clean-clone CI run of 7bcacd0): cm_err_pct 0.0036% at fs to 0.075% at fast. Passes.
    * - R15
      - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
      - medium

@@ -22,3 +22,5 @@ State
 -----
 
 In signoff/cosca.toml, ota_core_open takes its layout key in place of its three leaves, and the estimated wire loads in spice/ota_core.spice are gone, so every column testbench simulates the extracted core. cim_cell and tgate have no layout, so signoff still calls those rows schematic; the README's table says which rows run on the extracted core.
+
+In the clean-clone CI run of 7bcacd0 every column testbench ran on the extracted core at every corner. The loop testbench's lowest margin was 64.3 deg (fast), and signoff still notes that one of its operating points converged only through ngspice's transient fallback. The inl runs took 10 to 11 minutes each with eight runs sharing the machine, and the whole CI run took 55 minutes, most of the excess being the power testbench, which signoff starts 23 minutes into the run (signoff/pending, ci_time).
