@@ -135,7 +135,7 @@ foreach state 1 2 3 4 5
   let phase = 180 + ph(loop) * 180 / pi
   meas ac ugf$state when loopdb=0 fall=LAST
   meas ac pm$state find phase at=ugf$state
-  wrdata dm_loop$state.txt loopdb phase
+  wrdata dm_loop_$state loopdb phase
 
   * common mode, between the amplifier's outputs and the nets they drive
   alter vcm_p ac=1

@@ -111,7 +111,7 @@ def loop_plot(spec: Path, out: Path) -> None:
     if worst is None:
         raise MeasureError("no loop runs")
     margin, folder, state = worst
-    data = columns(folder / f"dm_loop{state}.txt")
+    data = columns(folder / f"dm_loop_{state}")
     frequency = data[next(iter(data))]
     fig, axis = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), dpi=DPI, sharex=True)
     axis[0].semilogx(frequency, data["loopdb"], linewidth=0.8)

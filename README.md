@@ -135,4 +135,4 @@ The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz b
 
     make convert WEIGHTS=0xA5C3 X="15 0 7 8 1 14 3 12 5 10 9 6 11 4 13 2" PLANES=4 CORNER=tt
 
-WEIGHTS holds row 0 in bit 0. X lists the activations of rows 0 to 15, each of PLANES bits (1 to 4). CORNER is one of tt, slow, fast, sf and fs. The run takes about three minutes and leaves its deck and log in build/convert/run. The sum of P planes is R + LSB times the sum over planes k of n_k 2^(k-P), where n_k counts the rows whose weight and activation bit k are both 1 (one plane: R + n LSB). Offsets are before trim, so a single conversion's sum is off by the column's offset as well as its gain error.
+WEIGHTS holds row 0 in bit 0. X lists the activations of rows 0 to 15, each of PLANES bits (1 to 4). CORNER is one of tt, slow, fast, sf and fs. The run takes about two minutes at tt on one core and leaves its deck and log in build/convert/run. The sum of P planes is R + LSB times the sum over planes k of n_k 2^(k-P), where n_k counts the rows whose weight and activation bit k are both 1 (one plane: R + n LSB). Offsets are before trim, so a single conversion's sum is off by the column's offset as well as its gain error.

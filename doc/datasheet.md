@@ -1,0 +1,147 @@
+# COSCA column datasheet
+
+The COSCA column is a charge-domain compute-in-memory macro for IHP SG13G2. Sixteen 6T cells hold binary weights. When a cell's weight and its row's activation bit are both 1, its complementary drivers move the bottom plates of a pair of unit MIM capacitors, and the charge lands on two compute lines. A switched-capacitor integrator around a class-AB multipath folded-cascode amplifier turns that charge into a differential voltage, which the accelerator's shared ADC samples. Activations arrive bit-serially, least significant plane first. The integrator halves the held sum by charge sharing while each later plane is added, so one to four planes give one weighted sum. A SystemVerilog sequencer runs the wake-up, reset, accumulate, halve and hold phases at 16 ticks per bit period.
+
+```
+            x[15:0] pd start planes clk rst_n
+                 |
+          +------v-------+   rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init xd
+          |  cosca_seq   |------------------------------------------+
+          +--------------+                                          |
+                                                                    v
+ wl[15:0] bl blb   +-----------------+ colp   +------------------------------+
+ ----------------->| 16 x cim_cell   |=======>| integrator: tgate switches,  |  outp, outn
+                   | 6T + NAND2 +    | coln   | Cint, Ch (48 Cu each),       |=======> adcp, adcn
+                   | Cu to colp/coln |=======>| ota_core = ota_ab + sc_cmfb  |  (ADC sampling
+                   +-----------------+        |            + bias_gen        |   capacitors)
+                                              +------------------------------+
+                                                 ^ iref (10 uA)   ^ pd
+```
+
+## Transfer
+
+One active cell moves vout = outp - outn by one LSB of VDD/24 (50 mV at 1.2 V). Each conversion starts at the reset level R = -8 LSB. After P planes the held sum is
+
+    vout = R + LSB * sum over k of n_k * 2^(k - P)      (P = 2 to 4)
+    vout = R + LSB * n_0                                (P = 1)
+
+where n_k counts the rows whose weight and activation bit k are both 1. A full single plane spans 16 LSB (0.8 V at 1.2 V), and the four-plane full scale is 15 LSB above R (0.75 V). The transfer is ratiometric to VDD, so an ADC on the same supply sees no supply gain error. Offsets are before trim, since the column has none.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.14 V to 1.26 V (1.2 V nominal) |
+| temperature | 0 C to 85 C |
+| bias current into iref | 10 uA |
+| clock | 400 MHz (16 ticks of 2.5 ns per 25 MHz bit period) |
+| load on adcp and adcn | 0.5 pF per side, the ADC's sampling capacitors |
+
+Every row is checked at five corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, resistors, capacitors and bipolars at their worst case), fast (ff, 1.26 V, 85 C, best case), sf (1.14 V, 0 C) and fs (1.26 V, 85 C), and under ten fixed-seed mismatch samples at tt where matching matters.
+
+## Column ports
+
+The column (`column` in spice/column.spice) is the analog macro that the sequencer drives.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.14 V to 1.26 V |
+| iref | input | 10 uA bias current into the macro, from a pMOS mirror on vdd; opened in power-down |
+| pd | input | power-down, high active; cuts the bias generator, the ladder and the amplifier |
+| wl[15:0] | input | word lines of the 6T cells, high active |
+| bl, blb | inout | bit lines, shared by all rows, for writing and reading the weights |
+| xd[15:0] | input | row drive from the sequencer; a row adds its charge when its weight is 1 and xd rises |
+| rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | input | integrator and CMFB controls from the sequencer |
+| outp, outn | output | integrator outputs; the held sum is vout = outp - outn, about vdd/2 common mode |
+| adcp, adcn | output | the shared ADC's sampling capacitors, through the column's ph_s switches |
+
+## Sequencer ports
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 16 ticks per bit period (400 MHz for a 25 MHz bit clock); must be stopped while pd is high and running when pd falls |
+| rst_n | input | asynchronous assert, release two clk edges later |
+| pd | input | power-down, high active; forces every output to its wake-up level at once, with or without clk, and cuts the supply of the sequencer's core through its header; the core is held in reset until the second clk edge after pd falls |
+| start | input | a request, taken on any clk edge from the second edge after release; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
+| planes[1:0] | input | planes per conversion minus 1 |
+| x[15:0] | input | activation bits, registered at tick 0 of each plane period |
+| rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | output | integrator and CMFB controls, each a register; sel1r is the registered complement of sel2r and selects the R precharge |
+| xd[15:0] | output | row drive, rising at tick 8 of a plane period and falling at tick 1 of the next |
+| busy, valid, plane[1:0] | output | busy from reset to the end of the hold, valid during the hold, plane the plane being added |
+
+## Timing
+
+The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz bit clock). The testbenches use the following timing, which the figures in the results table hold for.
+
+| operation | timing |
+|---|---|
+| write a row | bl or blb pulled low for 2.6 ns, with wl high from 0.3 ns to 2.3 ns into that pulse; one row every 3 ns |
+| read a row back | bit-line precharge released, wl high from 0.5 ns to 2.5 ns, the bit-line difference sensed 1.9 ns after wl rises; one row every 5 ns |
+| request | start high on a clk edge, with planes set; taken from the second edge after release |
+| activations | x[15:0] set 5 ticks before each plane period and held through its tick 0 |
+| conversion | reset period, one period per plane, then the hold: P + 2 periods (240 ns at four planes) |
+| held sum | valid high through the hold; the testbenches read vout at tick 14 of the hold, 35 ns after valid rises |
+| power-down release | pd low with clk running; the first conversion can be requested at once and is held 200 ns after release |
+
+## Results
+
+The figures are from `.ci/run` on a clean clone of commit 7bcacd0 with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The last row is the drawn core alone on its extracted netlist. The limits are the specification's.
+
+| row | limit | worst | unit | where | range over the runs | bench | source | status |
+|---|---|---|---|---|---|---|---|---|
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0012259 to 0.0033478 | inl | extracted core | met on the schematic |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017912 | LSB | tt sample 2 | 0.0064452 to 0.017912 | inl | extracted core | met on the schematic |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | met on the schematic |
+| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 64.279 | deg | fast | 64.279 to 67.637 | loop | extracted core | met on the schematic |
+| common-mode feedback loop phase margin | at least 45 | 79.027 | deg | fast | 79.027 to 79.628 | loop | extracted core | met on the schematic |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.012 | deg | fs | 98.012 to 102.5 | loop | extracted core | met on the schematic |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074894 | % | fast | 0.0035995 to 0.074894 | wake | extracted core | met on the schematic |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0037824 | % | sf | 0.00058138 to 0.0037824 | wake | extracted core | met on the schematic |
+| supply current in power-down | at most 2 | 0.87944 | uA | fast | 0.87944 to 0.87944 | pd | extracted core, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 1.012 | mW | tt | 1.012 to 1.012 | power | extracted core, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0072657 | LSB | tt | 0.0047384 to 0.0072657 | mac | extracted core | met on the schematic |
+| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | extracted core | met on the schematic |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0077126 | LSB | tt | 0.0077126 to 0.0077126 | mac_long | extracted core | met on the schematic |
+| four-plane sum full scale over rms output noise, on the model | at least 50 |  | dB |  |  | model | not built | not measured |
+| dynamic range for the stretch goal, on the model | at least 56 |  | dB |  |  | model | not built | not measured (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 |  | LSB |  |  | model | not built | not measured |
+| self-checking sequencer bench | at most 0 |  |  |  |  | logic | not built | not measured |
+| outputs after reset in Icarus | at most 0 |  |  |  |  | logic | not built | not measured |
+| routed sequencer, violations | at most 0 |  |  |  |  | flow | not built | not measured |
+| worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
+| worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066977 to 0.088535 | inl | extracted core | met on the schematic |
+| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6392 | ns | slow | 0.98813 to 1.6392 | header | kit-cell sequencer | met on the schematic |
+| the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 to 0 | header | kit-cell sequencer | met on the schematic |
+| integrator loop phase margin of the drawn core, loaded by the integrator's capacitors, extracted | at least 55 | 56.635 | deg | fast | 56.635 to 61.992 | core_loop | extracted | met on the extracted core |
+
+Not met or not measured:
+
+- The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner but fast: 10.27 ns at slow is the best worst-case figure.
+- The dynamic range rows and the model's agreement with the transistors come from the Python model, which is not built yet, so they are not measured.
+- The sequencer's logic testbench, its reset test and its OpenROAD flow are not built yet.
+
+## Curves
+
+The plots are drawn by doc/plots.py from the runs named in each caption.
+
+![single-plane transfer and INL](transfer.png)
+
+The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of 7bcacd0).
+
+![settling](settle.png)
+
+The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of 7bcacd0).
+
+![loop gain](loop.png)
+
+The differential loop gain and phase margin in the state and corner with the lowest margin, loop testbench, extracted core.
+
+![wake-up](wake.png)
+
+The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns, wake testbench, extracted core.
+
+![layout](layout.png)
+
+The drawn core, ota_core_open (ota_ab, sc_cmfb and bias_gen), 22204 um2.
