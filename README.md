@@ -57,7 +57,7 @@ Worst is the worst figure over the five corners (over three for the drawn core, 
 
 ## Getting started
 
-The project needs the tools of this machine's `chip` image on PATH (xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, Magic, python3, and `$PYTHON_EXE` with KLayout's Python module) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tools of this machine's `chip` image on PATH (xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, Magic, python3 with pytest and matplotlib (which .ci/run installs when they are missing), and `$PYTHON_EXE` with KLayout's Python module) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main job, the mac testbench's three four-plane conversions at typical, which prints each held sum against its ideal value on the console (`CORNER=slow` and the other corners choose another corner; the stimulus is typed out again when the conversions in cosca/cases.py change):
 
