@@ -112,6 +112,9 @@ def loop_plot(spec: Path, out: Path) -> None:
         raise MeasureError("no loop runs")
     margin, folder, state = worst
     data = columns(folder / f"dm_loop_{state}")
+    # below 2 MHz the testbench's dc servos take over the loop, so that band is left out
+    kept = [index for index, value in enumerate(data[next(iter(data))]) if value >= 2e6]
+    data = {name: [values[index] for index in kept] for name, values in data.items()}
     frequency = data[next(iter(data))]
     fig, axis = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), dpi=DPI, sharex=True)
     axis[0].semilogx(frequency, data["loopdb"], linewidth=0.8)
@@ -137,6 +140,9 @@ def wake_plot(spec: Path, out: Path, corner: str = "fast") -> None:
     axis.plot(times, data["v(outn)"], linewidth=0.6, label="outn")
     axis.plot(times, common, linewidth=0.8, label="common mode")
     axis.plot(times, data["v(pd)"], linewidth=0.6, label="pd")
+    release = next(time for time, level, before in zip(times[1:], data["v(pd)"][1:], data["v(pd)"])
+                   if before > max(data["v(pd)"]) / 2 >= level)
+    axis.axvline(release + 200, color="grey", linewidth=0.6, linestyle="--")
     axis.set_xlabel("time (ns)", fontsize=8)
     axis.set_ylabel("V", fontsize=8)
     axis.legend(fontsize=7)

@@ -124,7 +124,7 @@ Not met or not measured:
 
 ## Curves
 
-The plots are drawn by doc/plots.py from the runs named in each caption.
+The plots are drawn by doc/plots.py from the runs named in each caption, with `python3 doc/plots.py SPEC_FOLDER doc`, where SPEC_FOLDER holds each testbench's run folders as a signoff run leaves them.
 
 ![single-plane transfer and INL](transfer.png)
 
@@ -136,11 +136,11 @@ The full-plane step at slow, the slowest corner, settle testbench, extracted cor
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin, loop testbench, extracted core.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (signoff sim at commit dcb5f01, whose circuit is that of 7bcacd0). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns, wake testbench, extracted core.
+The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (signoff sim at commit dcb5f01, whose circuit is that of 7bcacd0).
 
 ![layout](layout.png)
 
