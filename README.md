@@ -75,7 +75,7 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb and bias_gen, placed by hand in signal-flow order with the reason for each size beside its device |
+| xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb and bias_gen, each placed in signal-flow order and joined by wires, with the reason for each size beside its device |
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cap_bank.spice is typed out by cap_bank.py |
 | rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the Yosys script that maps each to kit cells, and the cosimulation wrapper |
 | benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
