@@ -1,0 +1,217 @@
+import math
+import os
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from cosca import model
+from cosca.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+LSB = VDD / 24
+UNIT = 7.6e-15
+
+
+def ideal_column(gain=1e12, line=16 * UNIT, parasitic=1e-18, slew=1e15, tau=1e-15):
+    side = model.Side(48 * UNIT, 48 * UNIT, (UNIT,) * 16, parasitic, line)
+    return model.Column(VDD, 27, side, side, gain, gain, gain, tau, tau, tau, slew)
+
+
+def test_kt_over_c_of_one_picofarad():
+    assert math.sqrt(model.kt_over_c(1e-12, 27)) == pytest.approx(64.37e-6, rel=1e-3)
+    assert model.kt_over_c(0.25e-12, 27) == pytest.approx(4 * model.kt_over_c(1e-12, 27))
+    with pytest.raises(MeasureError):
+        model.kt_over_c(0, 27)
+
+
+def test_sharing_halves_towards_the_precharge():
+    assert model.share(0.3, -0.4, 1e-12, 1e-12, 1e12, 0) == pytest.approx(-0.05)
+    assert model.share(0.0, -0.8, 1e-12, 1e-12, 1e12, 0) == pytest.approx(-0.4)
+
+
+def test_four_planes_give_the_weighted_sum():
+    column = ideal_column()
+    counts = [16, 0, 16, 8]
+    assert model.held_sum(column, counts) == pytest.approx(-8 * LSB + (1 + 0 + 4 + 4) * LSB, abs=1e-9)
+    assert model.held_sum(column, [0, 0, 0, 0]) == pytest.approx(-8 * LSB, abs=1e-9)
+    assert model.held_sum(column, [16] * 4) == pytest.approx(7 * LSB, abs=1e-9)
+    assert model.held_sum(column, [5]) == pytest.approx(-3 * LSB, abs=1e-9)
+
+
+def test_halving_weights_earlier_noise_by_a_quarter_a_plane():
+    column = ideal_column()
+    quiet = dict.fromkeys(("reset", "precharge_r", "precharge_2r", "line_one", "line_many",
+                           "amplifier_one", "amplifier_share", "hold"), 0.0)
+    column = replace(column, noise={**quiet, "amplifier_many": 1e-8})
+    assert model.sum_noise(column, 4) == pytest.approx(1e-8 * (1 + 1 / 4 + 1 / 16 + 1 / 64))
+    column = replace(column, noise={**quiet, "amplifier_many": 0.0, "reset": 1e-8})
+    assert model.sum_noise(column, 4) == pytest.approx(1e-8 / 4 ** 4)
+    column = replace(column, noise={**quiet, "amplifier_many": 0.0, "precharge_2r": 1e-8, "precharge_r": 2e-8})
+    expected = 1e-8 / 4 / 4 ** 3 + 2e-8 / 4 * (1 / 16 + 1 / 4 + 1)
+    assert model.sum_noise(column, 4) == pytest.approx(expected)
+
+
+def test_gain_error_of_a_known_amplifier():
+    assert model.gain_error(1000, 0.5) == pytest.approx(1 / 501)
+    # line and parasitic make beta 0.5 in the one-plane accumulate
+    column = ideal_column(gain=200, line=40 * UNIT, parasitic=8 * UNIT)
+    levels = model.single_plane(column)
+    assert (levels[16] - levels[0]) / LSB == pytest.approx(16 * 100 / 101, rel=1e-6)
+
+
+def test_settling_residue_of_a_known_time_constant():
+    assert model.residue(0.4, 1e12, 1e-9, 5e-9) == pytest.approx(0.4 * math.exp(-5))
+    assert model.residue(0.8, 2e8, 1e-9, 10e-9) == pytest.approx(0.2 * math.exp(-7))
+    assert model.residue(-0.8, 2e8, 1e-9, 10e-9) == pytest.approx(-0.2 * math.exp(-7))
+    assert model.residue(0.8, 2e8, 1e-9, 2e-9) == pytest.approx(0.4)
+
+
+def test_settling_reaches_the_held_sum():
+    slow = ideal_column(slew=1e15, tau=17.5e-9 / 7)
+    levels = model.single_plane(slow)
+    assert levels[16] - levels[0] == pytest.approx(16 * LSB * (1 - math.exp(-7)), rel=1e-4)
+
+
+def test_dynamic_range_of_a_known_noise():
+    assert model.dynamic_range_db(VDD, (0.75 / 10 ** 2.5) ** 2) == pytest.approx(50, abs=1e-9)
+    with pytest.raises(MeasureError):
+        model.dynamic_range_db(VDD, 0)
+
+
+def test_agreement_removes_the_offset_in_either_order():
+    ideal = [-8 * LSB + count * LSB for count in range(17)]
+    measured = [level + 0.01 for level in ideal]
+    measured[8] += 0.2 * LSB
+    expected = 0.2 * (1 - 1 / 17)
+    assert model.agreement(ideal, measured, VDD) == pytest.approx(expected)
+    assert model.agreement(measured, ideal, VDD) == pytest.approx(expected)
+    with pytest.raises(MeasureError):
+        model.agreement(ideal, measured[:16], VDD)
+
+
+def test_sum_linearity_sees_a_short_halving_capacitor():
+    column = ideal_column()
+    assert model.sum_linearity(column, planes=2) == pytest.approx(0, abs=1e-9)
+    short = replace(column.positive, halving=0.9 * column.positive.halving)
+    bent = replace(column, positive=short, negative=short)
+    assert model.sum_linearity(bent, planes=2) > 0.05
+
+
+def test_mismatch_draws_the_kit_sigma():
+    assert model.unit_sigma(4.84) == pytest.approx(0.01 / 2.2)
+    column = ideal_column()
+    deviations = []
+    for seed in range(200):
+        drawn = model.with_mismatch(column, 4.84, 48, seed)
+        deviations += [row / UNIT - 1 for row in drawn.positive.rows]
+    sigma = math.sqrt(sum(value ** 2 for value in deviations) / len(deviations))
+    assert sigma == pytest.approx(0.01 / 2.2, rel=0.1)
+    assert model.with_mismatch(column, 4.84, 48, 7) == model.with_mismatch(column, 4.84, 48, 7)
+
+
+def test_closed_loop_noise_of_a_flat_density():
+    frequencies = [10 ** (3 + index / 20) for index in range(201)]
+    density = [1e-16] * len(frequencies)
+    total = model.closed_loop_noise(frequencies, density, 0.5, 1e8)
+    assert total == pytest.approx(1e-16 / 0.25 * 1e8 * math.pi / 2, rel=0.02)
+    with pytest.raises(MeasureError):
+        model.closed_loop_noise(frequencies[::-1], density, 0.5, 1e8)
+    with pytest.raises(MeasureError):
+        model.closed_loop_noise(frequencies, density[:-1] + [math.nan], 0.5, 1e8)
+
+
+def write_loop(path, gain=300.0, beta=0.7, pole=1e6):
+    lines = []
+    for index in range(141):
+        frequency = 10 ** (3 + index / 20)
+        loop = gain * beta / complex(1, frequency / pole)
+        lines.append(f"{frequency:.6e} {loop.real:.9e} {loop.imag:.9e} {gain:.6e} {beta:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_loop_figures_of_a_single_pole(tmp_path):
+    write_loop(tmp_path / "loop1.txt")
+    figures = model.loop_figures(tmp_path / "loop1.txt")
+    assert figures.gain == pytest.approx(300)
+    assert figures.beta == pytest.approx(0.7)
+    assert figures.crossover == pytest.approx(210e6, rel=0.01)
+    assert figures.margin == pytest.approx(90, abs=1)
+
+
+def test_missing_or_garbled_simulation_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="wrote no"):
+        model.loop_figures(tmp_path / "loop1.txt")
+    write_loop(tmp_path / "loop1.txt")
+    text = (tmp_path / "loop1.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "loop1.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        model.loop_figures(tmp_path / "loop1.txt")
+    write_loop(tmp_path / "loop1.txt", gain=0.5)
+    with pytest.raises(MeasureError, match="0 dB"):
+        model.loop_figures(tmp_path / "loop1.txt")
+
+
+def test_ladder_check_refuses_silent_resistors(tmp_path):
+    frequencies = [10 ** (3 + index / 20) for index in range(141)]
+    thermal = 4 * model.BOLTZMANN * 300.15 * 3e3
+    (tmp_path / "ladder_impedance.txt").write_text("".join(f"{f:.6e} 3e3\n" for f in frequencies))
+    for name in ("r", "2r"):
+        (tmp_path / f"ladder_{name}.txt").write_text("".join(f"{f:.6e} 1e-8\n" for f in frequencies))
+    (tmp_path / "ladder_noise.txt").write_text("".join(f"{f:.6e} {math.sqrt(thermal):.6e}\n" for f in frequencies))
+    assert model.ladder_noise(tmp_path, 27)["ratio"] == pytest.approx(1, rel=1e-3)
+    (tmp_path / "ladder_noise.txt").write_text("".join(f"{f:.6e} {math.sqrt(thermal) * 0.1:.6e}\n" for f in frequencies))
+    with pytest.raises(MeasureError, match="silent"):
+        model.ladder_noise(tmp_path, 27)
+
+
+def test_unit_capacitor_read_from_a_netlist():
+    text = (CASES / "model_cells.spice").read_text()
+    value, area = model.netlist_unit(text)
+    assert value == pytest.approx(1.5e-15 * 4.84 + 40e-18 * 8.8)
+    assert area == pytest.approx(4.84)
+    units, unit = model.bank_units((ROOT / "spice" / "cap_bank.spice").read_text())
+    assert units == 48 and unit == pytest.approx(value)
+    with pytest.raises(MeasureError):
+        model.netlist_unit(text.replace("l=2.2e-6", ""))
+    with pytest.raises(MeasureError):
+        model.netlist_unit(text, "tgate")
+
+
+def test_assembly_drops_the_cells_that_the_netlist_brings(tmp_path):
+    (tmp_path / "inner.inc").write_text(".subckt ota_core_open a b\nr1 a b 1k\n.ends\n.subckt keep a b\nr1 a b 2k\n.ends\n")
+    (tmp_path / "deck.sp").write_text("title line\n.include inner.inc\nx1 a b keep\n.model m d_cosim sim_args=[\"$ROOT/build\"]\n.end\n")
+    (tmp_path / "netlist.spice").write_text(".subckt OTA_CORE_OPEN a b\n.ends\n")
+    text = model.assemble(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "netlist.spice")
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert ".subckt keep a b" in text and "r1 a b 1k" not in text
+    assert f"{model.ROOT}/build" in text
+
+
+def fake_ngspice(folder, script):
+    binary = folder / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (binary / "ngspice").chmod(0o755)
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "netlist.spice").write_text((CASES / "model_cells.spice").read_text())
+    environment = {"PATH": f"{binary}:/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "netlist.spice")}
+    return subprocess.run([sys.executable, "-m", "cosca.model"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("script", ["exit 1", "echo 'Error: no such vector'", "echo 'cm_error1 = 0.01'"])
+def test_a_failed_or_empty_simulation_fails_the_bench(tmp_path, script):
+    done = fake_ngspice(tmp_path, script)
+    assert done.returncode == 1
+    assert "cosca.model" in done.stderr
+    assert "dr_db" not in done.stdout
