@@ -393,6 +393,11 @@ def assemble(deck: Path, header: Path, netlist: Path) -> str:
         if skipping and re.match(r"^\s*\.ends\b", line, re.I):
             skipping = False
     text = "\n".join(kept).replace("$ROOT", str(ROOT))
+    # quit ends the run after the control block, before batch mode looks for analyses of its own
+    ends = list(re.finditer(r"^\s*\.endc\b", text, re.I | re.M))
+    if not ends:
+        raise MeasureError(f"{deck.name} has no control block")
+    text = text[:ends[-1].start()] + "quit\n" + text[ends[-1].start():]
     return f"{title}\n.include {header}\n.include {netlist}\n{text}\n"
 
 
@@ -439,7 +444,10 @@ def parameters(folder: Path, vdd: float, temp: float, netlist: Path, skew: float
     if parasitic <= 0 or line <= 0:
         raise MeasureError(f"the feedback factors give a summing node of {parasitic:.3g} F and a line of {line:.3g} F")
     values = printed((folder / "model_step.log").read_text())
-    slew = max(abs(values["rising"]), abs(values["falling"]))
+    # the edge's feedthrough kicks the output the other way first, so only the step's own direction counts
+    slew = values["rising"] if values["step"] > 0 else -values["falling"]
+    if slew <= 0:
+        raise MeasureError(f"the output never moves towards its step (slew {slew:.4g} V/s)")
     if abs(abs(values["step"]) / (ROWS * lsb(vdd)) - 1) > STEP_TOLERANCE:
         raise MeasureError(f"the slew step is {values['step']:.4g} V, not {ROWS} LSB")
     side = Side(integrating, integrating, (unit,) * ROWS, parasitic, line)

@@ -177,6 +177,9 @@ def test_unit_capacitor_read_from_a_netlist():
     assert area == pytest.approx(4.84)
     units, unit = model.bank_units((ROOT / "spice" / "cap_bank.spice").read_text())
     assert units == 48 and unit == pytest.approx(value)
+    adc = model.instance_capacitor((ROOT / "benches" / "fixture.inc").read_text(), "xadc_p")
+    assert adc == pytest.approx(1.5e-15 * 18.2 ** 2 + 40e-18 * 4 * 18.2)
+    assert model.netlist_unit(text, skew=1.1)[0] == pytest.approx(1.1 * 1.5e-15 * 4.84 + 40e-18 * 8.8)
     with pytest.raises(MeasureError):
         model.netlist_unit(text.replace("l=2.2e-6", ""))
     with pytest.raises(MeasureError):
@@ -185,7 +188,7 @@ def test_unit_capacitor_read_from_a_netlist():
 
 def test_assembly_drops_the_cells_that_the_netlist_brings(tmp_path):
     (tmp_path / "inner.inc").write_text(".subckt ota_core_open a b\nr1 a b 1k\n.ends\n.subckt keep a b\nr1 a b 2k\n.ends\n")
-    (tmp_path / "deck.sp").write_text("title line\n.include inner.inc\nx1 a b keep\n.model m d_cosim sim_args=[\"$ROOT/build\"]\n.end\n")
+    (tmp_path / "deck.sp").write_text("title line\n.include inner.inc\nx1 a b keep\n.model m d_cosim sim_args=[\"$ROOT/build\"]\n.control\nop\n.endc\n.end\n")
     (tmp_path / "netlist.spice").write_text(".subckt OTA_CORE_OPEN a b\n.ends\n")
     text = model.assemble(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "netlist.spice")
     lines = text.splitlines()
@@ -193,6 +196,7 @@ def test_assembly_drops_the_cells_that_the_netlist_brings(tmp_path):
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert ".subckt keep a b" in text and "r1 a b 1k" not in text
     assert f"{model.ROOT}/build" in text
+    assert "op\nquit\n.endc" in text
 
 
 def fake_ngspice(folder, script):

@@ -3,14 +3,16 @@ COSCA model parameters: loop gain, amplifier noise and ladder noise in the froze
 .include frozen.inc
 .options method=gear reltol=1e-4 rshunt=1e12
 
-vplate_p plate_source_p 0 dc 0
-vplate_n plate_source_n 0 dc {vdd}
+* rows at rest
+vfirst_p first_source_p 0 dc 0
+vsecond_p second_source_p 0 dc 0
+vfirst_n first_source_n 0 dc {vdd}
+vsecond_n second_source_n 0 dc {vdd}
 
 .control
 * noise analysis refuses KLU
 option sparse
 set wr_singlescale
-save all
 
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
 let high = supply
@@ -57,18 +59,15 @@ foreach state 1 2 3 4 5
   let loop_imag = imag(loop)
   let amplifier = mag(({$voltage}.v(outp) - {$voltage}.v(outn)) / ({$voltage}.v(gate_p) - {$voltage}.v(gate_n)))
   let feedback = mag(({$voltage}.v(sump) - {$voltage}.v(sumn)) / ({$voltage}.v(outp) - {$voltage}.v(outn)))
-  wrdata loop$state.txt loop_real loop_imag amplifier feedback
+  wrdata loop{$state}.txt loop_real loop_imag amplifier feedback
 
   * the amplifier's noise, referred to its differential input
   if $state ne 3
     alter vdm_p ac=1
     noise v(outp,outn) vdm_p dec 20 1k 10g
     alter vdm_p ac=0
-    setplot $voltage
-    setplot next
-    setplot next
-    setplot next
-    wrdata noise$state.txt inoise_spectrum
+    setplot previous
+    wrdata noise{$state}.txt inoise_spectrum
   end
 end
 
@@ -87,4 +86,13 @@ alter iladder ac=0
 let impedance = real(v(vcmo))
 wrdata ladder_impedance.txt impedance
 noise v(vcmo) iladder dec 20 1k 10g
-print noise2.onoise_total
+setplot previous
+wrdata ladder_noise.txt onoise_spectrum
+noise v(xintegrator.ref2,xintegrator.ref4) iladder dec 20 1k 10g
+setplot previous
+wrdata ladder_r.txt onoise_spectrum
+noise v(xintegrator.ref1,xintegrator.ref5) iladder dec 20 1k 10g
+setplot previous
+wrdata ladder_2r.txt onoise_spectrum
+.endc
+.end
