@@ -15,13 +15,13 @@ let high = supply
 set high = "$&high"
 alter vph_a dc=$high
 alter vcm2 dc=$high
-tran 10p 80n
+tran 10p 150n
 let vout = v(outp) - v(outn)
 let slope = deriv(vout)
 meas tran rising max slope from=40n to=60n
 meas tran falling min slope from=40n to=60n
 meas tran before find vout at=39n
-meas tran after find vout at=78n
+meas tran after find vout at=148n
 let step = after - before
 print step
 .endc

@@ -1,0 +1,76 @@
+Column model
+============
+
+The column's model (cosca/model.py) follows one conversion through the integrator's charge transfers, one side of the differential circuit at a time, and takes its parameters from simulations that its own testbench (model, a command testbench in signoff/cosca.toml) runs at each corner on the extracted core. It gives the dynamic range of the four-plane sum, the four-plane linearity over every combination of plane counts, and the single-plane transfer, which it compares with a transistor run of the inl testbench made inside the same testbench at typical.
+
+Transfer
+--------
+
+Each side is solved for its output y against vcmo, with the summing node at x = -y/A. The charge on the summing node is kept through every switch event. When Ch, precharged to the level V (R or 2R, as an output voltage) with its other plate at vcmi, is placed across Cint,
+
+.. code-block:: text
+
+   y' = (Cint (1 + 1/A) y + Cp y / A + Ch V) / ((Cint + Ch)(1 + 1/A) + Cp / A)
+
+and when a plane moves the charge Q = n Cu VDD from the line onto the feedback capacitance Cf (Cint for one plane, Cint + Ch for more),
+
+.. code-block:: text
+
+   y' = (Cf (1 + 1/A) y + Cp y / A + Q) / (Cf (1 + 1/A) + (Cp + Cl) / A)
+
+Cp is the summing node's own capacitance, the amplifier's input included, and Cl the line's. A step of n rows therefore lands short by 1/(1 + A beta) with beta = Cf / (Cf + Cp + Cl). With A infinite the two equations give the halving (S + R)/2 and the sum R + LSB n_k 2^(k-P) of the architecture.
+
+Each step settles from where the last one left it. While the error exceeds SR tau the output slews at SR, after which it decays with the loop's time constant tau = 1/(2 pi f_c). A one-plane sharing settles over the 6 ticks of ph_c, a sharing with more planes over the 8 ticks of ph_a, and each plane over the 7 ticks from the drivers' edge to the end of ph_a, at 2.5 ns a tick for the 25 MHz bit clock.
+
+Capacitor mismatch draws every unit of the rows, Cint and Ch with the kit's MIM mismatch. The SG13G2 ngspice models' capacitor mismatch library (cap_cmim) scales the capacitance by 1 + (agauss(1, 0.01) - 1)/sqrt(area in um2), a relative sigma of 0.45% for the 2.2 um unit. Cint and Ch are sums of 48 such units. The draw uses the run's seed.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise of the sampled output is an estimate from .noise and kT/C. Every switch that opens on a capacitor leaves kT/C on it, and each such sample reaches the output through the charge transfers above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - variance at the output, per side
+   * - reset (rst opens)
+     - kT (Cint + Cp) / Cint^2
+   * - Ch precharge (ph_p opens)
+     - kT / Ch, and the ladder taps' noise, times (Ch / (Cint + Ch))^2 at the sharing
+   * - line reset (ph_l opens)
+     - kT Cl / Cf^2
+   * - accumulate and, for one plane, the sharing (ph_a or ph_c opens)
+     - the amplifier's noise in that state
+   * - output sampling (ph_s opens)
+     - kT / Cadc, and the amplifier's noise in the sampling state
+
+The amplifier's noise comes from .noise in each frozen state, referred to its differential input, and is integrated from 1 kHz through 1/beta and a single pole at the loop's crossover. Drift slower than 1 kHz is left to the offset, which is not trimmed. The per-side kT/C terms count twice in the differential output. Each later sharing multiplies what Cint holds by Cint/(Cint + Ch), so the four-plane sum's variance is a weighted sum of each plane's, with the first plane's samples weighted by 1/64 and the last one's by 1.
+
+The dynamic range is the four-plane full scale, 15 LSB above R (0.75 V at 1.2 V), over the rms noise of the four-plane sum.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+   * - A, beta, f_c in each of the five frozen states
+     - AC runs of benches/model/loop.sp, which freezes the integrator and breaks the loop as the loop testbench does: A at 1 kHz from the amplifier's inputs to its outputs, beta at 20 MHz from the outputs to the summing nodes, f_c and the phase margin from the Middlebrook loop gain
+   * - Cu, Cint, Ch, Cadc
+     - the cells' netlist, spice/cap_bank.spice and the testbench fixture, at the corner's MIM area skew
+   * - Cp, Cl
+     - Cint (1/beta - 1) with the lines at vcmi, and the rest of the one-plane accumulate's summing node
+   * - SR
+     - the largest slope of a full-plane step in the frozen accumulate state (benches/model/step.sp)
+   * - amplifier noise
+     - .noise in the accumulate, sharing and sampling states, with KLU off
+   * - ladder noise
+     - .noise of the R and 2R tap pairs in the precharge state. The vcmo tap's noise density at 1 MHz is also compared with 4kT times the real part of its impedance, and the testbench fails when it is under half of it, since the kit's poly resistors are then silent
+
+Results
+-------
+
+Not run yet.
