@@ -1,7 +1,7 @@
 Column model
 ============
 
-The column's model (cosca/model.py) follows one conversion through the integrator's charge transfers, one side of the differential circuit at a time, and takes its parameters from simulations that its own testbench (model, a command testbench in signoff/cosca.toml) runs at each corner on the extracted core. It gives the dynamic range of the four-plane sum, the four-plane linearity over every combination of plane counts, and the single-plane transfer, which it compares with a transistor run of the inl testbench made inside the same testbench at typical.
+The column's model (cosca/model.py) follows one conversion through the integrator's charge transfers, one side of the differential circuit at a time, and takes its parameters from simulations that its own testbench (model, a command testbench in signoff/cosca.toml) runs at each corner on the extracted core, with the cells and switches from their schematics. It gives the dynamic range of the four-plane sum (dr_db), the four-plane linearity over every combination of plane counts (sum_inl_lsb), and the single-plane transfer, which it compares with the transistors (agree_lsb). The transistor transfer is a run of the inl testbench with its stimulus, made inside the model testbench at typical only, where the agreement row holds, because it takes about 9 of the testbench's 12 minutes there.
 
 Transfer
 --------
@@ -73,4 +73,64 @@ Parameters
 Results
 -------
 
-Not run yet.
+Model figures, from the model testbench (signoff sim, one run per corner) on the extracted core. tt and slow ran at commit 49dc95b, the other corners at e3d5e7f, which changes only the end of the slew step's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dr_db (dB)
+     - rms noise of the four-plane sum (uV)
+     - sum_inl_lsb (LSB)
+     - agree_lsb (LSB)
+     - accumulate crossover, Ch across Cint (MHz)
+     - slew (V/ns)
+   * - tt
+     - 60.19
+     - 733
+     - 0.0101
+     - 0.0068
+     - 132.6
+     - 0.33
+   * - slow
+     - 60.81
+     - 649
+     - 0.0101
+     - not run
+     - 126.2
+     - 0.29
+   * - fast
+     - 59.73
+     - 812
+     - 0.0102
+     - not run
+     - 139.3
+     - 0.38
+   * - sf
+     - 60.13
+     - 702
+     - 0.0101
+     - not run
+     - 135.8
+     - 0.32
+   * - fs
+     - 60.08
+     - 780
+     - 0.0102
+     - not run
+     - 124.0
+     - 0.34
+
+The amplifier's noise dominates. At tt each plane's accumulate leaves 485 uV and the hold 453 uV, against 229 uV for a precharge of Ch with the ladder's tap noise, 156 uV for the reset and 50 uV for a line reset. The amplifier's input-referred noise is about 17 nV/sqrt(Hz) above its 1/f corner near 10 MHz. The vcmo tap's noise density is 1.01 times 4kT Re(Z) at every corner, so the poly resistors of the ladder make noise. The settling residue of a full-plane step at 25 MHz is 2e-5 LSB or less, and the sums' linearity comes from the capacitor mismatch of the seed's draw.
+
+At tt the transistor transfer has a full-scale gain error of 0.073 LSB and the model 0.060 LSB; with the mean offset removed the two transfers agree within 0.0068 LSB.
+
+Planted fault
+-------------
+
+The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
+
+Not modelled
+------------
+
+The switches' charge injection and the amplifier's offset, which the agreement removes as an offset; the common-mode samples of the CMFB and of vcmi, which do not reach the differential output; noise folding beyond the single pole of each state; and the dependence of the amplifier's gain on the output swing. The mismatch draw is one seed, and the agreement is made on the typical models without mismatch.
