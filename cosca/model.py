@@ -292,6 +292,18 @@ class Loop:
     margin: float
 
 
+def slew_rate(rising: float, falling: float, step: float, vdd: float) -> float:
+    """Steepest slope towards a full-plane step."""
+    if abs(abs(step) / (ROWS * lsb(vdd)) - 1) > STEP_TOLERANCE:
+        raise MeasureError(f"the slew step is {step:.4g} V, not {ROWS} LSB")
+
+    # the edge's feedthrough kicks the output the other way first, so only the step's own direction counts
+    slew = rising if step > 0 else -falling
+    if slew <= 0:
+        raise MeasureError(f"the output never moves towards its step (slew {slew:.4g} V/s)")
+    return slew
+
+
 def loop_figures(path: Path) -> Loop:
     """Gain at GAIN_AT, feedback factor at BETA_AT, and the loop gain's last 0 dB crossing with its phase margin."""
     frequency, real, imaginary, amplifier, feedback = columns(path, 4)
@@ -444,12 +456,7 @@ def parameters(folder: Path, vdd: float, temp: float, netlist: Path, skew: float
     if parasitic <= 0 or line <= 0:
         raise MeasureError(f"the feedback factors give a summing node of {parasitic:.3g} F and a line of {line:.3g} F")
     values = printed((folder / "model_step.log").read_text())
-    # the edge's feedthrough kicks the output the other way first, so only the step's own direction counts
-    slew = values["rising"] if values["step"] > 0 else -values["falling"]
-    if slew <= 0:
-        raise MeasureError(f"the output never moves towards its step (slew {slew:.4g} V/s)")
-    if abs(abs(values["step"]) / (ROWS * lsb(vdd)) - 1) > STEP_TOLERANCE:
-        raise MeasureError(f"the slew step is {values['step']:.4g} V, not {ROWS} LSB")
+    slew = slew_rate(values["rising"], values["falling"], values["step"], vdd)
     side = Side(integrating, integrating, (unit,) * ROWS, parasitic, line)
     tau = {state: 1 / (2 * math.pi * loops[state].crossover) for state in loops}
     column = Column(vdd, temp, side, side, loops[1].gain, loops[2].gain, loops[4].gain, tau[1], tau[2], tau[4], slew)

@@ -219,3 +219,28 @@ def test_a_failed_or_empty_simulation_fails_the_bench(tmp_path, script):
     assert done.returncode == 1
     assert "cosca.model" in done.stderr
     assert "dr_db" not in done.stdout
+
+
+def test_slew_is_read_in_the_step_direction_only():
+    assert model.slew_rate(3.3e8, -3e9, 0.79, VDD) == pytest.approx(3.3e8)
+    assert model.slew_rate(3e9, -3.3e8, -0.79, VDD) == pytest.approx(3.3e8)
+    with pytest.raises(MeasureError, match="not 16 LSB"):
+        model.slew_rate(3.3e8, -3e9, 0.4, VDD)
+    with pytest.raises(MeasureError, match="never moves"):
+        model.slew_rate(-1e6, -3e9, 0.79, VDD)
+
+
+def test_loop_figures_take_the_last_crossing(tmp_path):
+    lines = []
+    for index in range(141):
+        frequency = 10 ** (3 + index / 20)
+        s = 1j * frequency
+        servo = 100 / (1 + s / 1e3)
+        main = 10 * (s / 1e7) / (1 + s / 1e7) / (1 + s / 1e8)
+        loop = servo + main
+        if frequency == pytest.approx(3.1623e5, rel=1e-3):
+            assert abs(loop) < 1
+        lines.append(f"{frequency:.6e} {loop.real:.9e} {loop.imag:.9e} 300 0.7")
+    (tmp_path / "loop2.txt").write_text("\n".join(lines) + "\n")
+    figures = model.loop_figures(tmp_path / "loop2.txt")
+    assert figures.crossover == pytest.approx(1e9, rel=0.05)
