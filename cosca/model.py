@@ -205,7 +205,7 @@ def dynamic_range_db(vdd: float, variance: float) -> float:
     return 20 * math.log10(FULL_SCALE_LSB * lsb(vdd) / math.sqrt(variance))
 
 
-def sampled_noise(column: Column, unit: float, adc: float, ladder: dict, amplifier: dict) -> dict:
+def sampled_noise(column: Column, adc: float, ladder: dict, amplifier: dict) -> dict:
     """Differential variances of each sample; per-side kT/C terms count twice."""
     side, temp = column.positive, column.temp
     return {
@@ -467,7 +467,7 @@ def parameters(folder: Path, vdd: float, temp: float, netlist: Path, skew: float
                                              loops[state].crossover)
     ladder = ladder_noise(folder, temp)
     adc = instance_capacitor((ROOT / "benches" / "fixture.inc").read_text(), "xadc_p", skew)
-    column = replace(column, noise=sampled_noise(column, unit, adc, ladder, amplifier))
+    column = replace(column, noise=sampled_noise(column, adc, ladder, amplifier))
     figures = {
         "unit_ff": unit * 1e15, "cint_ff": integrating * 1e15, "line_ff": line * 1e15,
         "parasitic_ff": parasitic * 1e15, "adc_ff": adc * 1e15,

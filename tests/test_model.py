@@ -244,3 +244,15 @@ def test_loop_figures_take_the_last_crossing(tmp_path):
     (tmp_path / "loop2.txt").write_text("\n".join(lines) + "\n")
     figures = model.loop_figures(tmp_path / "loop2.txt")
     assert figures.crossover == pytest.approx(1e9, rel=0.05)
+
+
+def test_sampled_noise_counts_each_side():
+    column = ideal_column(line=48 * UNIT, parasitic=48 * UNIT)
+    quiet = {1: 0.0, 2: 0.0, 4: 0.0, 5: 1e-9}
+    noise = model.sampled_noise(column, 0.5e-12, {"r": 1e-9, "2r": 2e-9}, quiet)
+    cint = 48 * UNIT
+    assert noise["reset"] == pytest.approx(2 * model.kt_over_c(cint / 2, 27))
+    assert noise["precharge_2r"] == pytest.approx(2 * model.kt_over_c(cint, 27) + 2e-9)
+    assert noise["line_one"] == pytest.approx(2 * model.kt_over_c(cint, 27))
+    assert noise["line_many"] == pytest.approx(2 * model.kt_over_c(4 * cint, 27))
+    assert noise["hold"] == pytest.approx(1e-9 + 2 * model.kt_over_c(0.5e-12, 27))
