@@ -33,7 +33,7 @@ ngspice has no periodic noise analysis, so the noise of the sampled output is an
    :header-rows: 1
 
    * - sample
-     - variance at the output, per side
+     - variance at the output
    * - reset (rst opens)
      - kT (Cint + Cp) / Cint^2
    * - Ch precharge (ph_p opens)
@@ -45,7 +45,7 @@ ngspice has no periodic noise analysis, so the noise of the sampled output is an
    * - output sampling (ph_s opens)
      - kT / Cadc, and the amplifier's noise in the sampling state
 
-The amplifier's noise comes from .noise in each frozen state, referred to its differential input, and is integrated from 1 kHz through 1/beta and a single pole at the loop's crossover. Drift slower than 1 kHz is left to the offset, which is not trimmed. The per-side kT/C terms count twice in the differential output. Each later sharing multiplies what Cint holds by Cint/(Cint + Ch), so the four-plane sum's variance is a weighted sum of each plane's, with the first plane's samples weighted by 1/64 and the last one's by 1.
+The amplifier's noise comes from .noise in each frozen state, referred to its differential input, and is integrated from 1 kHz through 1/beta and a single pole at the loop's crossover. Drift slower than 1 kHz is left to the offset, which is not trimmed. Each kT/C term is a side's and counts twice in the differential output, while the amplifier's and the ladder's terms are differential already. Each later sharing multiplies what Cint holds by Cint/(Cint + Ch), so the four-plane sum's variance is a weighted sum of each plane's, with the first plane's samples weighted by 1/64 and the last one's by 1.
 
 The dynamic range is the four-plane full scale, 15 LSB above R (0.75 V at 1.2 V), over the rms noise of the four-plane sum.
 
