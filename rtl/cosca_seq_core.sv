@@ -1,5 +1,15 @@
 `timescale 1ns / 1ps
 
+package cosca_seq_states;
+  typedef enum logic [2:0] {
+    WAKE  = 3'd0,
+    IDLE  = 3'd1,
+    RESET = 3'd2,
+    PLANE = 3'd3,
+    HOLD  = 3'd4
+  } state_t;
+endpackage
+
 module cosca_seq_core (
     input  logic        clk,
     input  logic        reset,
@@ -23,15 +33,10 @@ module cosca_seq_core (
     output logic [1:0]  plane
 );
 
-  typedef enum logic [2:0] {
-    WAKE  = 3'd0,
-    IDLE  = 3'd1,
-    RESET = 3'd2,
-    PLANE = 3'd3,
-    HOLD  = 3'd4
-  } state_t;
+  import cosca_seq_states::*;
 
   // period and state
+  logic       free_clk, x_clk, xd_clk, status_clk;
   state_t     state, state_next;
   logic [3:0] tick;
   logic       wake_second;
@@ -73,7 +78,7 @@ module cosca_seq_core (
     end
   end
 
-  always_ff @(posedge clk or posedge reset)
+  always_ff @(posedge free_clk or posedge reset)
     if (reset) begin
       state          <= WAKE;
       tick           <= 4'd0;
@@ -193,10 +198,21 @@ module cosca_seq_core (
     end
   end
 
-  // registered controls
-  logic [15:0] x_held;
+  // clock gates
+  // Every register group, the free-running one included, is clocked through a gate of the same kit cell, so the
+  // free-running group's edge is never earlier than a gated group's and the gated registers hold their data.
+  logic x_load, xd_load, xd_on;
 
-  always_ff @(posedge clk or posedge reset)
+  assign x_load  = (s == PLANE) && (t == 4'd0);
+  assign xd_load = xd_rise || (xd_fall && xd_on);
+
+  cosca_clock_gate free_gate   (.clk(clk), .enable(1'b1),     .gated_clk(free_clk));
+  cosca_clock_gate x_gate      (.clk(clk), .enable(x_load),   .gated_clk(x_clk));
+  cosca_clock_gate xd_gate     (.clk(clk), .enable(xd_load),  .gated_clk(xd_clk));
+  cosca_clock_gate status_gate (.clk(clk), .enable(boundary), .gated_clk(status_clk));
+
+  // phase registers, on every tick
+  always_ff @(posedge free_clk or posedge reset)
     if (reset) begin
       rst     <= 1'b1;
       ph_l    <= 1'b1;
@@ -209,11 +225,6 @@ module cosca_seq_core (
       cm1     <= 1'b0;
       cm2     <= 1'b0;
       cm_init <= 1'b1;
-      xd      <= 16'd0;
-      x_held  <= 16'd0;
-      busy    <= 1'b0;
-      valid   <= 1'b0;
-      plane   <= 2'd0;
     end else begin
       rst     <= rst_d;
       ph_l    <= ph_l_d;
@@ -226,12 +237,57 @@ module cosca_seq_core (
       cm1     <= cm1_d;
       cm2     <= cm2_d;
       cm_init <= cm_init_d;
-      busy    <= busy_d;
-      valid   <= valid_d;
-      plane   <= (s == PLANE) ? plane_index_next : 2'd0;
-      if (s == PLANE && t == 4'd0) x_held <= x;
-      if (xd_rise)      xd <= x_held;
-      else if (xd_fall) xd <= 16'd0;
     end
+
+  // activations, at tick 0 of a plane period
+  logic [15:0] x_held;
+
+  always_ff @(posedge x_clk or posedge reset)
+    if (reset) x_held <= 16'd0;
+    else       x_held <= x;
+
+  // row drive
+  // The gate is opened only where xd rises or must fall, and the data depend on no free-running register, so
+  // the late free-running edge cannot reach these registers in their hold window.
+  always_ff @(posedge xd_clk or posedge reset)
+    if (reset) begin
+      xd    <= 16'd0;
+      xd_on <= 1'b0;
+    end else begin
+      xd    <= xd_on ? 16'd0 : x_held;
+      xd_on <= ~xd_on;
+    end
+
+  // status, which changes only at a period boundary
+  always_ff @(posedge status_clk or posedge reset)
+    if (reset) begin
+      busy  <= 1'b0;
+      valid <= 1'b0;
+      plane <= 2'd0;
+    end else begin
+      busy  <= busy_d;
+      valid <= valid_d;
+      plane <= (s == PLANE) ? plane_index_next : 2'd0;
+    end
+
+endmodule
+
+// latch-based clock gate: the kit's cell in synthesis, its function in simulation
+module cosca_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
