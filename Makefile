@@ -29,7 +29,8 @@ build/netlist:
 # the core and the always-on part sit on different supplies, so each is mapped as a top of its own;
 # supplies become the last two ports of every module and cell, the kit's spice pin order
 # (add skips blackboxes, so the cells are opened for it and closed again)
-CELLS_SCRIPT = read_verilog -sv rtl/cosca_seq_core.sv rtl/cosca_seq.sv; hierarchy -check -top cosca_seq_$*; \
+CELLS_SCRIPT = read_verilog -lib build/sg13g2_stdcell_ports.v; read_verilog -sv rtl/cosca_seq_core.sv rtl/cosca_seq.sv; \
+  hierarchy -check -top cosca_seq_$*; \
   script rtl/synth.ys; rename cosca_seq_$* cosca_seq_$*_cells; write_verilog -noattr build/cosca_seq_$*_cells.v; \
   setattr -mod -unset blackbox =sg13g2_*; add -global_input vdd 1 =*; add -global_input vss 1 =*; \
   setattr -mod -set blackbox 1 =sg13g2_*; write_spice -neg vss -pos vdd build/cosca_seq_$*_cells.spice
@@ -60,6 +61,11 @@ stimulus:
 
 mac: all
 	signoff sim signoff/cosca.toml mac --corner tt
+
+# the sequencer's logic testbench and reset test in Icarus, as the logic bench runs them
+.PHONY: logic
+logic:
+	python3 -m cosca.logic
 
 # outside CI: the sum after the first halving against R, at slow and fast
 .PHONY: halving

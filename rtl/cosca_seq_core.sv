@@ -1,15 +1,5 @@
 `timescale 1ns / 1ps
 
-package cosca_seq_states;
-  typedef enum logic [2:0] {
-    WAKE  = 3'd0,
-    IDLE  = 3'd1,
-    RESET = 3'd2,
-    PLANE = 3'd3,
-    HOLD  = 3'd4
-  } state_t;
-endpackage
-
 module cosca_seq_core (
     input  logic        clk,
     input  logic        reset,
@@ -33,11 +23,12 @@ module cosca_seq_core (
     output logic [1:0]  plane
 );
 
-  import cosca_seq_states::*;
+  // plain vectors rather than an enum, so that a testbench can force a state unknown
+  localparam logic [2:0] WAKE = 3'd0, IDLE = 3'd1, RESET = 3'd2, PLANE = 3'd3, HOLD = 3'd4;
 
   // period and state
   logic       free_clk, x_clk, xd_clk, status_clk;
-  state_t     state, state_next;
+  logic [2:0] state, state_next;
   logic [3:0] tick;
   logic       wake_second;
   logic [1:0] last_plane;
@@ -103,7 +94,7 @@ module cosca_seq_core (
 
   // controls for the tick that follows the edge
   logic [3:0] t;
-  state_t     s;
+  logic [2:0] s;
   logic       wake_second_next;
   logic       single, first_plane, early, accumulate;
   logic       wake_cm_init, wake_alternate, share;

@@ -50,7 +50,7 @@ module cosca_seq_reset_tb;
 
   // the cut supply leaves every register of the core and every gate's latch unknown
   task automatic scramble();
-    force dut.core.state = cosca_seq_states::state_t'(3'bx);
+    force dut.core.state = 'x;
     force dut.core.tick = 'x;
     force dut.core.wake_second = 'x;
     force dut.core.plane_index = 'x;

@@ -255,6 +255,15 @@ module cosca_seq_tb;
         settle_idle();
       end
 
+    // a one-cycle start on each of the first edges after a release; the first two are not seen
+    for (int edge_number = 1; edge_number <= 4; edge_number++) begin
+      begin_case($sformatf("start_release_edge%0d", edge_number));
+      pd_stopped();
+      repeat (edge_number - 1) next_tick();
+      request(2);
+      settle_idle();
+    end
+
     // start high through a release is taken on the first edge that the sequencer sees
     begin_case("start_over_release");
     start  = 1;

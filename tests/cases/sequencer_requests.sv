@@ -35,7 +35,7 @@ module sequencer_requests;
 
     // one-cycle request while idle, away from a boundary
     wait_ticks(70);
-    while (sequencer.core.tick != 4'd5 || sequencer.core.state != cosca_seq_states::IDLE) @(posedge clk);
+    while (sequencer.core.tick != 4'd5 || sequencer.core.state != sequencer.core.IDLE) @(posedge clk);
     pulse_start(2'd3);
     wait (valid);
     @(negedge valid);

@@ -75,9 +75,9 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 |---|---|
 | xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb, bias_gen; xschem/generate/ holds the scripts that type out four of them |
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cap_bank.spice is typed out by cap_bank.py |
-| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the Yosys script that maps each to kit cells, and the cosimulation wrapper |
+| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the Yosys script that maps each to kit cells, and the cosimulation wrapper; rtl/tb/ holds the logic testbench, its reference model and the reset test |
 | benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
-| cosca/ | the measurements that the testbenches' post step runs, the conversions they use, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
+| cosca/ | the measurements that the testbenches' post step runs, the conversions they use, logic.py, which runs the logic testbenches in Icarus for the logic bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
 | layout/ | ota_core_open.tcl, the Magic script that draws the core, and the steps that finish its GDS and render doc/layout.png |
 | signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core), the copies of the locked limits, and the pending list |
 | doc/ | the design review table and short notes on design failures |
@@ -90,9 +90,36 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | clk | input | 16 ticks per bit period (400 MHz for a 25 MHz bit clock); must be stopped while pd is high and running when pd falls |
 | rst_n | input | asynchronous assert, release two clk edges later |
 | pd | input | power-down, high active; forces every output to its wake-up level at once, with or without clk, and cuts the supply of the sequencer's core through its header; the core is held in reset until the second clk edge after pd falls |
-| start | input | a request, taken on any clk edge from the second edge after release; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
+| start | input | a request, taken on any clk edge from the third after pd and rst_n are released; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
 | planes[1:0] | input | planes per conversion minus 1 |
 | x[15:0] | input | activation bits, registered at tick 0 of each plane period |
 | rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | output | integrator and CMFB controls, each a register; sel1r is the registered complement of sel2r and selects the R precharge |
 | xd[15:0] | output | row drive, rising at tick 8 of a plane period and falling at tick 1 of the next |
 | busy, valid, plane[1:0] | output | busy from reset to the end of the hold, valid during the hold, plane the plane being added |
+
+## Sequencing
+
+Each control is high in the ticks below, where k is the plane and P the planes of the conversion. The sequencer starts in the first tick of the wake-up when pd and rst_n are released, stays there for the first two clk edges, and moves on at the third. The refresh pairs put cm1 in ticks 0, 3, 4, 7, 8, 11, 12 and 15 and cm2 in the other ticks. xd of a plane is driven from tick 8 until tick 1 of the next period, and sel1r is the complement of sel2r in every tick.
+
+| period | ticks 0 to 5 | tick 6 | ticks 7 to 14 | tick 15 |
+|---|---|---|---|---|
+| wake-up, 32 ticks | rst, ph_l, ph_p, sel2r; cm_init in ticks 0 to 11, the refresh pairs after it | as before | as before | as before |
+| idle | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r; cm2 from tick 8 | sel2r |
+| reset | busy, rst, ph_l, ph_p, sel2r, refresh pairs | as before | as before | busy, sel2r |
+| plane k, P = 1 | busy, ph_l, ph_c, cm1; sel2r for k = 0 | busy, cm1 | busy, ph_a; cm2 from tick 8 | busy |
+| plane k, P > 1 | busy, ph_l, ph_p, cm1; sel2r for k = 0 | busy, cm1 | busy, ph_a, ph_c; cm2 from tick 8 | busy |
+| hold | busy, valid, ph_l, ph_s, cm2 | busy, valid, ph_s, cm2 | busy, valid, ph_s, cm2 | busy, valid |
+
+A request is served at the end of the second wake-up period, of an idle period or of the hold, and a conversion of P planes runs through the reset period, P plane periods and the hold. plane shows k in plane periods and 0 elsewhere, and x is taken on the edge that starts each plane period.
+
+## Sequencer testbenches
+
+The logic bench (`make logic` runs it alone) runs two Icarus testbenches on the RTL. The logic testbench (rtl/tb/cosca_seq_tb.sv) compares every output with a reference model of the table above (rtl/tb/cosca_seq_model.sv) in the middle of every tick and after each step of pd and rst_n. The model is written apart from the RTL: it follows periods and ticks, and looks each output up from the period, the tick and the conversion. Its cases are conversions of one to four planes, back-to-back requests, start held for one cycle at every tick of every period and over a release, planes moving after the request, pd at every tick of every period with clk running, with clk stopped and between two edges, rst_n in every period, and 6000 ticks of random requests, pd and rst_n, with x moving on every tick and fixed seeds. Besides the model, the testbench checks these rules:
+
+- ph_l and ph_a, ph_c and ph_p, rst and ph_a, rst and ph_c, and ph_a and ph_s are never high together, and one full tick separates them;
+- cm1 and cm2 are never high together, and sel1r is the complement of sel2r;
+- xd moves only while ph_l or ph_a is closed on both sides of the clock edge.
+
+The rules that join two ticks are not applied across a step of pd or rst_n, which forces the wake-up levels at once. fails counts every mismatched output bit and broken rule, and each failing case is listed.
+
+The reset test (rtl/tb/cosca_seq_reset_tb.sv) brings the sequencer to every tick of a wake-up and of a conversion of one to four planes, and resets it there through rst_n, through pd with clk running, and through pd with clk stopped while every register of the core and the latch of every clock gate is forced unknown, as the cut supply leaves them. unknown_outputs counts the output bits that are x or z at any tick from the first reset on.
