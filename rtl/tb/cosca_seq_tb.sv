@@ -87,7 +87,7 @@ module cosca_seq_tb;
     for (int index = 0; index < 31; index++)
       if (observed[index] !== expected[index])
         miss($sformatf("%s is %b, expected %b (%s tick %0d)", output_name(index), observed[index],
-                       expected[index], model.period.name(), model.tick));
+                       expected[index], place(model.period, model.plane_number), model.tick));
 
     apart(PH_L, PH_A);
     apart(PH_C, PH_P);
@@ -118,7 +118,7 @@ module cosca_seq_tb;
         return;
       next_tick();
     end
-    miss($sformatf("%s tick %0d never came", period.name(), tick));
+    miss($sformatf("%s tick %0d never came", place(period, plane_number), tick));
   endtask
 
   task automatic settle_idle();
@@ -187,8 +187,18 @@ module cosca_seq_tb;
     reach(period, tick, plane_number);
   endtask
 
+  // Icarus gives no name() of an enum argument, so the names are spelled out
   function automatic string place(input period_t period, input int plane_number);
-    return period == PLANE ? $sformatf("plane%0d", plane_number) : period.name();
+    string name;
+    case (period)
+      WAKE_FIRST:  name = "wake_first";
+      WAKE_SECOND: name = "wake_second";
+      IDLE:        name = "idle";
+      CLEAR:       name = "reset";
+      PLANE:       name = $sformatf("plane%0d", plane_number);
+      default:     name = "hold";
+    endcase
+    return name;
   endfunction
 
   // the periods that a request can meet, plane periods by their number in a four-plane conversion
