@@ -36,7 +36,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - One plane, fast corner, 16 rows: the lines floated in the hold while the drivers returned, stepping each line by about 1 V.
      - medium
      - ph_l holds the lines at vcmi in ticks 0 to 5 of every period after a plane, the hold included, and xd falls at tick 1 inside it.
-     - The sequencer bench (tests/test_sequencer.py) checks request handling; the full logic bench is not built yet. inl prints the lowest line voltage in the holds (line_min_v): 0.076 V at sf to 0.098 V at fs, so no line steps below ground. Passes at every corner.
+     - The logic bench checks at every tick, in Icarus on the RTL, that xd moves only while ph_l or ph_a is closed on both sides of the clock edge: no miss in 56944 checked ticks (logic, commit 8fc63ef). inl prints the lowest line voltage in the holds (line_min_v): 0.076 V at sf to 0.098 V at fs, so no line steps below ground. Passes at every corner.
    * - R6
      - sel2r could only follow rst, so Ch lost its 2R charge in the last reset tick and the first halving landed near -5 LSB.
      - medium
@@ -66,12 +66,12 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
      - high
      - clk must be stopped while pd is high and running at its release. pd now resets the sequencer asynchronously into the wake-up state (reset synchroniser set by pd or rst_n), so the wake-up runs after every release.
-     - tests/test_sequencer.py (pd with the clock stopped forces wake-up), and the header testbench, which checks the kit-cell sequencer against the RTL at every tick through pd entry and exit at slow and fast (see R11). The pd testbench stops clk: 0.882 uA at fast. Passes.
+     - The logic bench raises pd at every tick of every period with clk running, with clk stopped and between two edges, and the reset test forces every register of the core unknown while pd is high with clk stopped: no miss and no unknown output (logic, commit 8fc63ef). tests/test_sequencer.py (pd with the clock stopped forces wake-up), and the header testbench, which checks the kit-cell sequencer against the RTL at every tick through pd entry and exit at slow and fast (see R11). The pd testbench stops clk: 0.882 uA at fast. Passes.
    * - C2
      - A one-cycle start while idle could be lost, or its plane count read after the user changed it.
      - medium
      - start is a request taken on any clk edge, with planes captured on the same edge. A request made during a conversion, the hold included, starts at the next period boundary after the hold.
-     - tests/test_sequencer.py: a one-cycle start at tick 5 with planes = 3, then planes = 0, gives four accumulates; a request in the hold starts the next reset at tick 0 after it. Passes.
+     - The logic bench holds start for one cycle at every tick of every period and moves planes after each request, with no miss (logic, commit 8fc63ef). tests/test_sequencer.py: a one-cycle start at tick 5 with planes = 3, then planes = 0, gives four accumulates; a request in the hold starts the next reset at tick 0 after it. Passes.
 
 Left as risks by the reviewers: transmission gates passing VDD/2 at ss, 1.14 V, 0 C (sized from that corner in the tgate testbench), the FVF tail's headroom at ss and 0 C, the FVF's local loop, and the 6T cell's margins (read and write checked at tt, sf and fs in the cell testbench).
 
