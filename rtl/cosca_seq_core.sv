@@ -27,7 +27,7 @@ module cosca_seq_core (
   localparam logic [2:0] WAKE = 3'd0, IDLE = 3'd1, RESET = 3'd2, PLANE = 3'd3, HOLD = 3'd4;
 
   // period and state
-  logic       free_clk, x_clk, xd_clk, status_clk;
+  logic       free_clk, period_clk, x_clk, xd_clk;
   logic [2:0] state, state_next;
   logic [3:0] tick;
   logic       wake_second;
@@ -69,27 +69,34 @@ module cosca_seq_core (
     end
   end
 
+  // tick counter and request, on every tick
   always_ff @(posedge free_clk or posedge reset)
     if (reset) begin
-      state          <= WAKE;
       tick           <= 4'd0;
-      wake_second    <= 1'b0;
-      plane_index    <= 2'd0;
-      last_plane     <= 2'd0;
       request        <= 1'b0;
       request_planes <= 2'd0;
     end else begin
-      tick        <= tick + 4'd1;
-      state       <= state_next;
-      plane_index <= plane_index_next;
-      if (state == WAKE && boundary) wake_second <= 1'b1;
-      if (serve) last_plane <= request_planes;
+      tick <= tick + 4'd1;
       if (start) begin
         request        <= 1'b1;
         request_planes <= planes;
       end else if (serve) begin
         request <= 1'b0;
       end
+    end
+
+  // state, which moves only at a period boundary
+  always_ff @(posedge period_clk or posedge reset)
+    if (reset) begin
+      state       <= WAKE;
+      wake_second <= 1'b0;
+      plane_index <= 2'd0;
+      last_plane  <= 2'd0;
+    end else begin
+      state       <= state_next;
+      plane_index <= plane_index_next;
+      if (state == WAKE) wake_second <= 1'b1;
+      if (serve) last_plane <= request_planes;
     end
 
   // controls for the tick that follows the edge
@@ -190,17 +197,17 @@ module cosca_seq_core (
   end
 
   // clock gates
-  // Every register group, the free-running one included, is clocked through a gate of the same kit cell, so the
-  // free-running group's edge is never earlier than a gated group's and the gated registers hold their data.
+  // Every register group, the free-running one included, is clocked through a gate of the same kit cell with a
+  // similar load (14 to 18 flip-flops), so the skew between groups stays well under a clock-to-output delay.
   logic x_load, xd_load, xd_on;
 
   assign x_load  = (s == PLANE) && (t == 4'd0);
   assign xd_load = xd_rise || (xd_fall && xd_on);
 
   cosca_clock_gate free_gate   (.clk(clk), .enable(1'b1),     .gated_clk(free_clk));
+  cosca_clock_gate period_gate (.clk(clk), .enable(boundary), .gated_clk(period_clk));
   cosca_clock_gate x_gate      (.clk(clk), .enable(x_load),   .gated_clk(x_clk));
   cosca_clock_gate xd_gate     (.clk(clk), .enable(xd_load),  .gated_clk(xd_clk));
-  cosca_clock_gate status_gate (.clk(clk), .enable(boundary), .gated_clk(status_clk));
 
   // phase registers, on every tick
   always_ff @(posedge free_clk or posedge reset)
@@ -238,8 +245,8 @@ module cosca_seq_core (
     else       x_held <= x;
 
   // row drive
-  // The gate is opened only where xd rises or must fall, and the data depend on no free-running register, so
-  // the late free-running edge cannot reach these registers in their hold window.
+  // The gate is opened only where xd rises or must fall, and the data come from these registers and x_held
+  // alone, so no edge of another group reaches them in their hold window.
   always_ff @(posedge xd_clk or posedge reset)
     if (reset) begin
       xd    <= 16'd0;
@@ -250,7 +257,7 @@ module cosca_seq_core (
     end
 
   // status, which changes only at a period boundary
-  always_ff @(posedge status_clk or posedge reset)
+  always_ff @(posedge period_clk or posedge reset)
     if (reset) begin
       busy  <= 1'b0;
       valid <= 1'b0;

@@ -77,7 +77,7 @@ module cosca_seq_reset_tb;
     force dut.core.free_gate.enable_latched = 'x;
     force dut.core.x_gate.enable_latched = 'x;
     force dut.core.xd_gate.enable_latched = 'x;
-    force dut.core.status_gate.enable_latched = 'x;
+    force dut.core.period_gate.enable_latched = 'x;
     #0.1;
     release dut.core.state;
     release dut.core.tick;
@@ -106,7 +106,7 @@ module cosca_seq_reset_tb;
     release dut.core.free_gate.enable_latched;
     release dut.core.x_gate.enable_latched;
     release dut.core.xd_gate.enable_latched;
-    release dut.core.status_gate.enable_latched;
+    release dut.core.period_gate.enable_latched;
   endtask
 
   // a request taken on the first edge after release
