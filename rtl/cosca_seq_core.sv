@@ -23,16 +23,12 @@ module cosca_seq_core (
     output logic [1:0]  plane
 );
 
-  typedef enum logic [2:0] {
-    WAKE  = 3'd0,
-    IDLE  = 3'd1,
-    RESET = 3'd2,
-    PLANE = 3'd3,
-    HOLD  = 3'd4
-  } state_t;
+  // plain vectors rather than an enum, so that a testbench can force a state unknown
+  localparam logic [2:0] WAKE = 3'd0, IDLE = 3'd1, RESET = 3'd2, PLANE = 3'd3, HOLD = 3'd4;
 
   // period and state
-  state_t     state, state_next;
+  logic       free_clk, period_clk, x_clk, xd_clk;
+  logic [2:0] state, state_next;
   logic [3:0] tick;
   logic       wake_second;
   logic [1:0] last_plane;
@@ -73,21 +69,14 @@ module cosca_seq_core (
     end
   end
 
-  always_ff @(posedge clk or posedge reset)
+  // tick counter and request, on every tick
+  always_ff @(posedge free_clk or posedge reset)
     if (reset) begin
-      state          <= WAKE;
       tick           <= 4'd0;
-      wake_second    <= 1'b0;
-      plane_index    <= 2'd0;
-      last_plane     <= 2'd0;
       request        <= 1'b0;
       request_planes <= 2'd0;
     end else begin
-      tick        <= tick + 4'd1;
-      state       <= state_next;
-      plane_index <= plane_index_next;
-      if (state == WAKE && boundary) wake_second <= 1'b1;
-      if (serve) last_plane <= request_planes;
+      tick <= tick + 4'd1;
       if (start) begin
         request        <= 1'b1;
         request_planes <= planes;
@@ -96,9 +85,23 @@ module cosca_seq_core (
       end
     end
 
+  // state, which moves only at a period boundary
+  always_ff @(posedge period_clk or posedge reset)
+    if (reset) begin
+      state       <= WAKE;
+      wake_second <= 1'b0;
+      plane_index <= 2'd0;
+      last_plane  <= 2'd0;
+    end else begin
+      state       <= state_next;
+      plane_index <= plane_index_next;
+      if (state == WAKE) wake_second <= 1'b1;
+      if (serve) last_plane <= request_planes;
+    end
+
   // controls for the tick that follows the edge
   logic [3:0] t;
-  state_t     s;
+  logic [2:0] s;
   logic       wake_second_next;
   logic       single, first_plane, early, accumulate;
   logic       wake_cm_init, wake_alternate, share;
@@ -193,10 +196,21 @@ module cosca_seq_core (
     end
   end
 
-  // registered controls
-  logic [15:0] x_held;
+  // clock gates
+  // Every register group, the free-running one included, is clocked through a gate of the same kit cell with a
+  // similar load (14 to 18 flip-flops), so the skew between groups stays well under a clock-to-output delay.
+  logic x_load, xd_load, xd_on;
 
-  always_ff @(posedge clk or posedge reset)
+  assign x_load  = (s == PLANE) && (t == 4'd0);
+  assign xd_load = xd_rise || (xd_fall && xd_on);
+
+  cosca_clock_gate free_gate   (.clk(clk), .enable(1'b1),     .gated_clk(free_clk));
+  cosca_clock_gate period_gate (.clk(clk), .enable(boundary), .gated_clk(period_clk));
+  cosca_clock_gate x_gate      (.clk(clk), .enable(x_load),   .gated_clk(x_clk));
+  cosca_clock_gate xd_gate     (.clk(clk), .enable(xd_load),  .gated_clk(xd_clk));
+
+  // phase registers, on every tick
+  always_ff @(posedge free_clk or posedge reset)
     if (reset) begin
       rst     <= 1'b1;
       ph_l    <= 1'b1;
@@ -209,11 +223,6 @@ module cosca_seq_core (
       cm1     <= 1'b0;
       cm2     <= 1'b0;
       cm_init <= 1'b1;
-      xd      <= 16'd0;
-      x_held  <= 16'd0;
-      busy    <= 1'b0;
-      valid   <= 1'b0;
-      plane   <= 2'd0;
     end else begin
       rst     <= rst_d;
       ph_l    <= ph_l_d;
@@ -226,12 +235,57 @@ module cosca_seq_core (
       cm1     <= cm1_d;
       cm2     <= cm2_d;
       cm_init <= cm_init_d;
-      busy    <= busy_d;
-      valid   <= valid_d;
-      plane   <= (s == PLANE) ? plane_index_next : 2'd0;
-      if (s == PLANE && t == 4'd0) x_held <= x;
-      if (xd_rise)      xd <= x_held;
-      else if (xd_fall) xd <= 16'd0;
     end
+
+  // activations, at tick 0 of a plane period
+  logic [15:0] x_held;
+
+  always_ff @(posedge x_clk or posedge reset)
+    if (reset) x_held <= 16'd0;
+    else       x_held <= x;
+
+  // row drive
+  // The gate is opened only where xd rises or must fall, and the data come from these registers and x_held
+  // alone, so no edge of another group reaches them in their hold window.
+  always_ff @(posedge xd_clk or posedge reset)
+    if (reset) begin
+      xd    <= 16'd0;
+      xd_on <= 1'b0;
+    end else begin
+      xd    <= xd_on ? 16'd0 : x_held;
+      xd_on <= ~xd_on;
+    end
+
+  // status, which changes only at a period boundary
+  always_ff @(posedge period_clk or posedge reset)
+    if (reset) begin
+      busy  <= 1'b0;
+      valid <= 1'b0;
+      plane <= 2'd0;
+    end else begin
+      busy  <= busy_d;
+      valid <= valid_d;
+      plane <= (s == PLANE) ? plane_index_next : 2'd0;
+    end
+
+endmodule
+
+// latch-based clock gate: the kit's cell in synthesis, its function in simulation
+module cosca_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
