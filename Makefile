@@ -26,15 +26,25 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
-# the core and the always-on part sit on different supplies, so each is mapped as a top of its own;
+# the flow's own synthesis (flow/run.sh), so that the column simulates the cells that are routed
+RTL := $(filter-out %_cosim.sv,$(wildcard rtl/*.sv))
+FLOW_SYNTH := build/flow/results/ihp-sg13g2/cosca_seq/base/1_2_yosys.v
+
+$(FLOW_SYNTH): $(RTL) flow/config.mk flow/constraint.sdc
+	flow/run.sh synth
+
+# the core and the always-on part sit on different supplies, so each is cut out as a top of its own;
 # supplies become the last two ports of every module and cell, the kit's spice pin order
 # (add skips blackboxes, so the cells are opened for it and closed again)
-CELLS_SCRIPT = read_verilog -sv rtl/cosca_seq_core.sv rtl/cosca_seq.sv; hierarchy -check -top cosca_seq_$*; \
-  script rtl/synth.ys; rename cosca_seq_$* cosca_seq_$*_cells; write_verilog -noattr build/cosca_seq_$*_cells.v; \
+CELLS_SCRIPT = read_verilog -lib build/sg13g2_stdcell_ports.v; read_verilog $(FLOW_SYNTH); \
+  hierarchy -check -top cosca_seq_$*; splitnets -ports -format _; opt_clean -purge; check -assert; \
+  rename cosca_seq_$* cosca_seq_$*_cells; write_verilog -noattr build/cosca_seq_$*_cells.v; \
   setattr -mod -unset blackbox =sg13g2_*; add -global_input vdd 1 =*; add -global_input vss 1 =*; \
-  setattr -mod -set blackbox 1 =sg13g2_*; write_spice -neg vss -pos vdd build/cosca_seq_$*_cells.spice
-build/cosca_seq_%_cells.spice build/cosca_seq_%_cells.v &: rtl/synth.ys rtl/cosca_seq.sv rtl/cosca_seq_core.sv | build/sg13g2_stdcell_ports.v
+  setattr -mod -set blackbox 1 =sg13g2_*; setattr -mod -unset top; write_spice -neg vss -pos vdd build/cosca_seq_$*_cells.spice
+build/cosca_seq_%_cells.spice build/cosca_seq_%_cells.v &: $(FLOW_SYNTH) | build/sg13g2_stdcell_ports.v
 	TMPDIR=/tmp yosys -q -l build/cosca_seq_$*_cells.log -p '$(CELLS_SCRIPT)'
+	@pins="$$(sed -n 's/^\.SUBCKT //p' build/cosca_seq_$*_cells.spice)"; grep -qxF "*pins $$pins" spice/sequencer.spice || \
+	  { echo "spice/sequencer.spice expects other ports of cosca_seq_$*: $$pins"; rm -f build/cosca_seq_$*_cells.spice; exit 1; }
 
 # yosys scripts do not expand variables, so the kit is linked into build
 build/sg13g2_stdcell_ports.v:

@@ -57,7 +57,7 @@ Worst is the worst figure over the five corners (over three for the drawn core, 
 
 ## Getting started
 
-The project needs the tools of this machine's `chip` image on PATH (xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, Magic, python3, and `$PYTHON_EXE` with KLayout's Python module) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tools of this machine's `chip` image on PATH (xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, python3, and `$PYTHON_EXE` with KLayout's Python module) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main job, a four-plane conversion at typical, which prints each held sum against its ideal value (`sumN_lsb` against `idealN_lsb`):
 
@@ -75,7 +75,8 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 |---|---|
 | xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb, bias_gen; xschem/generate/ holds the scripts that type out four of them |
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cap_bank.spice is typed out by cap_bank.py |
-| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the Yosys script that maps each to kit cells, and the cosimulation wrapper |
+| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv) and the always-on release synchroniser and isolation gates (cosca_seq.sv), and the cosimulation wrapper |
+| flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
 | benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
 | layout/ | ota_core_open.tcl, the Magic script that draws the core, and the steps that finish its GDS and render doc/layout.png |
