@@ -22,7 +22,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 Figures come from `.ci/run` on a clean clone of commit bdf6d87 ("Results from the clean-clone CI run"), with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 49 minutes on 8 cores. An earlier clean-clone run of d859313, before the wake testbench read the CMFB's refresh period correctly (see the design review table, F4), gave the same table. Later commits change documents only.
 
-The column rows are from the schematic. The drawn core (ota_core_open, 22204 um2, layout in doc/layout.png) is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist. The column testbenches do not run on the extracted core yet (signoff/pending, column_extracted), so where a title says extracted, the figure here is still from the schematic. The model, the sequencer's logic testbench and its flow are not built yet. The limits are the specification's.
+The column rows are from the schematic. The drawn core (ota_core_open, 22204 um2, layout in doc/layout.png) is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist. The column testbenches do not run on the extracted core yet (signoff/pending, column_extracted), so where a title says extracted, the figure here is still from the schematic. The model and the sequencer's logic testbench are not built yet. The sequencer's flow was built after that run, so its rows here are still blank; its first figures are in the note on the routed sequencer. The limits are the specification's.
 
 Worst is the worst figure over the five corners (over three for the drawn core, and over the ten fixed-seed samples at tt for the mismatch row), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the others.
 
