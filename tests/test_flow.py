@@ -9,6 +9,7 @@ from cosca import flow
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+# flow_route_drc.rpt holds the first two markers of a detailed route of the sequencer stopped after one iteration
 
 
 def reports(folder, timing="flow_corners.rpt", drc="flow_route_drc.rpt"):
