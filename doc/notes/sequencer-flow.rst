@@ -71,7 +71,7 @@ Run of ``flow/run.sh`` on commit bf6a674, on two threads, which took 2 min 48 s 
 
 The slowest path at slow runs from the tick counter through the plane decode into the x_held multiplexers. Recovery and removal of the core's reset from the synchroniser hold with 0.77 ns and 0.76 ns at slow. The routed block holds 341 cells (6098 um2, 44% of its core) against the 285 that were synthesised: the clock tree adds 17 buffers and 14 dummy loads, and repair adds 25 buffers and sizes up 23 cells. The column's testbenches simulate the 285 synthesised cells with the clock pin driving every flip-flop, so these additions are not in the sequencer's transistor power.
 
-The header testbench passes on the new netlist at slow (``signoff sim signoff/cosca.toml header --corner slow --samples 0``, schematic, on the netlists of bf6a674): the core supply is back at 95% in 1.74 ns after pd falls (1.64 ns with the earlier netlist), with no mismatch against the RTL at any of the 37 ticks.
+The column's testbenches were run once on the flow's netlists of bf6a674 with ``signoff sim --samples 0`` (schematic). The header testbench passes at slow and fast: the core supply is back at 95% in 1.74 ns and 1.04 ns after pd falls (1.64 ns and 1.04 ns with the earlier netlist), with no mismatch against the RTL at any of the 37 ticks. The pd testbench reads 1.00 uA at fast (0.88 uA before), against the specification's 2 uA.
 
 Problems met
 ------------
