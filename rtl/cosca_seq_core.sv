@@ -124,7 +124,6 @@ module cosca_seq_core (
 
   logic rst_d, ph_l_d, ph_a_d, ph_c_d, ph_p_d, sel2r_d, ph_s_d, cm1_d, cm2_d, cm_init_d;
   logic valid_d, busy_d;
-  logic xd_rise, xd_fall;
 
   always_comb begin
     rst_d     = 1'b0;
@@ -139,8 +138,6 @@ module cosca_seq_core (
     cm_init_d = 1'b0;
     valid_d   = 1'b0;
     busy_d    = 1'b0;
-    xd_rise   = 1'b0;
-    xd_fall   = (t == 4'd1);
 
     case (s)
       WAKE: begin
@@ -163,7 +160,6 @@ module cosca_seq_core (
         busy_d  = 1'b1;
         ph_l_d  = early;
         ph_a_d  = accumulate;
-        xd_rise = (t == 4'd8);
         if (single) begin
           ph_c_d = early;
         end else begin
@@ -202,7 +198,11 @@ module cosca_seq_core (
   logic x_load, xd_load, xd_on;
 
   assign x_load  = (s == PLANE) && (t == 4'd0);
-  assign xd_load = xd_rise || (xd_fall && xd_on);
+  // xd rises at tick 8 of a plane period and falls at tick 1 of the next once it has risen. The enable is
+  // written from the present tick and state (the edge into tick 8 leaves tick 7, where the state cannot move),
+  // so the next-state decode stays off it: it must settle before the gate's own clock edge, while the
+  // registers that feed it are clocked through the free-running gate
+  assign xd_load = (tick == 4'd7 && state == PLANE) || (tick == 4'd0 && xd_on);
 
   cosca_clock_gate free_gate   (.clk(clk), .enable(1'b1),     .gated_clk(free_clk));
   cosca_clock_gate period_gate (.clk(clk), .enable(boundary), .gated_clk(period_clk));

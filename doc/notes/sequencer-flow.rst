@@ -47,7 +47,7 @@ The figures are read from the flow's own reports. The final step writes the wors
 Results
 -------
 
-Run of ``flow/run.sh`` on commit bf6a674, on two threads, which took 2 min 48 s from floorplan to the final report (synthesis about 10 s more). The slacks are from the routed netlist with the parasitics that OpenRCX extracts.
+First run of ``flow/run.sh``, on commit bf6a674 (before the sequencer's clock gates), on two threads, which took 2 min 48 s from floorplan to the final report (synthesis about 10 s more). The slacks are from the routed netlist with the parasitics that OpenRCX extracts.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,12 @@ The slowest path at slow runs from the tick counter through the plane decode int
 
 The column's testbenches were run once on the flow's netlists of bf6a674 with ``signoff sim --samples 0`` (schematic). The header testbench passes at slow and fast: the core supply is back at 95% in 1.74 ns and 1.04 ns after pd falls (1.64 ns and 1.04 ns with the earlier netlist), with no mismatch against the RTL at any of the 37 ticks. The pd testbench reads 1.00 uA at fast (0.88 uA before), against the specification's 2 uA.
 
+With the clock gates (the core's registers in four groups behind the kit's latch-based gate, see the note on the sequencer's clock gating), the flow bench at tt (``signoff sim signoff/cosca.toml flow``, on the commit that makes this note's last change) reads setup slack 0.1288 ns at slow and 1.2314 ns at fast, hold slack 0.2734 ns at slow and 0.1156 ns at fast, and no route violation. The synthesis gives 267 cells (228 in the core with 4 clock gates, 39 in the always-on part).
+
 Problems met
 ------------
+
+With the clock gates merged, the first flow run missed setup by 0.0301 ns at slow, on the gating check of the xd group's gate. Its enable was decoded from the next tick and the next state, a path of nine cells launched by registers behind the free-running gate, whose own gate and clock subtree make them 0.33 ns later than the raw clock at the xd gate's pin. The enable is now written from the present tick and state (the edge into tick 8 leaves tick 7, where the state cannot move), which is the same function; the logic bench still reads fails 0, and the slack at slow is 0.1288 ns, now on an output port.
 
 The first synthesis stopped with "No such module: cosca_seq_core". slang names each module after its instance (``cosca_seq_core$cosca_seq.core``), so ``SYNTH_KEEP_MODULES`` found nothing to keep. A canonicalisation step (flow/canonicalize.tcl) now maps each kept module's cells and renames it to its own name before synthesis.
 
