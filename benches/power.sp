@@ -3,7 +3,7 @@ COSCA active power
 .include fixture.inc
 .include sequencer_cells.inc
 .include stimulus/power.inc
-.options method=gear reltol=1e-3
+.options method=gear reltol=3e-3
 
 * one four-plane conversion, reset to the end of the hold, at a 25 MHz bit clock; the kit-cell sequencer
 * drives the column, so the charge of every switch gate and row line passes through vsupply

@@ -73,7 +73,7 @@ The slowest path at slow runs from the tick counter through the plane decode int
 
 The column's testbenches were run once on the flow's netlists of bf6a674 with ``signoff sim --samples 0`` (schematic). The header testbench passes at slow and fast: the core supply is back at 95% in 1.74 ns and 1.04 ns after pd falls (1.64 ns and 1.04 ns with the earlier netlist), with no mismatch against the RTL at any of the 37 ticks. The pd testbench reads 1.00 uA at fast (0.88 uA before), against the specification's 2 uA.
 
-With the clock gates (the core's registers in four groups behind the kit's latch-based gate, see the note on the sequencer's clock gating), the flow bench at tt (``signoff sim signoff/cosca.toml flow``, on the commit that makes this note's last change) reads setup slack 0.1288 ns at slow and 1.2314 ns at fast, hold slack 0.2734 ns at slow and 0.1156 ns at fast, and no route violation. The synthesis gives 267 cells (228 in the core with 4 clock gates, 39 in the always-on part).
+With the clock gates (the core's registers in four groups behind the kit's latch-based gate, see the note on the sequencer's clock gating), the flow bench at tt (``signoff sim signoff/cosca.toml flow``, on commit 8b43b81) reads setup slack 0.1288 ns at slow and 1.2314 ns at fast, hold slack 0.2734 ns at slow and 0.1156 ns at fast, and no route violation. The synthesis gives 267 cells (228 in the core with 4 clock gates, 39 in the always-on part).
 
 Problems met
 ------------

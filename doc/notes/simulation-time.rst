@@ -74,3 +74,38 @@ Run times at tt on the schematic, wall clock on the shared 8-core machine while 
      - cm_err_pct 0.028, plane_err_pct 0.0057
 
 "Before" for mac and mac_long is their new stimulus with zero weights at the old settings. Each figure is from a single run: before, inl and settle at commit 699e971 and mac and mac_long at 435d2a1; after, inl and mac_long at a1a0ae8 and mac at 82331f9; wake at 6c440ed. The planted fault in the cells' row gate reruns mac at every corner, which adds five mac runs to CI.
+
+The whole CI run
+----------------
+
+The clean-clone CI run of 7bcacd0 took 55 minutes on 8 cores against the 30 minutes aimed at. signoff starts the testbenches' runs in the order of the specification's rows, whatever the order of the testbenches in signoff/cosca.toml, so power, one 23-minute run at tt, starts after the 31 runs of inl, settle, loop, wake and pd and sets the end of the run. Attempts, each a single signoff sim run at tt on commit 8b43b81 (schematic cells, extracted core, kit-cell sequencer from the flow's synthesis) while up to seven other runs shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - wall clock
+     - figure
+     - kept
+   * - testbenches listed longest first in signoff/cosca.toml (commit 7bcacd0)
+     - no change in the order of the runs
+     - none changed
+     - no; the order went back to the listed one
+   * - inl with steps up to 1 ns in place of 250 ps
+     - 5 min 56 s against 5 min 8 s
+     - inl_lsb 0.00156 against 0.00151, gain_err_lsb 0.0734 against 0.0737
+     - no: the clock's sine sets the step, not the cap
+   * - power at reltol 3e-3 in place of 1e-3
+     - 18 min 25 s against 22 min 35 s
+     - power_mw 0.8004 against 0.7999, sequencer_mw 0.4120 against 0.4116
+     - yes
+   * - power at reltol 1e-3 with a 100 ps print step (so steps up to 100 ps)
+     - 18.5 min, with fewer runs beside it
+     - power_mw 0.7986
+     - no: no faster than the reltol change, and further from the reference
+   * - power at reltol 3e-3 with a 100 ps print step
+     - stopped at 172 ns
+     - ngspice: time step too small at bank_gate
+     - no
+
+The power testbench keeps its 50 ps print step with reltol 3e-3. The figure moved by 0.07%, against the row's 33% margin. The CI run that the README names gives the whole run's time.
