@@ -62,7 +62,7 @@ The column (`column` in spice/column.spice) is the analog macro that the sequenc
 | clk | input | 16 ticks per bit period (400 MHz for a 25 MHz bit clock); must be stopped while pd is high and running when pd falls |
 | rst_n | input | asynchronous assert, release two clk edges later |
 | pd | input | power-down, high active; forces every output to its wake-up level at once, with or without clk, and cuts the supply of the sequencer's core through its header; the core is held in reset until the second clk edge after pd falls |
-| start | input | a request, taken on any clk edge from the second edge after release; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
+| start | input | a request, taken on any clk edge from the third after pd and rst_n are released; planes is captured on the same edge. A request made during a conversion, the hold included, starts at the first period boundary after the hold |
 | planes[1:0] | input | planes per conversion minus 1 |
 | x[15:0] | input | activation bits, registered at tick 0 of each plane period |
 | rst, ph_l, ph_a, ph_c, ph_p, sel2r, sel1r, ph_s, cm1, cm2, cm_init | output | integrator and CMFB controls, each a register; sel1r is the registered complement of sel2r and selects the R precharge |
@@ -77,11 +77,30 @@ The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz b
 |---|---|
 | write a row | bl or blb pulled low for 2.6 ns, with wl high from 0.3 ns to 2.3 ns into that pulse; one row every 3 ns |
 | read a row back | bit-line precharge released, wl high from 0.5 ns to 2.5 ns, the bit-line difference sensed 1.9 ns after wl rises; one row every 5 ns |
-| request | start high on a clk edge, with planes set; taken from the second edge after release |
+| request | start high on a clk edge, with planes set; taken from the third edge after release |
 | activations | x[15:0] set 5 ticks before each plane period and held through its tick 0 |
 | conversion | reset period, one period per plane, then the hold: P + 2 periods (240 ns at four planes) |
 | held sum | valid high through the hold; the testbenches read vout at tick 14 of the hold, 35 ns after valid rises |
 | power-down release | pd low with clk running; the first conversion can be requested at once and is held 200 ns after release |
+
+## Sequencing
+
+Each control is high in the ticks below, where k is the plane and P the planes of the conversion. The sequencer starts in the first tick of the wake-up when pd and rst_n are released, stays there for the first two clk edges, and moves on at the third. The refresh pairs put cm1 in ticks 0, 3, 4, 7, 8, 11, 12 and 15 and cm2 in the other ticks. xd of a plane is driven from tick 8 until tick 1 of the next period, and sel1r is the complement of sel2r in every tick.
+
+| period | ticks 0 to 5 | tick 6 | ticks 7 to 14 | tick 15 |
+|---|---|---|---|---|
+| wake-up, 32 ticks | rst, ph_l, ph_p, sel2r; cm_init in ticks 0 to 11, the refresh pairs after it | as before | as before | as before |
+| idle | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r; cm2 from tick 8 | sel2r |
+| reset | busy, rst, ph_l, ph_p, sel2r, refresh pairs | as before | as before | busy, sel2r |
+| plane k, P = 1 | busy, ph_l, ph_c, cm1; sel2r for k = 0 | busy, cm1 | busy, ph_a; cm2 from tick 8 | busy |
+| plane k, P > 1 | busy, ph_l, ph_p, cm1; sel2r for k = 0 | busy, cm1 | busy, ph_a, ph_c; cm2 from tick 8 | busy |
+| hold | busy, valid, ph_l, ph_s, cm2 | busy, valid, ph_s, cm2 | busy, valid, ph_s, cm2 | busy, valid |
+
+A request is served at the end of the second wake-up period, of an idle period or of the hold, and a conversion of P planes runs through the reset period, P plane periods and the hold. plane shows k in plane periods and 0 elsewhere, and x is taken on the edge that starts each plane period.
+
+## Noise, dynamic range and the model
+
+The dynamic range rows and the model's agreement with the transistors come from the column's Python model (cosca/model.py), whose parameters the model testbench simulates at each corner on the extracted core: the amplifier's DC gain, feedback factor and loop crossover in five frozen states from AC runs, its slew rate from a step, its noise from .noise, the capacitances from the netlists and the MIM mismatch from the kit's statistical model. ngspice has no periodic noise analysis, so the output noise is an estimate: the kT/C of every sampling and reset switch, carried through the charge transfers and the halvings, and the amplifier's .noise output integrated over the loop's noise bandwidth in each state. The dynamic range is the four-plane full scale, 15 LSB above R (0.75 V at 1.2 V), over that rms noise. The model's single-plane transfer is compared with a transistor run of the inl testbench's 17 levels made at tt inside the same testbench, offset removed.
 
 ## Results
 
