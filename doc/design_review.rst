@@ -51,12 +51,12 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - In power-down the macro sank the 10 uA reference current, and a separate source hid it.
      - medium
      - The iref pin is opened in power-down, and every testbench feeds iref from a kit pMOS mirror on the macro's vdd.
-     - pd at fast, with the sequencer's kit-cell netlist on the same vdd and clk stopped: 0.882 uA against 2 uA, since the sequencer's core sits behind its header (see R11 and R12; it was 2.59 uA with the core on vdd). Passes.
+     - pd at fast, with the sequencer's kit-cell netlist on the same vdd and clk stopped: 1.002 uA against 2 uA, since the sequencer's core sits behind its header (see R11 and R12; it was 2.59 uA with the core on vdd). Passes.
    * - R9
      - The 400 MHz sequencer adds 0.6 to 0.9 mW that a cosimulated sequencer hides.
      - medium
-     - The power and pd testbenches hold the sequencer's Yosys netlist of kit cells (221 cells, 66 flip-flops) on the same supply, clocked and driven like the cosimulated copy, each output on 20 fF. The plan's clock gating of the x, xd and status registers is not in the RTL yet, so every flip-flop runs at 400 MHz.
-     - power at tt: 1.018 mW against 1.2 mW over one four-plane conversion, with the kit-cell sequencer driving the column (see F10). Passes. The sequencer's own testbench gave 0.61 mW against its 0.25 mW budget before the header; the clock gating is not made yet.
+     - The power and pd testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises (228 core cells with 65 flip-flops and 4 clock gates behind the header, 39 always-on cells), on the same supply, clocked and driven like the cosimulated copy, each output on 20 fF. The x, xd and status registers sit behind the kit's latch-based clock gates (see the note on the sequencer's clock gating).
+     - power at tt: 0.800 mW against 1.2 mW over one four-plane conversion, with the kit-cell sequencer driving the column (see F10), of which 0.412 mW enters the sequencer's cells, the charge of the controls and row lines that they drive included (0.624 mW before the clock gating). Passes. The sequencer's share stays above the plan's 0.25 mW budget for it.
    * - R10
      - The full-plane step is 16 LSB, 0.76 V at 1.14 V and 0.84 V at 1.26 V.
      - low
@@ -66,7 +66,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - pd high at the fast corner with clk running: the tick counter and phase registers keep toggling at 400 MHz, about 200 uA against 2 uA, and a pd raised and released while clk is stopped could leave the sequencer outside wake-up.
      - high
      - clk must be stopped while pd is high and running at its release. pd now resets the sequencer asynchronously into the wake-up state (reset synchroniser set by pd or rst_n), so the wake-up runs after every release.
-     - The logic bench raises pd at every tick of every period with clk running, with clk stopped and between two edges, and the reset test forces every register of the core unknown while pd is high with clk stopped: no miss and no unknown output (logic, commit 8fc63ef). tests/test_sequencer.py (pd with the clock stopped forces wake-up), and the header testbench, which checks the kit-cell sequencer against the RTL at every tick through pd entry and exit at slow and fast (see R11). The pd testbench stops clk: 0.882 uA at fast. Passes.
+     - The logic bench raises pd at every tick of every period with clk running, with clk stopped and between two edges, and the reset test forces every register of the core unknown while pd is high with clk stopped: no miss and no unknown output (logic, commit 8fc63ef). tests/test_sequencer.py (pd with the clock stopped forces wake-up), and the header testbench, which checks the kit-cell sequencer against the RTL at every tick through pd entry and exit at slow and fast (see R11). The pd testbench stops clk: 1.002 uA at fast. Passes.
    * - C2
      - A one-cycle start while idle could be lost, or its plane count read after the user changed it.
      - medium
@@ -93,27 +93,27 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - mac_long's post step read mac's three words, so the eight-sum row judged three sums and an error of 3 LSB in the sixth sum passed.
      - high
      - mac_long's post step reads its own eight words.
-     - tests/test_post.py runs the post command of signoff/cosca.toml on a log whose only error is 3 LSB in the sixth sum and expects 3, and checks that every post step names its own testbench. mac_long at tt: 0.0071 LSB over eight sums, read_errors 0. Passes.
+     - tests/test_post.py runs the post command of signoff/cosca.toml on a log whose only error is 3 LSB in the sixth sum and expects 3, and checks that every post step names its own testbench. mac_long at tt: 0.0079 LSB over eight sums, read_errors 0. Passes.
    * - F2
      - Every conversion ran with all weights 1, so a cell whose NAND ignores q passed every row.
      - high
      - mac and mac_long write all ones and run the all-zero and all-one anchors, then write 0xA5C3 (eight zeros), read it back through bl and blb with the bench precharge, and run every later conversion on it, with ideals from the written weights.
-     - mac at every corner: 0.0040 to 0.0070 LSB (worst at tt), read_errors 0 at every corner. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q input to vdd; mac must fail under it (the faults check of the CI run). Passes.
+     - mac at every corner: 0.0046 to 0.0075 LSB (worst at tt), read_errors 0 at every corner. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q inputs to vdd in the hand-drawn cell, and mac fails under it (faults check of the CI run; 2.94 LSB at tt in a signoff sim run on a patched copy). Passes.
    * - F3
      - An integrator with half of Cint doubles every LSB and passed inl, mac and settle.
      - medium
      - The project's own row gain holds the 16-row full scale within 0.25 LSB of 16 LSB of VDD/24 at every corner. settle's post step fails when its step is more than 2% from 16 LSB.
-     - inl, gain_err_lsb: 0.066 LSB at slow to 0.090 LSB at fast. tests/test_post.py refuses settle steps 3% and a factor of 2 off. Passes.
+     - inl, gain_err_lsb: 0.067 LSB at slow to 0.089 LSB at fast. tests/test_post.py refuses settle steps 3% and a factor of 2 off. Passes.
    * - F4
      - The wake reference, read at the third conversion, still moved: 0.303% at fast against the third conversion, 0.312% against the eighth.
      - medium
      - Conversions run back to back and the reference is the sixth, 800 ns after release. The post step reads Cc and Cs from the CMFB's netlist, takes the refresh time constant as the period over ln((Cc + Cs)/Cc), and fails when the reference comes before ten time constants or still moves by more than 0.01% from the conversion before it (ref_move_pct).
-     - wake at every corner: the reference moves by at most 0.0076% (fast) from the conversion before it. A first CI run (of d859313) took the reset period's tick-rate refresh (5 ns apart) as the refresh period; the testbench now reads the spacing of the plane's and the hold's refreshes (40 ns), which puts the reference 29.1 time constants after release at every corner. Passes.
+     - wake at every corner: the reference moves by at most 0.0040% (fs) from the conversion before it. A first CI run (of d859313) took the reset period's tick-rate refresh (5 ns apart) as the refresh period; the testbench now reads the spacing of the plane's and the hold's refreshes (40 ns), which puts the reference 29.1 time constants after release at every corner. Passes.
    * - F5
      - The loop testbench's four copies shared the frozen controls and bank_gate, and the 1 A common-mode current probe pinned the voltage ratio at -1, so cm_pm_deg read 4.9 to 7.1 degrees.
      - high
      - One copy with successive AC runs. The common-mode loop is broken between the amplifier's outputs and the nets they drive (drive_p, drive_n against outp, outn), where both common-mode paths pass. The CMFB's own return ratio is printed as a note, and the FVF loop is broken at M13's gate. The note on the CMFB loop gain is corrected.
-     - loop at every corner: pm_deg 69.0 degrees at fast to 71.9 at slow, cm_pm_deg 79.7 to 80.7, fvf_pm_deg 96.7 to 105.3, and the CMFB's own margin 87.5 to 95.4 (a note). tests/test_loop_probe.py checks the probe formula on an analytic loop with three 0 dB crossings, the lowest figure in both orders, and a missing figure. Passes.
+     - loop at every corner on the extracted core: pm_deg 64.3 degrees at fast to 67.6 at slow, cm_pm_deg 79.0 to 79.6, fvf_pm_deg 98.0 to 102.5, and the CMFB's own margin 83.8 to 91.3 (a note). tests/test_loop_probe.py checks the probe formula on an analytic loop with three 0 dB crossings, the lowest figure in both orders, and a missing figure. Passes.
    * - F6
      - M11 of the FVF tail was in triode at ff, 1.26 V, 85 C (Vsd 78 mV against Vdsat 182 mV).
      - high
@@ -123,7 +123,7 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - The tail sink gave 7.5 uA, not the 15 uA of its note, and the accumulate crossover was 107 MHz at tt.
      - medium
      - Every bias device doubled in width at its length, for a 15 uA tail. The notes give the true currents.
-     - loop, ugf_mhz: accumulate crossover 131.8 MHz at fs to 150.2 MHz at fast. M1 and M1a still split by 14% at ss (ota_ab testbench), which is open. Passes.
+     - loop, ugf_mhz: accumulate crossover 120.9 MHz at fs to 137.2 MHz at fast, on the extracted core. M1 and M1a still split by 14% at ss (ota_ab testbench), which is open. Passes.
    * - F8
      - The OTA's DC gain was 45.5 to 53 dB against the plan's 60 dB.
      - medium
@@ -138,10 +138,12 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - The power testbench drove the column from the cosimulated sequencer's bridges, so no switch-gate charge passed through vsupply, and the pd testbench counted its own write and precharge devices on the macro's vdd.
      - low
      - The kit-cell sequencer drives the column in the power and pd testbenches (benches/sequencer_cells.inc), and the bit-line devices sit on the bench supply.
-     - power at tt: 1.018 mW against 1.2 mW; pd at fast: 0.882 uA. Passes.
+     - power at tt: 0.800 mW against 1.2 mW; pd at fast: 1.002 uA. Passes.
 
 Review of the plan's changes
 ----------------------------
+
+R11 to R15 come from a review of the plan's changes for the drawn core, the header and the wake-up. Figures in the last column are from the CI run named in the README's results table unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -156,22 +158,22 @@ Review of the plan's changes
      - With the release flip-flops behind the header, no flip-flop is reset while powered, so the sequencer could skip its wake-up.
      - high
      - The release synchroniser and the isolation gates are on the always-on vdd (cosca_seq_aon); the core's flip-flops stay in reset until the synchroniser's second clk edge after pd falls, and the header restores their supply within one clk period.
-     - header testbench at slow and fast: the core supply at 95% in 1.64 ns at slow and 1.04 ns at fast of pd falling, and no mismatch between the kit cells and the RTL at any tick through pd entry and exit (header_ramp and header_logic, the project's own rows). Passes.
+     - header testbench at slow and fast: the core supply at 95% in 1.69 ns at slow and 1.09 ns at fast of pd falling, and no mismatch between the kit cells and the RTL at any tick through pd entry and exit (header_ramp and header_logic, the project's own rows). Passes.
    * - R12
      - Clamps holding kit-cell outputs high would feed the cut supply back through each output pMOS, so the header would cut nothing.
      - high
      - Isolation gates (and2 and nand2b, whose isolating input alone decides the output), not clamps; the pd testbench holds the headered netlist.
-     - pd at fast: 0.882 uA against 2 uA, the sequencer core behind its header. Passes.
+     - pd at fast: 1.002 uA against 2 uA, the sequencer core behind its header. Passes.
    * - R13
      - Once extracted, the loop testbench's probes would sit inside one flat net.
      - high
      - The drawn cell is ota_core_open with each break point as a pin pair, joined by ota_core in SPICE, and LVS checks every pin.
-     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench runs on the extracted core too, once its operating point search starts Ch's floating plates near their references (note on the column testbenches on the extracted core): pm_deg 64.3 degrees at fast to 67.6 in the clean-clone CI run of 7bcacd0. Passes.
+     - signoff/ota_core.toml: LVS matches the 23 ports and core_loop runs on the extracted core (pm_deg 56.6 degrees at fast to 62.0, extracted, SIGNOFF PASS). The column's loop testbench runs on the extracted core too, once its operating point search starts Ch's floating plates near their references (note on the column testbenches on the extracted core): pm_deg 64.3 degrees at fast to 67.6. Passes.
    * - R14
      - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
      - medium
      - cm_init holds for 12 ticks, until vcmo and vbn have settled (holding it to 65 ns made fs worse), the refresh ratio is about one half (Cs 100 fF, Cc 30 fF), the wake-up and reset periods swap cm1 and cm2 every second tick, and the hold does not refresh. Twelve attempts are recorded in the note on the CMFB's wake-up, three of them on the extracted core.
-     - wake at every corner on the extracted core (clean-clone CI run of 7bcacd0): cm_err_pct 0.0036% at fs to 0.075% at fast. Passes.
+     - wake at every corner on the extracted core: cm_err_pct 0.0036% at fs to 0.075% at fast. Passes.
    * - R15
      - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
      - medium

@@ -34,7 +34,7 @@ The leakage figures of the header device come from an operating-point run of sin
 Results
 -------
 
-The header testbench (benches/header.sp, schematic) runs the kit-cell sequencer behind its header beside the cosimulated RTL, both driven from the same pins. pd is released with the core supply at 0 V, raised again during the wake-up with clk stopped, and released with the core still charged. At every tick, 2 ns after the clock edge, each of the 31 outputs of the kit cells must show the RTL's level (mismatches), and the core supply must reach 95% of vdd within one clk period (2.5 ns) of pd falling (ramp_ns). In the CI run named in the README's results table the core supply was restored in 1.64 ns at slow and 1.04 ns at fast, with no mismatch at either corner. The pd testbench then reads 0.882 uA at fast against the specification's 2 uA, with the core's supply at 23 mV.
+The header testbench (benches/header.sp, schematic) runs the kit-cell sequencer behind its header beside the cosimulated RTL, both driven from the same pins. pd is released with the core supply at 0 V, raised again during the wake-up with clk stopped, and released with the core still charged. At every tick, 2 ns after the clock edge, each of the 31 outputs of the kit cells must show the RTL's level (mismatches), and the core supply must reach 95% of vdd within one clk period (2.5 ns) of pd falling (ramp_ns). In the CI run named in the README's results table (the flow's netlist, with the clock gates) the core supply was restored in 1.69 ns at slow and 1.09 ns at fast, with no mismatch at either corner. The pd testbench then reads 1.002 uA at fast against the specification's 2 uA, with the core's supply at 22 mV; the earlier Yosys netlist, without the gates, gave 1.64 ns, 1.04 ns and 0.882 uA (CI run of 7bcacd0).
 
 The first fast run raised pd 0.65 ns before a sample and counted two mismatches (cm2 and cm_init). The kit cells had reached their wake-up levels within 0.5 ns; the cosimulated RTL answers an input 1 ns late, d_cosim's default delay, so the reference had not yet moved. pd now rises just after a clock edge, 2 ns before the sample.
 

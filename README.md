@@ -20,38 +20,38 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 7bcacd0 ("Column testbenches on the extracted core"), with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 55 minutes on 8 cores. Later commits put the testbenches back in their listed order in signoff/cosca.toml, which does not change the order in which signoff runs them, and change documents.
+Figures come from `.ci/run` on a clean clone of commit 5a1945f, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 34 minutes on 8 cores. Later commits change documents and plots only.
 
-The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics. signoff calls these rows "met on the schematic" because cim_cell and tgate have no layout; the source column says what was extracted. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The model, the sequencer's logic testbench and its flow are not built yet. The limits are the specification's.
+Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell and tgate have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
 
-Worst is the worst figure over the five corners (over three for the drawn core, and over the ten fixed-seed samples at tt for the mismatch row), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the others.
+Worst is the worst figure over the five corners (over three for the drawn core, over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's own checks, the corner crossings outside CI, and the planted narrow input pair, which signoff reads as no catch because the model refuses the slow corner under it.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0012259 to 0.0033478 | inl | extracted core | met on the schematic |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017912 | LSB | tt sample 2 | 0.0064452 to 0.017912 | inl | extracted core | met on the schematic |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | met on the schematic |
-| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0011974 to 0.0033478 | inl | extracted core | met on the schematic |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017778 | LSB | tt sample 2 | 0.0063676 to 0.017778 | inl | extracted core | met on the schematic |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | met on the schematic |
+| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
 | integrator loop phase margin, differential mode, extracted | at least 55 | 64.279 | deg | fast | 64.279 to 67.637 | loop | extracted core | met on the schematic |
 | common-mode feedback loop phase margin | at least 45 | 79.027 | deg | fast | 79.027 to 79.628 | loop | extracted core | met on the schematic |
 | phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.012 | deg | fs | 98.012 to 102.5 | loop | extracted core | met on the schematic |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074894 | % | fast | 0.0035995 to 0.074894 | wake | extracted core | met on the schematic |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074901 | % | fast | 0.0035995 to 0.074901 | wake | extracted core | met on the schematic |
 | reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0037824 | % | sf | 0.00058138 to 0.0037824 | wake | extracted core | met on the schematic |
-| supply current in power-down | at most 2 | 0.87944 | uA | fast | 0.87944 to 0.87944 | pd | extracted core, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 1.012 | mW | tt | 1.012 to 1.012 | power | extracted core, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0072657 | LSB | tt | 0.0047384 to 0.0072657 | mac | extracted core | met on the schematic |
+| supply current in power-down | at most 2 | 1.002 | uA | fast | 1.002 to 1.002 | pd | extracted core, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.80042 | mW | tt | 0.80042 to 0.80042 | power | extracted core, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0074915 | LSB | tt | 0.0046478 to 0.0074915 | mac | extracted core | met on the schematic |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | extracted core | met on the schematic |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0077126 | LSB | tt | 0.0077126 to 0.0077126 | mac_long | extracted core | met on the schematic |
-| four-plane sum full scale over rms output noise, on the model | at least 50 |  | dB |  |  | model | not built | not measured |
-| dynamic range for the stretch goal, on the model | at least 56 |  | dB |  |  | model | not built | not measured (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 |  | LSB |  |  | model | not built | not measured |
-| self-checking sequencer bench | at most 0 | 0 |  | tt | 0 to 0 | logic | RTL | met on the RTL |
-| outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 to 0 | logic | RTL | met on the RTL |
-| routed sequencer, violations | at most 0 |  |  |  |  | flow | not built | not measured |
-| worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
-| worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066977 to 0.088535 | inl | extracted core | met on the schematic |
-| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6392 | ns | slow | 0.98813 to 1.6392 | header | kit-cell sequencer | met on the schematic |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0079383 | LSB | tt | 0.0079383 to 0.0079383 | mac_long | extracted core | met on the schematic |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.0068497 | LSB | tt | 0.0068497 to 0.0068497 | model | model, parameters from the extracted core | met on the schematic |
+| self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
+| outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
+| routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
+| worst setup slack at slow and fast with 5% derate | at least 0 | 0.1288 | ns | slow | 1.2314 at fast, 0.1288 at slow | flow | routed sequencer | met |
+| worst hold slack at slow and fast with 5% derate | at least 0 | 0.1156 | ns | fast | 0.2734 at slow, 0.1156 at fast | flow | routed sequencer | met |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066926 to 0.088535 | inl | extracted core | met on the schematic |
+| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0881 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 to 0 | header | kit-cell sequencer | met on the schematic |
 | integrator loop phase margin of the drawn core, loaded by the integrator's capacitors, extracted | at least 55 | 56.635 | deg | fast | 56.635 to 61.992 | core_loop | extracted | met on the extracted core |
 

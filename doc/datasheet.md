@@ -104,42 +104,43 @@ The dynamic range rows and the model's agreement with the transistors come from 
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 7bcacd0 with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The last row is the drawn core alone on its extracted netlist. The limits are the specification's.
+The figures are from `.ci/run` on a clean clone of commit 5a1945f with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis. The dynamic range and agreement rows are the model's, with parameters simulated on the extracted core. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The last row is the drawn core alone on its extracted netlist. The limits are the specification's, and every offset is before trim, since the column has none.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0012259 to 0.0033478 | inl | extracted core | met on the schematic |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017912 | LSB | tt sample 2 | 0.0064452 to 0.017912 | inl | extracted core | met on the schematic |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | met on the schematic |
-| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0713 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0011974 to 0.0033478 | inl | extracted core | met on the schematic |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017778 | LSB | tt sample 2 | 0.0063676 to 0.017778 | inl | extracted core | met on the schematic |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | met on the schematic |
+| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
 | integrator loop phase margin, differential mode, extracted | at least 55 | 64.279 | deg | fast | 64.279 to 67.637 | loop | extracted core | met on the schematic |
 | common-mode feedback loop phase margin | at least 45 | 79.027 | deg | fast | 79.027 to 79.628 | loop | extracted core | met on the schematic |
 | phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.012 | deg | fs | 98.012 to 102.5 | loop | extracted core | met on the schematic |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074894 | % | fast | 0.0035995 to 0.074894 | wake | extracted core | met on the schematic |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074901 | % | fast | 0.0035995 to 0.074901 | wake | extracted core | met on the schematic |
 | reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0037824 | % | sf | 0.00058138 to 0.0037824 | wake | extracted core | met on the schematic |
-| supply current in power-down | at most 2 | 0.87944 | uA | fast | 0.87944 to 0.87944 | pd | extracted core, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 1.012 | mW | tt | 1.012 to 1.012 | power | extracted core, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0072657 | LSB | tt | 0.0047384 to 0.0072657 | mac | extracted core | met on the schematic |
+| supply current in power-down | at most 2 | 1.002 | uA | fast | 1.002 to 1.002 | pd | extracted core, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.80042 | mW | tt | 0.80042 to 0.80042 | power | extracted core, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0074915 | LSB | tt | 0.0046478 to 0.0074915 | mac | extracted core | met on the schematic |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | extracted core | met on the schematic |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0077126 | LSB | tt | 0.0077126 to 0.0077126 | mac_long | extracted core | met on the schematic |
-| four-plane sum full scale over rms output noise, on the model | at least 50 |  | dB |  |  | model | not built | not measured |
-| dynamic range for the stretch goal, on the model | at least 56 |  | dB |  |  | model | not built | not measured (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 |  | LSB |  |  | model | not built | not measured |
-| self-checking sequencer bench | at most 0 |  |  |  |  | logic | not built | not measured |
-| outputs after reset in Icarus | at most 0 |  |  |  |  | logic | not built | not measured |
-| routed sequencer, violations | at most 0 |  |  |  |  | flow | not built | not measured |
-| worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
-| worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  |  | flow | not built | not measured |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066977 to 0.088535 | inl | extracted core | met on the schematic |
-| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6392 | ns | slow | 0.98813 to 1.6392 | header | kit-cell sequencer | met on the schematic |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0079383 | LSB | tt | 0.0079383 to 0.0079383 | mac_long | extracted core | met on the schematic |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.0068497 | LSB | tt | 0.0068497 to 0.0068497 | model | model, parameters from the extracted core | met on the schematic |
+| self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
+| outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
+| routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
+| worst setup slack at slow and fast with 5% derate | at least 0 | 0.1288 | ns | slow | 1.2314 at fast, 0.1288 at slow | flow | routed sequencer | met |
+| worst hold slack at slow and fast with 5% derate | at least 0 | 0.1156 | ns | fast | 0.2734 at slow, 0.1156 at fast | flow | routed sequencer | met |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066926 to 0.088535 | inl | extracted core | met on the schematic |
+| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0881 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 to 0 | header | kit-cell sequencer | met on the schematic |
 | integrator loop phase margin of the drawn core, loaded by the integrator's capacitors, extracted | at least 55 | 56.635 | deg | fast | 56.635 to 61.992 | core_loop | extracted | met on the extracted core |
 
-Not met or not measured:
+Power is 0.80 mW at tt for one four-plane conversion at a 25 MHz bit clock, of which 0.41 mW enters the sequencer's kit cells, the charge of the column's switch gates and row lines that they drive included.
 
-- The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner but fast: 10.27 ns at slow is the best worst-case figure.
-- The dynamic range rows and the model's agreement with the transistors come from the Python model, which is not built yet, so they are not measured.
-- The sequencer's logic testbench, its reset test and its OpenROAD flow are not built yet.
+Not met:
+
+- The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner but fast: 10.27 ns at slow is the worst figure, 7.07 ns at fast the best. The 15 ns row of the 25 MHz bit clock is met at every corner.
+- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV checks, while the column's wake_cm row is met; the planted narrow input pair stops the model at slow, so the sign-off reads it as no catch, although it takes dr_db to 48.3 dB at tt. signoff/pending lists each with its figures.
 
 ## Curves
 
@@ -147,19 +148,19 @@ The plots are drawn by doc/plots.py from the runs named in each caption, with `p
 
 ![single-plane transfer and INL](transfer.png)
 
-The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of 7bcacd0).
+The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of 5a1945f).
 
 ![settling](settle.png)
 
-The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of 7bcacd0).
+The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of 5a1945f).
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (signoff sim at commit dcb5f01, whose circuit is that of 7bcacd0). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (clean-clone CI run of 5a1945f). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (signoff sim at commit dcb5f01, whose circuit is that of 7bcacd0).
+The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (clean-clone CI run of 5a1945f).
 
 ![layout](layout.png)
 
