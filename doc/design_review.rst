@@ -127,7 +127,7 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
    * - F8
      - The OTA's DC gain was 45.5 to 53 dB against the plan's 60 dB.
      - medium
-     - Two recorded attempts, neither kept: longer mirrors gave 1.8 dB and cost the Cint-alone margin (46 degrees), longer cascodes gave 1.7 dB at mid-swing only (see the note on the OTA's DC gain).
+     - Three recorded attempts, none kept: longer mirrors gave 1.8 dB and cost the Cint-alone margin (46 degrees), longer cascodes gave 1.7 dB at mid-swing only, and wider output cascodes M7 and M8 lost headroom at the top of the swing (see the note on the OTA's DC gain).
      - The ota_ab testbench prints the gain at every corner: 45.1 to 49.6 dB lowest over the swing, 49.1 to 52.6 dB at mid-swing (commit 68d3038). Open, listed pending (ota_dc_gain). No row of the specification gates it; inl and mac are met.
    * - F9
      - The ladder missed its own 15 ns kick recovery at slow (v2 15.9 ns), and v2 also drove M11's gate.
