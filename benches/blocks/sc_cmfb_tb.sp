@@ -24,13 +24,16 @@ vbias_source bias_source 0 0.42
 rbias bias_source vbias 5k
 cbias vbias 0 200f
 
-* sequencer outputs through 1 kOhm: cm_init for 12 ticks, 10 wake-up refreshes, then one per 16 ticks
+* sequencer outputs through 1 kOhm, as the sequencing table runs them: cm_init for 12 ticks, then the wake-up's
+* refresh pairs, which swap cm1 and cm2 every second tick (cm1 in tick 12, 15 to 16, 19 to 20, ..., 31; cm2 in
+* 13 to 14, 17 to 18, ..., 29 to 30), then one refresh per 16-tick period (cm1 in ticks 0 to 6, cm2 in 8 to 14)
 vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {12*tick-edge} 1 1)
 rinit init_source cm_init 1k
-vcm1_wake cm1_wake 0 pulse(0 {high} {12*tick} {edge} {edge} {tick-edge} {2*tick} 10)
+vcm1_first cm1_first 0 pulse(0 {high} {12*tick} {edge} {edge} {tick-edge} 1 1)
+vcm1_wake cm1_wake cm1_first pulse(0 {high} {15*tick} {edge} {edge} {2*tick-edge} {4*tick} 5)
 vcm1_run cm1_source cm1_wake pulse(0 {high} {32*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm1 cm1_source cm1 1k
-vcm2_wake cm2_wake 0 pulse(0 {high} {13*tick} {edge} {edge} {tick-edge} {2*tick} 10)
+vcm2_wake cm2_wake 0 pulse(0 {high} {13*tick} {edge} {edge} {2*tick-edge} {4*tick} 5)
 vcm2_run cm2_source cm2_wake pulse(0 {high} {40*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm2 cm2_source cm2 1k
 
