@@ -29,8 +29,10 @@ cbias vbias 0 200f
 * 13 to 14, 17 to 18, ..., 29 to 30), then one refresh per 16-tick period (cm1 in ticks 0 to 6, cm2 in 8 to 14)
 vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {12*tick-edge} 1 1)
 rinit init_source cm_init 1k
-vcm1_first cm1_first 0 pulse(0 {high} {12*tick} {edge} {edge} {tick-edge} 1 1)
-vcm1_wake cm1_wake cm1_first pulse(0 {high} {15*tick} {edge} {edge} {2*tick-edge} {4*tick} 5)
+* cm1's single ticks 12 and 31 (the last runs on into the first period's cm1), its pairs from 15 to 30
+vcm1_ends cm1_ends 0 pwl(0 0 {12*tick} 0 {12*tick+edge} {high} {13*tick} {high} {13*tick+edge} 0
++ {31*tick} 0 {31*tick+edge} {high} {32*tick} {high} {32*tick+edge} 0)
+vcm1_wake cm1_wake cm1_ends pulse(0 {high} {15*tick} {edge} {edge} {2*tick-edge} {4*tick} 4)
 vcm1_run cm1_source cm1_wake pulse(0 {high} {32*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm1 cm1_source cm1 1k
 vcm2_wake cm2_wake 0 pulse(0 {high} {13*tick} {edge} {edge} {2*tick-edge} {4*tick} 5)
