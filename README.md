@@ -20,7 +20,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 5a1945f, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 34 minutes on 8 cores. Later commits change documents, plots, the reasons in signoff/pending and the sc_cmfb block testbench, which CI does not run.
+Figures come from `.ci/run` on a clean clone of commit b18f75c, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 31 minutes on 8 cores. An earlier clean-clone run of 5a1945f, before the reasons in signoff/pending, the sc_cmfb block testbench (which CI does not run) and the apt step of .ci/run changed, gave the same figures in 34 minutes. Later commits change documents only.
 
 Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell and tgate have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
 

@@ -104,7 +104,7 @@ The dynamic range rows and the model's agreement with the transistors come from 
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 5a1945f with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis. The dynamic range and agreement rows are the model's, with parameters simulated on the extracted core. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The last row is the drawn core alone on its extracted netlist. The limits are the specification's, and every offset is before trim, since the column has none.
+The figures are from `.ci/run` on a clean clone of commit b18f75c with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis. The dynamic range and agreement rows are the model's, with parameters simulated on the extracted core. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The last row is the drawn core alone on its extracted netlist. The limits are the specification's, and every offset is before trim, since the column has none.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -148,19 +148,19 @@ The plots are drawn by doc/plots.py from the runs named in each caption, with `p
 
 ![single-plane transfer and INL](transfer.png)
 
-The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of 5a1945f).
+The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of b18f75c).
 
 ![settling](settle.png)
 
-The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of 5a1945f).
+The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of b18f75c).
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (clean-clone CI run of 5a1945f). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (clean-clone CI run of b18f75c). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (clean-clone CI run of 5a1945f).
+The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (clean-clone CI run of b18f75c).
 
 ![layout](layout.png)
 
