@@ -83,8 +83,12 @@ mac: all layout benches/stimulus/mac.inc
 	signoff sim signoff/cosca.toml mac --corner $(CORNER) --samples 0 --out build/mac
 	python3 -m cosca.table mac build/mac/spec/mac/$(CORNER)/post.log
 
-convert: all layout
-	python3 -m cosca.convert --weights $(WEIGHTS) --activations "$(X)" --planes $(PLANES)
+# the inputs and the corner are checked before anything is built or the previous run's folder is emptied
+CONVERT_INPUTS = --weights $(WEIGHTS) --activations "$(X)" --planes $(PLANES) --corner $(CORNER)
+convert:
+	python3 -m cosca.convert $(CONVERT_INPUTS) --check
+	$(MAKE) all layout
+	python3 -m cosca.convert $(CONVERT_INPUTS)
 	signoff sim runs/convert.toml convert --corner $(CORNER) --samples 0 --out build/convert/run
 	python3 -m cosca.table convert build/convert/run/spec/convert/$(CORNER)/post.log
 

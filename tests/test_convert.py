@@ -89,3 +89,53 @@ def test_the_console_table_lists_each_sum_against_its_ideal():
     assert len(rows) == 5
     assert rows[3].split()[-1] == "+0.500"
     assert "0xA5C3" in rows[3]
+
+
+@pytest.mark.parametrize("word, value", [("08", 8), ("0x0F", 15), ("0XA", 10), ("15", 15), ("0", 0)])
+def test_activations_are_decimal_with_leading_zeros_or_hexadecimal(word, value):
+    _, values = convert.parse("0xFFFF", " ".join([word] + ["0"] * 15), 4)
+    assert values[0] == value
+
+
+@pytest.mark.parametrize("word", ["seven", "1.5", "0x", "-1", "0b11", "1e1"])
+def test_an_activation_that_is_not_a_number_is_refused_with_its_row(word):
+    words = ["1"] * 16
+    words[9] = word
+    with pytest.raises(ValueError, match="row 9"):
+        convert.parse("0xFFFF", " ".join(words), 4)
+
+
+def test_an_activation_too_wide_names_its_row():
+    words = ["1"] * 16
+    words[4] = "0x10"
+    with pytest.raises(ValueError, match="row 4"):
+        convert.parse("0xFFFF", " ".join(words), 4)
+
+
+def test_the_corners_are_those_of_the_limits_file():
+    assert convert.corners() == ["tt", "slow", "fast", "sf", "fs"]
+    with pytest.raises(ValueError, match="hot"):
+        convert.check_corner("hot")
+
+
+def test_a_bad_corner_is_refused_before_the_previous_run_is_touched(tmp_path):
+    previous = ROOT / "build" / "convert" / "run"
+    marker = previous / "kept.txt"
+    created = not marker.exists()
+    previous.mkdir(parents=True, exist_ok=True)
+    marker.write_text("previous run\n")
+    try:
+        done = subprocess.run(["make", "-s", "convert", "CORNER=hot"], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "corner 'hot'" in done.stderr
+        assert marker.read_text() == "previous run\n"
+    finally:
+        if created:
+            marker.unlink()
+
+
+def test_the_check_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(convert, "FOLDER", tmp_path / "convert")
+    assert convert.main(["convert", "--weights", "0xA5C3", "--activations", "08 " * 16, "--planes", "4",
+                         "--corner", "slow", "--check"]) == 0
+    assert not (tmp_path / "convert").exists()
