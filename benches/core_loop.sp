@@ -76,14 +76,15 @@ idm_n vss sumn dc 0 ac 0
 save v(sump) v(sumn) v(gate_p) v(gate_n) v(outp) v(outn) v(v3) i(vdm_p) i(vdm_n)
 
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
+* with cm1, and the hold with cm2, where the refresh capacitors sit beside the sense capacitors
 let high = supply
 set high = "$&high"
-set line_levels = ( 1m 1m 1e15 1e15 1e15 )
-set half_levels = ( 1e15 1m 1e15 1m 1e15 )
-set adc_levels = ( 1e15 1e15 1e15 1e15 1m )
-set cm1_levels = ( 0 0 $high $high $high )
-set cm2_levels = ( $high $high 0 0 0 )
-foreach state 1 2 3 4 5
+set line_levels = ( 1m 1m 1e15 1e15 1e15 1e15 )
+set half_levels = ( 1e15 1m 1e15 1m 1e15 1e15 )
+set adc_levels = ( 1e15 1e15 1e15 1e15 1m 1m )
+set cm1_levels = ( 0 0 $high $high $high 0 )
+set cm2_levels = ( $high $high 0 0 0 $high )
+foreach state 1 2 3 4 5 6
   alter rline_p r=$line_levels[$state]
   alter rline_n r=$line_levels[$state]
   alter rch_in_p r=$half_levels[$state]

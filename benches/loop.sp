@@ -89,17 +89,19 @@ set wr_vecnames
 save v(sump) v(sumn) v(gate_p) v(gate_n) v(drive_p) v(drive_n) v(outp) v(outn) v(vcmo) v(cmfb_out) v(cmfb_in) v(fvf_drive) v(fvf_gate) i(vdm_p) i(vdm_n) i(vcm_p) i(vcm_n) i(vcmfb) i(vfvf)
 
 * states: accumulate (P = 1), accumulate with ch across cint, cint alone, ch across cint (P = 1), sampling
+* with cm1, and the hold's first ticks as the sequencer runs them (ph_s and ph_l with cm2, so the refresh
+* capacitors sit beside the sense capacitors while the adc's capacitors load the outputs)
 let high = supply
 set high = "$&high"
-set ph_a_levels = ( $high $high 0 0 0 )
-set ph_c_levels = ( 0 $high 0 $high 0 )
-set ph_l_levels = ( 0 0 $high $high $high )
-set ph_p_levels = ( 0 0 $high 0 0 )
-set sel1r_levels = ( 0 0 $high 0 0 )
-set ph_s_levels = ( 0 0 0 0 $high )
-set cm1_levels = ( 0 0 $high $high $high )
-set cm2_levels = ( $high $high 0 0 0 )
-foreach state 1 2 3 4 5
+set ph_a_levels = ( $high $high 0 0 0 0 )
+set ph_c_levels = ( 0 $high 0 $high 0 0 )
+set ph_l_levels = ( 0 0 $high $high $high $high )
+set ph_p_levels = ( 0 0 $high 0 0 0 )
+set sel1r_levels = ( 0 0 $high 0 0 $high )
+set ph_s_levels = ( 0 0 0 0 $high $high )
+set cm1_levels = ( 0 0 $high $high $high 0 )
+set cm2_levels = ( $high $high 0 0 0 $high )
+foreach state 1 2 3 4 5 6
   alter vph_a dc=$ph_a_levels[$state]
   alter vph_c dc=$ph_c_levels[$state]
   alter vph_l dc=$ph_l_levels[$state]

@@ -13,6 +13,8 @@ from cosca.measure import (
 
 REFERENCE_TIME_CONSTANTS = 10
 REFERENCE_MOVE_PCT = 0.01
+LOOP_STATES = 6
+OPERATING_POINT_MV = 5
 
 
 def inl(values: dict, vdd: float, folder: Path) -> dict:
@@ -102,7 +104,7 @@ def convert(values: dict, vdd: float, folder: Path) -> dict:
 
 
 def each_state(values: dict, stem: str) -> list[float]:
-    return series(values, stem, 5, first=1)
+    return series(values, stem, LOOP_STATES, first=1)
 
 
 def lowest_margin(values: dict, stem: str) -> float:
@@ -113,7 +115,7 @@ def lowest_margin(values: dict, stem: str) -> float:
 
 def common_mode_error(values: dict) -> float:
     worst = max(each_state(values, "cm_error"), key=abs)
-    if abs(worst) > 10:
+    if abs(worst) > OPERATING_POINT_MV:
         raise MeasureError(f"the operating point puts the output common mode {worst:.1f} mV from vcmo")
     return worst
 

@@ -77,17 +77,17 @@ def post(folder, lines, bench="loop"):
 
 
 def loop_log(descending=False, **changes):
-    states = list(range(5, 0, -1)) if descending else list(range(1, 6))
+    states = list(range(6, 0, -1)) if descending else list(range(1, 7))
     stems = {
-        "cm_error": [0.02, -3.5, 1.0, 2.0, 0.5],
-        "ugf": [120e6, 104e6, 230e6, 170e6, 60e6],
-        "pm": [80, 78, 66, 71, 85],
-        "cm_ugf": [50e6, 43e6, 80e6, 60e6, 28e6],
-        "cm_pm": [84, 85, 53, 82, 87],
-        "cmfb_ugf": [2e6, 1.3e6, 1.3e6, 1.2e6, 1.3e6],
-        "cmfb_pm": [140, 130, 108, 113, 105],
-        "fvf_ugf": [950e6, 947e6, 962e6, 954e6, 956e6],
-        "fvf_pm": [78, 77.5, 78.2, 78.3, 77.7],
+        "cm_error": [0.02, -3.5, 1.0, 2.0, 0.5, 0.7],
+        "ugf": [120e6, 104e6, 230e6, 170e6, 60e6, 58e6],
+        "pm": [80, 78, 66, 71, 85, 84],
+        "cm_ugf": [50e6, 43e6, 80e6, 60e6, 28e6, 31e6],
+        "cm_pm": [84, 85, 53, 82, 87, 64],
+        "cmfb_ugf": [2e6, 1.3e6, 1.3e6, 1.2e6, 1.3e6, 2.4e6],
+        "cmfb_pm": [140, 130, 108, 113, 105, 117],
+        "fvf_ugf": [950e6, 947e6, 962e6, 954e6, 956e6, 955e6],
+        "fvf_pm": [78, 77.5, 78.2, 78.3, 77.7, 77.9],
     }
     stems.update(changes)
     if descending:
@@ -110,24 +110,37 @@ def test_loop_takes_the_lowest_state_in_either_order(tmp_path, descending):
 
 @pytest.mark.parametrize("descending", [False, True])
 def test_loop_keeps_the_sign_of_the_largest_common_mode_error(tmp_path, descending):
-    done, figures = post(tmp_path, loop_log(descending, cm_error=[4.0, -3.5, 1.0, 2.0, 0.5]))
+    done, figures = post(tmp_path, loop_log(descending, cm_error=[4.0, -3.5, 1.0, 2.0, 0.5, -0.7]))
     assert done.returncode == 0, done.stderr
     assert figures["cm_error_mv"] == 4.0
 
 
 def test_loop_reads_a_phase_past_minus_180_as_a_negative_margin(tmp_path):
-    done, figures = post(tmp_path, loop_log(cm_pm=[84, 85, 350, 82, 87]))
+    done, figures = post(tmp_path, loop_log(cm_pm=[84, 85, 350, 82, 87, 64]))
     assert done.returncode == 0, done.stderr
     assert figures["cm_pm_deg"] == -10
 
 
 def test_loop_fails_on_an_operating_point_off_vcmo(tmp_path):
-    done, _ = post(tmp_path, loop_log(cm_error=[0.02, -12.5, 1.0, 2.0, 0.5]))
+    done, _ = post(tmp_path, loop_log(cm_error=[0.02, -5.5, 1.0, 2.0, 0.5, 0.7]))
     assert done.returncode == 1
-    assert "-12.5 mV" in done.stderr
+    assert "-5.5 mV" in done.stderr
 
 
-@pytest.mark.parametrize("missing", ["fvf_pm3", "cmfb_pm2", "cm_ugf5", "pm1", "cm_error4"])
+def test_loop_takes_the_hold_with_cm2_as_its_sixth_state(tmp_path):
+    done, figures = post(tmp_path, loop_log(cm_pm=[84, 85, 83, 82, 87, 47], pm=[80, 78, 76, 71, 85, 62]))
+    assert done.returncode == 0, done.stderr
+    assert figures["cm_pm_deg"] == 47
+    assert figures["pm_deg"] == 62
+
+
+def test_loop_accepts_an_operating_point_just_inside_5_mv(tmp_path):
+    done, figures = post(tmp_path, loop_log(cm_error=[0.02, -4.9, 1.0, 2.0, 0.5, 0.7]))
+    assert done.returncode == 0, done.stderr
+    assert figures["cm_error_mv"] == -4.9
+
+
+@pytest.mark.parametrize("missing", ["fvf_pm3", "cmfb_pm2", "cm_ugf5", "pm1", "cm_error4", "cm_pm6"])
 def test_loop_fails_on_a_missing_figure(tmp_path, missing):
     lines = [line for line in loop_log() if not line.startswith(f"{missing} ")]
     done, _ = post(tmp_path, lines)
@@ -141,9 +154,10 @@ def test_loop_fails_on_a_garbled_figure(tmp_path):
     assert done.returncode == 1
 
 
-def core_log(descending=False, margins=(76, 73, 62, 60, 77)):
-    states = list(range(5, 0, -1)) if descending else list(range(1, 6))
-    stems = {"cm_error": [0.46, 0.46, -0.9, 0.47, 0.47], "ugf": [216e6, 247e6, 382e6, 398e6, 174e6], "pm": list(margins)}
+def core_log(descending=False, margins=(76, 73, 62, 60, 77, 75)):
+    states = list(range(6, 0, -1)) if descending else list(range(1, 7))
+    stems = {"cm_error": [0.46, 0.46, -0.9, 0.47, 0.47, 0.47], "ugf": [216e6, 247e6, 382e6, 398e6, 174e6, 170e6],
+             "pm": list(margins)}
     if descending:
         stems = {stem: list(reversed(values)) for stem, values in stems.items()}
     return [f"{stem}{state} = {value}" for stem, values in stems.items() for state, value in zip(states, values)]
