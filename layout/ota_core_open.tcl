@@ -6,7 +6,7 @@
 array set size {
     a_M1 {8 0.2 4 2}  a_M1a {8 0.2 4 2}  a_M2 {8 0.2 4 2}  a_M2a {8 0.2 4 2}  a_M11 {8 0.2 4 2}
     a_M12c {12 1 4 2}  a_M12 {12 1 4 2}  a_M13 {2 0.13 2 2}  a_Mtail_switch {16 0.13 8 2}
-    a_M3 {4 0.2 4 2}  a_M4 {4 0.2 4 2}  a_M3a {2 0.2 2 2}  a_M3b {2 0.2 2 2}  a_M4a {2 0.2 2 2}  a_M4b {2 0.2 2 2}
+    a_M3 {4 0.2 4 2}  a_M4 {4 0.2 4 2}  a_M3a {2 0.2 2 1}  a_M3b {2 0.2 2 2}  a_M4a {2 0.2 2 1}  a_M4b {2 0.2 2 2}
     a_M5 {8 0.5 4 2}  a_M6 {8 0.5 4 2}  a_M5a {4 0.5 2 2}  a_M5b {4 0.5 2 2}  a_M6a {4 0.5 2 2}  a_M6b {4 0.5 2 2}
     a_M9 {6 0.15 4 2}  a_M10 {6 0.15 4 2}  a_M9b {3 0.15 2 2}  a_M10b {3 0.15 2 2}
     a_M7 {10 0.3 4 2}  a_M8 {10 0.3 4 2}  a_M7b {5 0.3 2 2}  a_M8b {5 0.3 2 2}
@@ -93,10 +93,11 @@ set rows {
             a_Mtail_switch a_Mtail_switch a_Mtail_switch a_Mtail_switch a_M13}}
     {p vdd {a_Minv_p ~a_M9 a_M9 a_M10 a_M9b a_M10b a_M10 a_M9 ~a_M9 a_Moff_pn a_Moff_pp
             ~a_M7 a_M7 a_M8 a_M7b a_M8b a_M8 a_M7 ~a_M7}}
-    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M4a a_M3a a_M3b a_M4b a_M4 a_M3 ~a_M3 a_Moff_np a_Moff_nn
+    {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M3a a_M4a a_M3b a_M4b a_M4a a_M3a a_M4 a_M3 ~a_M3
+            a_Moff_np a_Moff_nn
             ~a_M5 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6 a_M5 ~a_M5
             ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c}}
-    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M2a a_M1a a_M2 a_M1 ~a_M1 ~a_M11 a_M11 a_M11 ~a_M11}}
+    {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M11 a_M11 a_M2a a_M1a a_M2 a_M1 ~a_M1}}
     {n vss {~a_M12 a_M12 a_M12c a_M12c a_M12 ~a_M12
             ~b_Msink_pc b_Mdiode b_Msink_pc ~b_Msink_pc
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
