@@ -191,3 +191,37 @@ def refresh_time_constant(sense: float, refresh: float, period: float) -> float:
     if period <= 0:
         raise MeasureError(f"the refresh period is {period:.4g} s")
     return period / math.log((sense + refresh) / sense)
+
+
+UNIT_SIDE_UM = 2.2
+UNIT_CHARGE_RANGE = (0.8, 1.25)
+
+
+def row_charge(onto_p: list[float], onto_n: list[float], vdd: float) -> dict[str, float]:
+    """Each row's charge onto colp and onto coln against the mean of the rows, in percent of that mean.
+
+    A row moves Cu VDD onto colp and takes it from coln. A mean outside UNIT_CHARGE_RANGE of the
+    typical unit's charge, or a row of the wrong sign, is a broken run rather than a spread.
+    """
+    if len(onto_p) != len(onto_n) or len(onto_p) < 2:
+        raise MeasureError("row charges need at least two rows on each line")
+    unit = cmim_farads(UNIT_SIDE_UM, UNIT_SIDE_UM) * vdd
+    figures = {"unit_fc": unit * 1e15}
+    worst, worst_row = -1.0, -1
+    for line, charges, sign in (("p", onto_p, 1), ("n", onto_n, -1)):
+        wrong = [row for row, charge in enumerate(charges) if charge * sign <= 0]
+        if wrong:
+            raise MeasureError(f"row {wrong[0]} moves charge of the wrong sign onto col{line}")
+        mean = sum(charges) / len(charges)
+        ratio = abs(mean) / unit
+        if not UNIT_CHARGE_RANGE[0] <= ratio <= UNIT_CHARGE_RANGE[1]:
+            raise MeasureError(f"the rows move {ratio:.3g} of a unit's charge onto col{line}")
+        spreads = [abs(charge - mean) / abs(mean) * 100 for charge in charges]
+        line_worst = max(spreads)
+        figures[f"col{line}_err_pct"] = line_worst
+        figures[f"col{line}_mean_fc"] = mean * 1e15
+        if line_worst > worst:
+            worst, worst_row = line_worst, spreads.index(line_worst)
+    figures["row_err_pct"] = worst
+    figures["worst_row"] = worst_row
+    return figures

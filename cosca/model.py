@@ -345,13 +345,41 @@ def subcircuit(text: str, cell: str) -> str:
     return body.group(1)
 
 
-def netlist_unit(netlist: str, cell: str = "cim_cell", skew: float = 1.0) -> tuple[float, float]:
-    """Value and area in um2 of the cell's unit capacitor, which must be the same on both lines."""
-    found = set(sizes(line) for line in subcircuit(netlist, cell).splitlines() if re.search(r"\bcap_cmim\b", line, re.I))
+def netlist_unit(netlist: str, cell: str = "", skew: float = 1.0) -> tuple[float, float]:
+    """Value and area in um2 of the cell's unit capacitor, which must be the same on both lines.
+
+    Without a cell named, the schematic's cim_cell is read where the netlist holds it, and otherwise the
+    extracted cim_array, whose unit also takes its rows' mean wiring between line and plates.
+    """
+    if not cell:
+        cell = "cim_cell" if re.search(r"^\.subckt\s+cim_cell\b", netlist, re.I | re.M) else "cim_array"
+    body = subcircuit(netlist, cell)
+    found = set(sizes(line) for line in body.splitlines() if re.search(r"\bcap_cmim\b", line, re.I))
     if len(found) != 1:
         raise MeasureError(f"{cell} has {len(found)} capacitor sizes, not one")
     width, length = found.pop()
-    return mim(width, length, skew), width * length
+    return mim(width, length, skew) + (row_wiring(body) if cell == "cim_array" else 0.0), width * length
+
+
+WIRING = re.compile(rf"^c\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.I | re.M)
+
+
+def row_wiring(body: str) -> float:
+    """Mean over the rows and both lines of the wiring that adds to a row's charge on its line.
+
+    Row r's plate on its own line adds, the other line's plate subtracts, since it swings the other way.
+    """
+    coupling = {}
+    for first, second, value in WIRING.findall(body):
+        coupling[frozenset((first.lower(), second.lower()))] = coupling.get(frozenset((first.lower(), second.lower())), 0.0) + float(value)
+    rows = sorted(set(re.findall(r"\b(xrow\d+)_plate_p\b", body, re.I)))
+    if not rows:
+        raise MeasureError("the extracted array names no row plate")
+    total = 0.0
+    for row in rows:
+        for line, own, other in (("colp", "plate_p", "plate_n"), ("coln", "plate_n", "plate_p")):
+            total += coupling.get(frozenset((line, f"{row}_{own}")), 0.0) - coupling.get(frozenset((line, f"{row}_{other}")), 0.0)
+    return total / (2 * len(rows))
 
 
 def bank_units(text: str, cell: str = "cap_bank48", skew: float = 1.0) -> tuple[int, float]:

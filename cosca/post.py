@@ -8,7 +8,7 @@ from pathlib import Path
 from cosca import cases, header
 from cosca.measure import (
     MeasureError, cmfb_caps, excursion, full_step, lsb, mismatch_pct, printed, read_errors, refresh_time_constant,
-    series, settling, sums, transfer,
+    row_charge, series, settling, sums, transfer,
 )
 
 REFERENCE_TIME_CONSTANTS = 10
@@ -141,6 +141,10 @@ def core_loop(values: dict, vdd: float, folder: Path) -> dict:
     }
 
 
+def array_rows(values: dict, vdd: float, folder: Path) -> dict:
+    return row_charge(series(values, "charge_p", cases.ROWS), series(values, "charge_n", cases.ROWS), vdd)
+
+
 def sequencer_header(values: dict, vdd: float, folder: Path) -> dict:
     return header.compare(header.read(folder / "header.txt"), begin=12e-9)
 
@@ -155,6 +159,7 @@ BENCHES = {
     "mac_long": lambda v, d, f: mac(v, d, f, "mac_long"),
     "header": sequencer_header,
     "convert": convert,
+    "row_charge": array_rows,
 }
 
 

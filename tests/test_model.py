@@ -186,6 +186,16 @@ def test_unit_capacitor_read_from_a_netlist():
         model.netlist_unit(text, "tgate")
 
 
+def test_unit_of_the_extracted_array_takes_its_rows_wiring():
+    text = (CASES / "cim_array_extracted.spice").read_text()
+    value, area = model.netlist_unit(text)
+    wiring = ((320 - 30) + (310 - 30) + (340 - 30) + (330 - 20)) / 4 * 1e-18
+    assert value == pytest.approx(1.5e-15 * 4.84 + 40e-18 * 8.8 + wiring, rel=1e-9)
+    assert area == pytest.approx(4.84)
+    with pytest.raises(MeasureError, match="no row plate"):
+        model.netlist_unit(text.replace("xrow", "xline"))
+
+
 def test_assembly_drops_the_cells_that_the_netlist_brings(tmp_path):
     (tmp_path / "inner.inc").write_text(".subckt ota_core_open a b\nr1 a b 1k\n.ends\n.subckt keep a b\nr1 a b 2k\n.ends\n")
     (tmp_path / "deck.sp").write_text("title line\n.include inner.inc\nx1 a b keep\n.model m d_cosim sim_args=[\"$ROOT/build\"]\n.control\nop\n.endc\n.end\n")

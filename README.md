@@ -76,13 +76,13 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb and bias_gen, each placed in signal-flow order and joined by wires, with the reason for each size beside its device |
-| spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cap_bank.spice is typed out by cap_bank.py |
+| spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, sequencer.spice (the sequencer's kit cells behind their power-down header), and cim_array, the drawn cell array's schematic; cap_bank.spice is typed out by cap_bank.py and cim_array.spice by cim_array.py |
 | rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv) and the cosimulation wrapper; rtl/tb/ holds the logic testbench, its reference model and the reset test |
 | flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
-| benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
+| benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, model.py, the column's model that the model testbench runs, logic.py, which runs the logic testbenches in Icarus for the logic bench, flow.py, which reads the flow's reports for the flow bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
-| layout/ | ota_core_open.tcl, the Magic script that draws the core, and the steps that finish its GDS and render doc/layout.png |
-| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core), the copies of the locked limits, and the pending list |
+| layout/ | ota_core_open.tcl, the Magic script that draws the core, cim_array.tcl, which draws the cell array (doc/cim_array.png), and the steps that finish the core's GDS and render the pictures |
+| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml for the cell array), the copies of the locked limits, and the pending list |
 | doc/ | the datasheet with its plots and plots.py, which draws them from a run, the design review table, and short notes on design failures |
 | tests/ | the project's tests; tests/cases/ holds the inputs they write, tests/faults/ the planted faults |
 
