@@ -371,7 +371,8 @@ def row_wiring(body: str) -> float:
     """
     coupling = {}
     for first, second, value in WIRING.findall(body):
-        coupling[frozenset((first.lower(), second.lower()))] = coupling.get(frozenset((first.lower(), second.lower())), 0.0) + float(value)
+        pair = frozenset((first.lower(), second.lower()))
+        coupling[pair] = coupling.get(pair, 0.0) + float(value)
     rows = sorted(set(re.findall(r"\b(xrow\d+)_plate_p\b", body, re.I)))
     if not rows:
         raise MeasureError("the extracted array names no row plate")
