@@ -54,7 +54,7 @@ Checks
      - cim_array.area_um2
      - 2,425 um\ :sup:`2` (21.4 um by 113.3 um)
 
-Extracted with ``parasitics = "c"``, colp carries 18.1 fF of wiring and coln 18.6 fF (6.7 fF of it between the two lines), bl 19.5 fF, blb 14.9 fF, and each wl and xd about 3.3 fF, against the estimates of 25, 30, 4 and 3 fF that the column held before. Each inner row couples 0.336 fF from colp to its own plate_p (0.334 fF from coln to plate_n) and 0.030 fF to the other plate; the two end rows couple 0.328 fF, because the stripes end beyond them.
+Extracted with ``parasitics = "c"``, colp carries 18.1 fF of wiring and coln 18.6 fF (6.7 fF of it between the two lines), bl 19.5 fF, blb 14.9 fF, and each wl and xd about 3.3 fF, against the estimates of 25, 30, 4 and 3 fF that the column held before. Each inner row couples 0.336 fF from colp to its own plate_p (0.334 fF from coln to plate_n) and 0.030 fF to the other plate; the two end rows couple 0.328 fF, because the stripes end beyond them. Each xd line couples 25.7 aF to coln and 16.3 aF to colp where it leaves the plates' cover, so a row drive that rises moves 11 aC between the lines whatever the row holds, about 0.06% of an LSB; the row_charge testbench does not measure it.
 
 Row charge
 ----------
