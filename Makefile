@@ -103,7 +103,7 @@ halving: all
 PYTHON_EXE ?= python3
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice
+layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice build/layout/cap_array.gds
 
 build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/finish_gds.py
 	@rm -rf build/layout/magic $@ && mkdir -p build/layout/magic
@@ -118,6 +118,13 @@ build/layout/ota_core_open.spice: spice/ota_core.spice build/netlist/ota_ab.spic
 	  cat build/netlist/ota_ab.spice build/netlist/sc_cmfb.spice build/netlist/bias_gen.spice; \
 	  sed -n '/^\.subckt ota_core_open /,/^\.ends/p' spice/ota_core.spice; } >$@
 	@grep -q '^\.subckt ota_core_open ' $@ || { echo "no ota_core_open in spice/ota_core.spice"; exit 1; }
+
+# the array of Cint and Ch holds no resistor, so Magic's GDS is kept as it is
+build/layout/cap_array.gds: layout/cap_array.tcl
+	@rm -rf build/layout/cap_array $@ && mkdir -p build/layout/cap_array
+	cd build/layout/cap_array && LAYOUT_GDS=../cap_array.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cap_array.tcl >../cap_array.log 2>&1 </dev/null
+	@grep -q '^layout: cap_array' build/layout/cap_array.log || { grep '^layout:' build/layout/cap_array.log; rm -f $@; exit 1; }
 
 # the project's own check of LU.b and the wide-metal spacing rules on the drawn core
 .PHONY: layout-rules

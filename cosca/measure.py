@@ -191,3 +191,27 @@ def refresh_time_constant(sense: float, refresh: float, period: float) -> float:
     if period <= 0:
         raise MeasureError(f"the refresh period is {period:.4g} s")
     return period / math.log((sense + refresh) / sense)
+
+
+GROUP_UNITS = 48
+GROUP_TOLERANCE_PCT = 25.0
+
+
+def group_ratios(caps: dict[str, float], unit: float = cmim_farads(2.2, 2.2)) -> dict[str, float]:
+    """Each capacitor group of the array against its partner, in percent: Cint_p against Cint_n, each Ch
+    against the Cint of its side. A group more than 25% from its 48 typical units (the kit's capacitor
+    corners move it by some 10%) cannot be read as a ratio."""
+    for name in ("cint_p", "cint_n", "ch_p", "ch_n"):
+        value = caps[name]
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} reads {value:.4g} F")
+        off = (value / (GROUP_UNITS * unit) - 1) * 100
+        if abs(off) > GROUP_TOLERANCE_PCT:
+            raise MeasureError(f"{name} reads {value * 1e15:.1f} fF, {off:+.1f}% from {GROUP_UNITS} units")
+    ratios = {
+        "cint_pn_pct": (caps["cint_p"] / caps["cint_n"] - 1) * 100,
+        "ch_cint_p_pct": (caps["ch_p"] / caps["cint_p"] - 1) * 100,
+        "ch_cint_n_pct": (caps["ch_n"] / caps["cint_n"] - 1) * 100,
+    }
+    ratios["worst_pct"] = max(ratios.values(), key=abs)
+    return ratios

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from cosca import cases, header
 from cosca.measure import (
-    MeasureError, cmfb_caps, excursion, full_step, lsb, mismatch_pct, printed, read_errors, refresh_time_constant,
-    series, settling, sums, transfer,
+    MeasureError, cmfb_caps, excursion, full_step, group_ratios, lsb, mismatch_pct, printed, read_errors,
+    refresh_time_constant, series, settling, sums, transfer,
 )
 
 REFERENCE_TIME_CONSTANTS = 10
@@ -141,6 +141,10 @@ def core_loop(values: dict, vdd: float, folder: Path) -> dict:
     }
 
 
+def ratio(values: dict, vdd: float, folder: Path) -> dict:
+    return group_ratios({name: values[f"c_{name}_ff"] * 1e-15 for name in ("cint_p", "cint_n", "ch_p", "ch_n")})
+
+
 def sequencer_header(values: dict, vdd: float, folder: Path) -> dict:
     return header.compare(header.read(folder / "header.txt"), begin=12e-9)
 
@@ -155,6 +159,7 @@ BENCHES = {
     "mac_long": lambda v, d, f: mac(v, d, f, "mac_long"),
     "header": sequencer_header,
     "convert": convert,
+    "ratio": ratio,
 }
 
 

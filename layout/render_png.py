@@ -1,4 +1,4 @@
-"""Render the drawn core's GDS to a small PNG for the documents."""
+"""Render a drawn cell's GDS to a small PNG for the documents."""
 
 import sys
 
@@ -19,6 +19,7 @@ LAYERS = [
     ((67, 0), "#9e9e9e", 3),
     ((36, 0), "#ef6c00", 3),
     ((126, 0), "#5d4037", 3),
+    ((134, 0), "#455a64", 3),
 ]
 
 

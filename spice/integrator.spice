@@ -1,4 +1,4 @@
-.include cap_bank.spice
+.include cap_array.spice
 .include ota_core.spice
 
 .subckt integrator vdd vss iref pd colp coln outp outn adcp adcn
@@ -16,11 +16,8 @@ xopen vdd vss iref pd colp coln outp outn adcp adcn
 xcore vdd vss iref pd gate_p gate_n drive_p drive_n outp outn cm1 cm2 cm_init ref1 ref2 ref3 ref4 ref5
 + cmfb_out cmfb_in fvf_drive fvf_gate vbn ota_core_open
 
-* integrating and halving capacitors, top plates on the summing side
-xcint_p sumn outp cap_bank48
-xcint_n sump outn cap_bank48
-xch_p half_in_p half_out_p cap_bank48
-xch_n half_in_n half_out_n cap_bank48
+* integrating and halving capacitors in one drawn array, top plates on the summing side
+xcaps sumn outp sump outn half_in_p half_out_p half_in_n half_out_n vss cap_array
 
 * reset
 xreset_p sump ref2 rst vdd vss tgate wn=4u wp=4u
@@ -53,17 +50,17 @@ xsel1r_n select_n ref4 sel1r vdd vss tgate wn=4u wp=4u
 xsample_p outp adcp ph_s vdd vss tgate wn=30u wp=30u
 xsample_n outn adcn ph_s vdd vss tgate wn=30u wp=30u
 
-* estimated wire loads and bottom-plate parasitics
-cw_sump sump vss 6f
-cw_sumn sumn vss 6f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_half_out_p half_out_p vss 20f
-cw_half_out_n half_out_n vss 20f
-cw_half_in_p half_in_p vss 4f
-cw_half_in_n half_in_n vss 4f
-cw_select_p select_p vss 4f
-cw_select_n select_n vss 4f
+* estimated wires between the leaves at 0.1 fF/um; the array's extraction holds its plates and buses
+cw_sump sump vss 6f $ 60 um, array bus to the amplifier input and three switches
+cw_sumn sumn vss 6f $ 60 um
+cw_outp outp vss 10f $ 100 um, amplifier output to the array bus and four switches
+cw_outn outn vss 10f $ 100 um
+cw_half_out_p half_out_p vss 4f $ 40 um, array bus to two switches
+cw_half_out_n half_out_n vss 4f $ 40 um
+cw_half_in_p half_in_p vss 4f $ 40 um
+cw_half_in_n half_in_n vss 4f $ 40 um
+cw_select_p select_p vss 3f $ 30 um, between three switches
+cw_select_n select_n vss 3f $ 30 um
 cw_adcp adcp vss 10f
 cw_adcn adcn vss 10f
 .ends
