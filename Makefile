@@ -3,8 +3,9 @@ PDK := ihp-sg13g2
 export PDK
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-LEAVES := cim_cell tgate ota_ab sc_cmfb bias_gen
-NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+LEAVES := cim_cell tgate sample_switch ota_ab sc_cmfb bias_gen
+TGATES := tgate_4 tgate_20
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES) $(TGATES)))
 
 .PHONY: all netlists clean
 .DELETE_ON_ERROR:
@@ -25,6 +26,10 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# each size of tgate in use is a cell of its own, written from the leaf's netlist
+build/netlist/tgate_%.spice: build/netlist/tgate.spice spice/tgate_size.py
+	python3 spice/tgate_size.py $< $* $@
 
 # the flow's own synthesis (flow/run.sh), so that the column simulates the cells that are routed
 RTL := $(filter-out %_cosim.sv,$(wildcard rtl/*.sv))
@@ -103,7 +108,9 @@ halving: all
 PYTHON_EXE ?= python3
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice build/layout/cap_array.gds
+SWITCHES := $(TGATES) sample_switch
+SWITCH_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(SWITCHES)))
+layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice build/layout/cap_array.gds $(SWITCH_GDS)
 
 build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/finish_gds.py
 	@rm -rf build/layout/magic $@ && mkdir -p build/layout/magic
@@ -125,6 +132,13 @@ build/layout/cap_array.gds: layout/cap_array.tcl
 	cd build/layout/cap_array && LAYOUT_GDS=../cap_array.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cap_array.tcl >../cap_array.log 2>&1 </dev/null
 	@grep -q '^layout: cap_array' build/layout/cap_array.log || { grep '^layout:' build/layout/cap_array.log; rm -f $@; exit 1; }
+
+# the switch leaves hold no resistor either
+$(SWITCH_GDS): build/layout/%.gds: layout/switch.tcl
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && SWITCH_CELL=$* LAYOUT_GDS=../$*.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/switch.tcl >../$*.log 2>&1 </dev/null
+	@grep -q '^layout: $* ' build/layout/$*.log || { grep '^layout:' build/layout/$*.log; rm -f $@; exit 1; }
 
 # the project's own check of LU.b and the wide-metal spacing rules on the drawn core
 .PHONY: layout-rules

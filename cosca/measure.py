@@ -215,3 +215,20 @@ def group_ratios(caps: dict[str, float], unit: float = cmim_farads(2.2, 2.2)) ->
     }
     ratios["worst_pct"] = max(ratios.values(), key=abs)
     return ratios
+
+
+def on_resistance(applied: float, current: float) -> float:
+    """A closed switch's resistance from the voltage across it and the current through it."""
+    if not math.isfinite(current) or current <= 0 or applied <= 0:
+        raise MeasureError(f"{applied:.4g} V drives {current:.4g} A through the switch")
+    return applied / current
+
+
+def pedestal_change(held: tuple[float, float], level: tuple[float, float], vdd: float) -> float:
+    """Change of the differential pedestal over the single-plane range, in LSB: each side's pedestal (held
+    sample less its source level) at the bottom and the top of its range, where the differential
+    output's two ends take the two sides at opposite ends."""
+    (held_bottom, held_top), (bottom, top) = held, level
+    if top <= bottom:
+        raise MeasureError(f"the range runs from {bottom:.4g} V down to {top:.4g} V")
+    return 2 * ((held_top - top) - (held_bottom - bottom)) / lsb(vdd)

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from cosca import cases, header
 from cosca.measure import (
-    MeasureError, cmfb_caps, excursion, full_step, group_ratios, lsb, mismatch_pct, printed, read_errors,
-    refresh_time_constant, series, settling, sums, transfer,
+    MeasureError, cmfb_caps, excursion, full_step, group_ratios, lsb, mismatch_pct, on_resistance,
+    pedestal_change, printed, read_errors, refresh_time_constant, series, settling, sums, transfer,
 )
 
 REFERENCE_TIME_CONSTANTS = 10
@@ -145,6 +145,14 @@ def ratio(values: dict, vdd: float, folder: Path) -> dict:
     return group_ratios({name: values[f"c_{name}_ff"] * 1e-15 for name in ("cint_p", "cint_n", "ch_p", "ch_n")})
 
 
+def switch(values: dict, vdd: float, folder: Path) -> dict:
+    figures = {f"ron_{name}_ohm": on_resistance(values["dv_ron"], values[f"current_{name}"])
+               for name in ("4", "4_vcmi", "20", "sample", "narrow")}
+    held = (values["held_bottom"], values["held_top"])
+    figures["pedestal_change_lsb"] = pedestal_change(held, (values["level_bottom"], values["level_top"]), vdd)
+    return figures
+
+
 def sequencer_header(values: dict, vdd: float, folder: Path) -> dict:
     return header.compare(header.read(folder / "header.txt"), begin=12e-9)
 
@@ -160,6 +168,7 @@ BENCHES = {
     "header": sequencer_header,
     "convert": convert,
     "ratio": ratio,
+    "switch": switch,
 }
 
 

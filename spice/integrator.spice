@@ -1,4 +1,6 @@
 .include cap_array.spice
+.include ../build/netlist/tgate_4.spice
+.include ../build/netlist/tgate_20.spice
 .include ota_core.spice
 
 .subckt integrator vdd vss iref pd colp coln outp outn adcp adcn
@@ -20,31 +22,31 @@ xcore vdd vss iref pd gate_p gate_n drive_p drive_n outp outn cm1 cm2 cm_init re
 xcaps sumn outp sump outn half_in_p half_out_p half_in_n half_out_n vss cap_array
 
 * reset
-xreset_p sump ref2 rst vdd vss tgate wn=4u wp=4u
-xreset_n sumn ref2 rst vdd vss tgate wn=4u wp=4u
-xreset_out outp outn rst vdd vss tgate wn=20u wp=20u
+xreset_p sump ref2 rst vdd vss tgate_4
+xreset_n sumn ref2 rst vdd vss tgate_4
+xreset_out outp outn rst vdd vss tgate_20
 
 * lines to vcmi, then to the summing nodes
-xline_p colp ref2 ph_l vdd vss tgate wn=4u wp=4u
-xline_n coln ref2 ph_l vdd vss tgate wn=4u wp=4u
-xacc_p colp sump ph_a vdd vss tgate wn=4u wp=4u
-xacc_n coln sumn ph_a vdd vss tgate wn=4u wp=4u
+xline_p colp ref2 ph_l vdd vss tgate_4
+xline_n coln ref2 ph_l vdd vss tgate_4
+xacc_p colp sump ph_a vdd vss tgate_4
+xacc_n coln sumn ph_a vdd vss tgate_4
 
 * halving, ch across cint
-xhalf_in_p half_in_p sumn ph_c vdd vss tgate wn=4u wp=4u
-xhalf_out_p half_out_p outp ph_c vdd vss tgate wn=20u wp=20u
-xhalf_in_n half_in_n sump ph_c vdd vss tgate wn=4u wp=4u
-xhalf_out_n half_out_n outn ph_c vdd vss tgate wn=20u wp=20u
+xhalf_in_p half_in_p sumn ph_c vdd vss tgate_4
+xhalf_out_p half_out_p outp ph_c vdd vss tgate_20
+xhalf_in_n half_in_n sump ph_c vdd vss tgate_4
+xhalf_out_n half_out_n outn ph_c vdd vss tgate_20
 
 * precharge of ch to r or 2r
-xpre_in_p half_in_p ref2 ph_p vdd vss tgate wn=4u wp=4u
-xpre_in_n half_in_n ref2 ph_p vdd vss tgate wn=4u wp=4u
-xpre_out_p half_out_p select_p ph_p vdd vss tgate wn=20u wp=20u
-xpre_out_n half_out_n select_n ph_p vdd vss tgate wn=20u wp=20u
-xsel2r_p select_p ref1 sel2r vdd vss tgate wn=4u wp=4u
-xsel1r_p select_p ref2 sel1r vdd vss tgate wn=4u wp=4u
-xsel2r_n select_n ref5 sel2r vdd vss tgate wn=4u wp=4u
-xsel1r_n select_n ref4 sel1r vdd vss tgate wn=4u wp=4u
+xpre_in_p half_in_p ref2 ph_p vdd vss tgate_4
+xpre_in_n half_in_n ref2 ph_p vdd vss tgate_4
+xpre_out_p half_out_p select_p ph_p vdd vss tgate_20
+xpre_out_n half_out_n select_n ph_p vdd vss tgate_20
+xsel2r_p select_p ref1 sel2r vdd vss tgate_4
+xsel1r_p select_p ref2 sel1r vdd vss tgate_4
+xsel2r_n select_n ref5 sel2r vdd vss tgate_4
+xsel1r_n select_n ref4 sel1r vdd vss tgate_4
 
 * output sampling onto the adc capacitors
 xsample_p outp adcp ph_s vdd vss tgate wn=30u wp=30u
