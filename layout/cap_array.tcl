@@ -93,7 +93,7 @@ set dummy_bottom [y_of -1]
 array set level {
     plate 2.35  ring_in 2.95  ring_out 3.95
     near 4.6  far 6.6  bus_width 0.8
-    tv2 3.6  tv2_out 4.6
+    tv2 5.5
     tm1_in 10.0  tm1_out 12.0  tm2_in 14.0  tm2_out 16.5
 }
 proc outward {edge distance} {
@@ -115,8 +115,11 @@ for {set column 0} {$column < $columns} {incr column} {
         incr index
     }
 
-    # bottom plates merged along the column
-    rect metal5 [expr {$x - $plate}] [expr {$first_y - $plate}] [expr {$x + $plate}] [expr {$last_y + $plate}]
+    # bottom plates joined by Metal4 at the plate's edge, clear of the strip above
+    for {set row 0} {$row < $rows} {incr row} {
+        via via4 [expr {$x + 1.4}] [y_of $row]
+    }
+    rect metal4 [expr {$x + 1.2}] [expr {$first_y - 0.15}] [expr {$x + 1.6}] [expr {$last_y + 0.15}]
 }
 
 # dummy ring: each dummy's top plate is shorted to its own bottom plate through a TopVia1 outside the
@@ -139,13 +142,9 @@ for {set column 0} {$column < $columns} {incr column} {
     foreach edge {top bottom} row [list $rows -1] {
         dummy dummy_${edge}_$column $x [y_of $row] $edge
 
-        # the top-plate strip runs out over the dummy at its bus end and takes it onto its net, so only
-        # the other dummies are tied to the ring
-        if {$top_edge($group) ne $edge} {
-            set y_plate [outward $edge $level(plate)]
-            set y_ring [outward $edge $level(ring_in)]
-            rect metal5 [expr {$x - 0.5}] [expr {min($y_plate, $y_ring)}] [expr {$x + 0.5}] [expr {max($y_plate, $y_ring)}]
-        }
+        set y_plate [outward $edge $level(plate)]
+        set y_ring [outward $edge $level(ring_in)]
+        rect metal5 [expr {$x - 0.5}] [expr {min($y_plate, $y_ring)}] [expr {$x + 0.5}] [expr {max($y_plate, $y_ring)}]
     }
 }
 
@@ -186,46 +185,44 @@ via via3 [expr {$xt + 1.2}] $yt
 rect metal4 [expr {$xt + 0.9}] [expr {$yt - 0.3}] [expr {$xt + 2.1}] [expr {$yt + 0.3}]
 via via4 [expr {$xt + 1.8}] $yt
 
-# top plates: a TopMetal1 strip over every column and its bus-end dummy; Cint's strips run on to a
-# TopMetal1 bus and Ch's rise to TopMetal2 fingers, since one layer holds only two interleaved combs
+# top plates: each unit's pad rises through a TopVia2 to a TopMetal2 strip over its column, which keeps
+# the strip's fringe off the bottom plates between the units (TopMetal1 there added 0.37 fF a unit).
+# Cint's strips run on to a TopMetal2 bus; Ch's drop past the dummy ring to a TopMetal1 bus, since one
+# layer holds only two interleaved combs.
 for {set column 0} {$column < $columns} {incr column} {
     set group [lindex $order $column]
     if {$group eq "dummy"} continue
     set x [x_of $column]
     set edge $top_edge($group)
-    if {$edge eq "top"} {
-        set y_far [expr {$first_y - $strip}]
-        set y_near $dummy_top
-    } else {
-        set y_far [expr {$last_y + $strip}]
-        set y_near $dummy_bottom
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [y_of $row]
+        rect metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        via via6 $x $y 0.95
     }
-    rect metal6 [expr {$x - $strip}] [expr {min($y_far, $y_near)}] [expr {$x + $strip}] [expr {max($y_far, $y_near)}]
+    set y_far [expr {$edge eq "top" ? $first_y - $strip : $last_y + $strip}]
     if {[string match cint_* $group]} {
-        set y_bus [outward $edge $level(tm1_out)]
-        rect metal6 [expr {$x - $strip}] [expr {min($y_near, $y_bus)}] [expr {$x + $strip}] [expr {max($y_near, $y_bus)}]
+        set y_end [outward $edge $level(tm2_out)]
     } else {
-        # the TopVia2 sits past the dummy, so no TopMetal2 runs over the units
-        set y_stub [outward $edge $level(tv2_out)]
-        rect metal6 [expr {$x - $strip}] [expr {min($y_near, $y_stub)}] [expr {$x + $strip}] [expr {max($y_near, $y_stub)}]
+        set y_end [outward $edge [expr {$level(tv2) + 0.95}]]
         via via6 $x [outward $edge $level(tv2)] 0.95
-        set y_finger [outward $edge [expr {$level(tv2) - 0.95}]]
-        set y_bus [outward $edge $level(tm2_out)]
-        rect metal7 [expr {$x - $strip}] [expr {min($y_finger, $y_bus)}] [expr {$x + $strip}] [expr {max($y_finger, $y_bus)}]
+        set y_start [outward $edge [expr {$level(tv2) - 0.95}]]
+        set y_bus [outward $edge $level(tm1_out)]
+        rect metal6 [expr {$x - $strip}] [expr {min($y_start, $y_bus)}] [expr {$x + $strip}] [expr {max($y_start, $y_bus)}]
     }
+    rect metal7 [expr {$x - $strip}] [expr {min($y_far, $y_end)}] [expr {$x + $strip}] [expr {max($y_far, $y_end)}]
 }
 foreach group {cint_p cint_n ch_p ch_n} {
     set edge $top_edge($group)
     set x1 [expr {$bus_left - $strip}]
     set x2 [expr {$bus_right + $strip}]
     if {[string match cint_* $group]} {
-        set layer metal6
-        set y1 [outward $edge $level(tm1_in)]
-        set y2 [outward $edge $level(tm1_out)]
-    } else {
         set layer metal7
         set y1 [outward $edge $level(tm2_in)]
         set y2 [outward $edge $level(tm2_out)]
+    } else {
+        set layer metal6
+        set y1 [outward $edge $level(tm1_in)]
+        set y2 [outward $edge $level(tm1_out)]
     }
     rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
     set label($top_net($group)) [list $layer [expr {$x1 + 1.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -269,6 +266,15 @@ foreach name $ports {
     port make $number
 }
 
+# the gain trim's units (a series pair of the kit's smallest MIM per step, five bits for each group) go in a
+# band at the right edge, which the cell's boundary keeps free
+set trim_width 24.0
+select top cell
+lassign [box values] x1 y1 x2 y2
+box values ${x1}um ${y1}um [snap [expr {$x2 + $trim_width}]]um ${y2}um
+units internal
+property FIXED_BBOX [box values]
+units microns
 select top cell
 puts "layout: cap_array [box values]"
 save cap_array
