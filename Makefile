@@ -72,6 +72,7 @@ test:
 stimulus:
 	python3 benches/stimulus.py
 	python3 spice/cap_bank.py
+	python3 spice/cap_array.py
 
 # the stimuli follow the conversions in cosca/cases.py
 STIMULI := $(wildcard benches/stimulus/*.inc)
@@ -140,10 +141,10 @@ $(SWITCH_GDS): build/layout/%.gds: layout/switch.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/switch.tcl >../$*.log 2>&1 </dev/null
 	@grep -q '^layout: $* ' build/layout/$*.log || { grep '^layout:' build/layout/$*.log; rm -f $@; exit 1; }
 
-# the project's own check of LU.b and the wide-metal spacing rules on the drawn core
+# the project's own check of LU.b and the wide-metal spacing rules on every drawn cell
 .PHONY: layout-rules
-layout-rules: build/layout/ota_core_open.gds
-	$(PYTHON_EXE) -m cosca.layout_rules $<
+layout-rules: build/layout/ota_core_open.gds build/layout/cap_array.gds $(SWITCH_GDS)
+	for gds in $^; do echo "$$gds:"; $(PYTHON_EXE) -m cosca.layout_rules $$gds || exit 1; done
 
 # outside CI: each block's own testbench at the crossings of the corners
 CROSSINGS := "ss 1.14 85 typ" "ff 1.14 85 typ" "ss 1.14 0 bcs" "ff 1.26 85 wcs"

@@ -363,6 +363,37 @@ def bank_units(text: str, cell: str = "cap_bank48", skew: float = 1.0) -> tuple[
     return len(units), mim(*found.pop(), skew)
 
 
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+
+
+def array_group(text: str, top: str = "sumn", bottom: str = "outp", skew: float = 1.0) -> tuple[int, float]:
+    """Units of one group of cap_array and its capacitance between its two plates. An extracted array adds
+    the wiring between the plates, which moves the column's gain as the units do."""
+    units, total = 0, 0.0
+    for line in subcircuit(text, "cap_array").splitlines():
+        words = line.split()
+        if len(words) < 4 or {words[1].lower(), words[2].lower()} != {top, bottom}:
+            continue
+        if re.search(r"\bcap_cmim\b", line, re.I):
+            units += 1
+            total += mim(*sizes(line), skew)
+        elif words[0][0] in "cC":
+            value = re.fullmatch(rf"({NUMBER})([afp]?)", words[3], re.I)
+            if not value:
+                raise MeasureError(f"cap_array: unreadable capacitor {line.strip()}")
+            total += float(value.group(1)) * SUFFIX.get(value.group(2).lower(), 1.0)
+    if units == 0:
+        raise MeasureError(f"cap_array has no unit between {top} and {bottom}")
+    return units, total
+
+
+def integrating_capacitor(netlist: str, skew: float = 1.0) -> tuple[int, float]:
+    """Cint_p from the array in the simulated netlist, or from its schematic where the netlist has none."""
+    if not re.search(r"^\.subckt\s+cap_array\b", netlist, re.I | re.M):
+        netlist = (ROOT / "spice" / "cap_array.spice").read_text()
+    return array_group(netlist, skew=skew)
+
+
 def instance_capacitor(text: str, name: str, skew: float = 1.0) -> float:
     line = re.search(rf"^{name}\s.*\bcap_cmim\b.*$", text, re.I | re.M)
     if not line:
@@ -449,8 +480,7 @@ def ladder_noise(folder: Path, temp: float) -> dict:
 def parameters(folder: Path, vdd: float, temp: float, netlist: Path, skew: float = 1.0) -> tuple[Column, dict]:
     loops = {state: loop_figures(folder / f"loop{state}.txt") for state in range(1, 6)}
     unit, area = netlist_unit(netlist.read_text(), skew=skew)
-    units, bank_unit = bank_units((ROOT / "spice" / "cap_bank.spice").read_text(), skew=skew)
-    integrating = units * bank_unit
+    _, integrating = integrating_capacitor(netlist.read_text(), skew)
     parasitic = integrating * (1 / loops[3].beta - 1)
     line = integrating * (1 / loops[1].beta - 1) - parasitic
     if parasitic <= 0 or line <= 0:
@@ -512,7 +542,7 @@ def main() -> int:
         figures["model_gain_err_lsb"] = abs((levels[-1] - levels[0]) / lsb(vdd) - ROWS)
         figures["model_inl_lsb"] = max(abs(level - levels[0] - count * step) for count, level in enumerate(levels)) / step
         _, area = netlist_unit(netlist.read_text())
-        units, _ = bank_units((ROOT / "spice" / "cap_bank.spice").read_text())
+        units, _ = integrating_capacitor(netlist.read_text())
         figures["sum_inl_lsb"] = sum_linearity(with_mismatch(column, area, units, seed))
 
         # the transistor transfer is run at typical only, where the agreement row holds

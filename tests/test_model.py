@@ -256,3 +256,19 @@ def test_sampled_noise_counts_each_side():
     assert noise["line_one"] == pytest.approx(2 * model.kt_over_c(cint, 27))
     assert noise["line_many"] == pytest.approx(2 * model.kt_over_c(4 * cint, 27))
     assert noise["hold"] == pytest.approx(1e-9 + 2 * model.kt_over_c(0.5e-12, 27))
+
+
+def test_integrating_capacitor_from_the_array_schematic_and_its_extraction():
+    unit = model.mim(2.2, 2.2)
+    units, total = model.array_group((ROOT / "spice" / "cap_array.spice").read_text())
+    assert units == 48 and total == pytest.approx(48 * unit)
+    assert model.integrating_capacitor(".subckt other a b\n.ends\n")[1] == pytest.approx(48 * unit)
+    extracted = ("* cap_array, extracted\n.subckt cap_array sumn outp sump outn half_in_p half_out_p half_in_n half_out_n vss\n"
+                 "X0 sumn outp cap_cmim l=2.2u w=2.2u\nX1 outp sumn cap_cmim l=2.2u w=2.2u\n"
+                 "Cw0 outp sumn 1.5e-15\nCw1 sumn vss 4f\nCw2 sump outn 2e-15\n.ends\n")
+    units, total = model.integrating_capacitor(extracted)
+    assert units == 2 and total == pytest.approx(2 * unit + 1.5e-15)
+    with pytest.raises(MeasureError):
+        model.array_group(extracted, "sump", "outp")
+    with pytest.raises(MeasureError):
+        model.array_group(extracted.replace("1.5e-15", "lots"))
