@@ -103,7 +103,7 @@ The kit DRC deck, LVS and the project's layout rule check (``$PYTHON_EXE -m cosc
 In the column
 -------------
 
-The column's testbenches were run once with the array and the two tgate sizes listed with their layouts in signoff/cosca.toml (cim_cell and the sampling gates still schematic, the core extracted), from commit afc875b:
+The column's testbenches were run once each with the array and the two tgate sizes listed with their layouts in signoff/cosca.toml (cim_cell and the sampling gates still schematic, the core extracted), with ``signoff sim signoff/cosca.toml BENCH --corner C --samples 0`` on commit afc875b (the model on commit eb50795, which reads Cint from the array):
 
 .. list-table::
    :header-rows: 1
@@ -117,5 +117,11 @@ The column's testbenches were run once with the array and the two tgate sizes li
    * - loop, tt
      - lowest DM margin 72.0 deg, CM 81.9 deg, FVF 99.3 deg; accumulate crossover 108 MHz
      - 0.8 min
+   * - settle, slow
+     - row not measured: the testbench refuses a step 3.81% short of 16 LSB; the project's settling function on its waveform gives 11.9 ns
+     - 1.6 min
+   * - model, tt, with the three drawn cells also in its cell list
+     - Cint read as 378.9 fF; model agreement 0.020 LSB; the model's own gain error 0.632 LSB; dynamic range 60.3 dB
+     - 5.8 min
 
 The gain row misses because the schematic cell's Cu has none of the wiring that each drawn unit of the array carries (see the note on wiring between the array's plates). Against the same testbench on the array's schematic with the same wire estimates (loop, tt, commit f361a9d, 66.0 deg and 131 MHz), the array's plates and buses load the outputs and summing nodes more than the estimates they replace, which lowers the accumulate crossover below the 110 MHz of the budget and raises the margin.
