@@ -6,7 +6,7 @@ set side 2.2
 set rows 12
 
 # one group to a column, in an order whose every group is symmetric about the array's centre. Each group
-# stands in pairs of columns between vss dummy columns: a TopMetal1 strip beside another group's would
+# stands in pairs of columns between vss dummy columns: a top-plate strip beside another group's would
 # couple the two groups' top plates, and through the floating Ch of a one-plane accumulate that coupling
 # adds to Cint. Every group has the same two pairs, so each sees the same coupling to its own columns.
 set order {dummy cint_p cint_p dummy ch_p ch_p dummy cint_n cint_n dummy ch_n ch_n dummy
@@ -92,9 +92,9 @@ set dummy_top [y_of $rows]
 set dummy_bottom [y_of -1]
 array set level {
     plate 2.35  ring_in 2.95  ring_out 3.95
-    near 4.6  far 6.6  bus_width 0.8
+    near 4.6  far 6.2  bus_width 0.4
     tv2 5.5
-    tm1_in 10.0  tm1_out 12.0  tm2_in 14.0  tm2_out 16.5
+    tm1_in 10.0  tm1_out 11.64  tm2_in 14.0  tm2_out 16.0
 }
 proc outward {edge distance} {
     global dummy_top dummy_bottom
@@ -237,20 +237,19 @@ for {set column 0} {$column < $columns} {incr column} {
     set distance [expr {[string match cint_* $group] ? $level(near) : $level(far)}]
     set y_bus [outward $edge [expr {$distance + $level(bus_width) / 2.0}]]
     set y_via [expr {$edge eq "top" ? $last_y + $half + 0.3 : $first_y - $half - 0.3}]
-    foreach offset {-0.5 0.0 0.5} {
+    foreach offset {-0.25 0.25} {
         via via4 [expr {$x + $offset}] $y_via
     }
-    rect metal4 [expr {$x - 0.7}] [expr {min($y_via, $y_bus) - 0.15}] [expr {$x + 0.7}] [expr {max($y_via, $y_bus) + 0.15}]
-    via via3 [expr {$x - 0.3}] $y_bus
-    via via3 [expr {$x + 0.3}] $y_bus
+    rect metal4 [expr {$x - 0.4}] [expr {min($y_via, $y_bus) - 0.15}] [expr {$x + 0.4}] [expr {max($y_via, $y_bus) + 0.15}]
+    via via3 $x $y_bus
 }
 foreach group {cint_p cint_n ch_p ch_n} {
     set edge [other $top_edge($group)]
     set distance [expr {[string match cint_* $group] ? $level(near) : $level(far)}]
     set y1 [outward $edge $distance]
     set y2 [outward $edge [expr {$distance + $level(bus_width)}]]
-    set x1 [expr {$bus_left - 0.7}]
-    set x2 [expr {$bus_right + 0.7}]
+    set x1 [expr {$bus_left - 0.3}]
+    set x2 [expr {$bus_right + 0.3}]
     rect metal3 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
     set label($bottom_net($group)) [list metal3 [expr {$x1 + 0.5}] [expr {($y1 + $y2) / 2.0}]]
 }
