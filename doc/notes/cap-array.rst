@@ -1,7 +1,7 @@
 Drawn capacitor array
 =====================
 
-The cell cap_array holds Cint and Ch of both sides, 4 x 48 units of the cell's own 2.2 um cap_cmim, in one array with a ring of dummy units. ``layout/cap_array.tcl`` draws it in Magic from the kit's cap_cmim generator, and ``make layout`` writes ``build/layout/cap_array.gds``. Its schematic, ``spice/cap_array.spice``, is typed out by ``spice/cap_array.py``, and the integrator instantiates it in place of the four cap_bank48 banks. The picture (``doc/cap_array.png``) is rendered from the GDS of commit afc875b.
+The cell cap_array holds Cint and Ch of both sides, 4 x 48 units of the cell's own 2.2 um cap_cmim, in one array with a ring of dummy units. ``layout/cap_array.tcl`` draws it in Magic from the kit's cap_cmim generator, and ``make layout`` writes ``build/layout/cap_array.gds``. Its schematic, ``spice/cap_array.spice``, is typed out by ``spice/cap_array.py``, and the integrator instantiates it in place of the four cap_bank48 banks. The picture (``doc/cap_array.png``) is rendered from the GDS described here.
 
 Ports
 -----
@@ -45,12 +45,12 @@ where I is Cint and H is Ch. The order is its own mirror image, so every group's
 
 Each unit's TopMetal1 pad rises through a TopVia2 to a TopMetal2 strip over its column. Cint's strips run on to a TopMetal2 bus at the edge of the group's top plates. Ch's strips drop through a TopVia2 past the dummy ring to a TopMetal1 bus, since one layer can hold only two interleaved combs. Bottom plates are joined by a Metal4 line along the plates' edge, clear of the strip above, and leave through a Metal4 riser to a Metal3 bus at the opposite edge, so a group's top and bottom nets never run side by side outside the array. Every bus spans the same width, so both sides carry the same bus capacitance. Each dummy's top plate is shorted to its own bottom plate through a TopVia1 outside the MIM, and the dummies hang on a Metal5 ring with a substrate tie at its lower left corner.
 
-The cell measures 99.4 um by 85.0 um as drawn. Its boundary reaches 24 um further right (10,489 um\ :sup:`2` in all), a band kept free for the gain trim's units. A five-bit trim of each group in steps of a series pair of the kit's smallest MIM (1.15 um) takes 124 pairs, about 13 um\ :sup:`2` each on a shared Metal5 plate, which the band's 2,000 um\ :sup:`2` holds with room for its wiring.
+The cell measures 99.4 um by 84.0 um as drawn. Its boundary reaches 24 um further right (10,366 um\ :sup:`2` in all), a band kept free for the gain trim's units. A five-bit trim of each group in steps of a series pair of the kit's smallest MIM (1.15 um) takes 124 pairs, about 13 um\ :sup:`2` each on a shared Metal5 plate, which the band's 2,000 um\ :sup:`2` holds with room for its wiring.
 
 Checks and figures
 ------------------
 
-The array's own configuration is ``signoff/cap_array.toml``. Its rows compare each group with its partner from an AC run of ``benches/cap_ratio.sp`` on the extracted array, which drives one bottom plate at a time with every other plate at AC ground. Figures from ``signoff run signoff/cap_array.toml`` on commit afc875b (SIGNOFF PASS):
+The array's own configuration is ``signoff/cap_array.toml``. Its rows compare each group with its partner from an AC run of ``benches/cap_ratio.sp`` on the extracted array, which drives one bottom plate at a time with every other plate at AC ground. Figures from ``signoff run signoff/cap_array.toml`` on commit c5c46cd (SIGNOFF PASS):
 
 .. list-table::
    :header-rows: 1
@@ -60,21 +60,21 @@ The array's own configuration is ``signoff/cap_array.toml``. Its rows compare ea
      - slow
      - fast
    * - Cint_p, Cint_n (fF)
-     - 378.90
-     - 413.71
-     - 344.13
+     - 378.85
+     - 413.66
+     - 344.07
    * - Ch_p against Cint_p (%)
-     - -0.0003
+     - -0.0005
      - -0.0002
-     - -0.0003
+     - -0.0006
    * - Ch_n against Cint_n (%)
      - 0.030
      - 0.027
-     - 0.033
+     - 0.032
    * - Cint_p against Cint_n (%)
      - 0
-     - 0
-     - 0
+     - -0.0002
+     - -0.0003
 
 The rows allow 0.25%. A ratio that far off moves the 16-row full scale by at most 0.04 LSB, a quarter of what the gain row leaves over its worst figure on the schematic array, and the rest is left to the units' random mismatch, which no extraction shows.
 
@@ -86,15 +86,15 @@ Each group carries 13.5 to 13.6 fF of wiring between its own top and bottom plat
    * - nets
      - fF
    * - each output (outp, outn) to vss
-     - 42.1 to 43.2
+     - 40.1 to 41.1
    * - each Ch bottom plate to vss
-     - 40.9 to 41.2
+     - 39.0 to 39.2
    * - each summing node and Ch top plate to vss
      - 22.5 to 24.8
    * - Cint and Ch top plates of one side
-     - 5.7 to 5.8
+     - 5.3 to 5.4
    * - Cint and Ch bottom plates of one side
-     - 4.7
+     - 4.1
    * - any net of one side to any net of the other
      - 2.7 at most (half_in_p to sump, where Ch_p's strips face Cint_n's across a dummy column)
 
@@ -103,7 +103,7 @@ The kit DRC deck, LVS and the project's layout rule check (``$PYTHON_EXE -m cosc
 In the column
 -------------
 
-The column's testbenches were run once each with the array and the two tgate sizes listed with their layouts in signoff/cosca.toml (cim_cell and the sampling gates still schematic, the core extracted), with ``signoff sim signoff/cosca.toml BENCH --corner C --samples 0`` on commit afc875b (the model on commit eb50795, which reads Cint from the array):
+The column's testbenches were run once each with the array and the two tgate sizes listed with their layouts in signoff/cosca.toml (cim_cell and the sampling gates still schematic, the core extracted), with ``signoff sim signoff/cosca.toml BENCH --corner C --samples 0`` on commit afc875b, whose bottom-plate buses were 0.8 um wide where they are now 0.4 um (the model on commit eb50795, which reads Cint from the array):
 
 .. list-table::
    :header-rows: 1
