@@ -225,3 +225,44 @@ def row_charge(onto_p: list[float], onto_n: list[float], vdd: float) -> dict[str
     figures["row_err_pct"] = worst
     figures["worst_row"] = worst_row
     return figures
+
+
+GROUP_UNITS = 48
+GROUP_TOLERANCE_PCT = 25.0
+
+
+def group_ratios(caps: dict[str, float], unit: float = cmim_farads(2.2, 2.2)) -> dict[str, float]:
+    """Each capacitor group of the array against its partner, in percent: Cint_p against Cint_n, each Ch
+    against the Cint of its side. A group more than 25% from its 48 typical units (the kit's capacitor
+    corners move it by some 10%) cannot be read as a ratio."""
+    for name in ("cint_p", "cint_n", "ch_p", "ch_n"):
+        value = caps[name]
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} reads {value:.4g} F")
+        off = (value / (GROUP_UNITS * unit) - 1) * 100
+        if abs(off) > GROUP_TOLERANCE_PCT:
+            raise MeasureError(f"{name} reads {value * 1e15:.1f} fF, {off:+.1f}% from {GROUP_UNITS} units")
+    ratios = {
+        "cint_pn_pct": (caps["cint_p"] / caps["cint_n"] - 1) * 100,
+        "ch_cint_p_pct": (caps["ch_p"] / caps["cint_p"] - 1) * 100,
+        "ch_cint_n_pct": (caps["ch_n"] / caps["cint_n"] - 1) * 100,
+    }
+    ratios["worst_pct"] = max(ratios.values(), key=abs)
+    return ratios
+
+
+def on_resistance(applied: float, current: float) -> float:
+    """A closed switch's resistance from the voltage across it and the current through it."""
+    if not math.isfinite(current) or current <= 0 or applied <= 0:
+        raise MeasureError(f"{applied:.4g} V drives {current:.4g} A through the switch")
+    return applied / current
+
+
+def pedestal_change(held: tuple[float, float], level: tuple[float, float], vdd: float) -> float:
+    """Change of the differential pedestal over the single-plane range, in LSB: each side's pedestal (held
+    sample less its source level) at the bottom and the top of its range, where the differential
+    output's two ends take the two sides at opposite ends."""
+    (held_bottom, held_top), (bottom, top) = held, level
+    if top <= bottom:
+        raise MeasureError(f"the range runs from {bottom:.4g} V down to {top:.4g} V")
+    return 2 * ((held_top - top) - (held_bottom - bottom)) / lsb(vdd)
