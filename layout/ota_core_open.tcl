@@ -96,10 +96,10 @@ set rows {
     {n vss {a_Minv_n ~a_M3 a_M3 a_M4 a_M3a a_M4a a_M3b a_M4b a_M4a a_M3a a_M4 a_M3 ~a_M3
             a_Moff_np a_Moff_nn
             ~a_M5 a_M5 a_M6 a_M6a a_M5a a_M5b a_M6b a_M6 a_M5 ~a_M5
-            ~a_M3c a_M3c a_M4c a_M4c a_M3c ~a_M3c}}
+            ~a_M3c a_M3c a_M4c b_Mdiode a_M4c a_M3c ~a_M3c}}
     {p tail {~a_M1 a_M1 a_M2 a_M1a a_M2a a_M11 a_M11 a_M2a a_M1a a_M2 a_M1 ~a_M1}}
     {n vss {~a_M12 a_M12 a_M12c a_M12c a_M12 ~a_M12
-            ~b_Msink_pc b_Mdiode b_Msink_pc ~b_Msink_pc
+            ~b_Msink_pc b_Msink_pc ~b_Msink_pc
             b_Mnc_top b_Mnc_bottom b_Miref_switch b_Moff_vbn b_Moff_vbnc b_Minv_n}}
     {n vss {c_MNORn1 c_MNORn2 c_MG1n1 c_MG1n2 c_MI2n c_MI3n c_MI4n c_MG2n1 c_MG2n2 c_MI6n c_MI8n c_MI7n
             ~c_MS1pn c_MS1pn c_MS3pn c_MS2pn c_MS4pn c_MS5n c_MS4nn c_MS2nn c_MS3nn c_MS1nn ~c_MS1nn}}
