@@ -119,7 +119,7 @@ SWITCH_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(SWITCHES)))
 layout: build/layout/ota_core_open.gds build/layout/ota_core_open.spice build/layout/cim_array.gds build/layout/cim_array.spice \
   build/layout/cap_array.gds $(SWITCH_GDS)
 
-build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/finish_gds.py
+build/layout/ota_core_open.gds: layout/ota_core_open.tcl layout/draw.tcl layout/finish_gds.py
 	@rm -rf build/layout/magic $@ && mkdir -p build/layout/magic
 	cd build/layout/magic && LAYOUT_GDS=../ota_core_open.magic.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core_open.tcl >../magic.log 2>&1 </dev/null
@@ -134,7 +134,7 @@ build/layout/ota_core_open.spice: spice/ota_core.spice build/netlist/ota_ab.spic
 	@grep -q '^\.subckt ota_core_open ' $@ || { echo "no ota_core_open in spice/ota_core.spice"; exit 1; }
 
 # the cell array: Magic draws one row and steps it; no resistor, so its GDS needs no finishing step
-build/layout/cim_array.gds: layout/cim_array.tcl
+build/layout/cim_array.gds: layout/cim_array.tcl layout/draw.tcl
 	@rm -rf build/layout/cim_magic $@ && mkdir -p build/layout/cim_magic
 	cd build/layout/cim_magic && LAYOUT_GDS=../cim_array.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cim_array.tcl >../cim_magic.log 2>&1 </dev/null
@@ -146,14 +146,14 @@ build/layout/cim_array.spice: spice/cim_array.spice build/netlist/cim_cell.spice
 	  cat build/netlist/cim_cell.spice spice/cim_array.spice; } >$@
 
 # the array of Cint and Ch holds no resistor, so Magic's GDS is kept as it is
-build/layout/cap_array.gds: layout/cap_array.tcl
+build/layout/cap_array.gds: layout/cap_array.tcl layout/draw.tcl
 	@rm -rf build/layout/cap_array $@ && mkdir -p build/layout/cap_array
 	cd build/layout/cap_array && LAYOUT_GDS=../cap_array.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cap_array.tcl >../cap_array.log 2>&1 </dev/null
 	@grep -q '^layout: cap_array' build/layout/cap_array.log || { grep '^layout:' build/layout/cap_array.log; rm -f $@; exit 1; }
 
 # the switch leaves hold no resistor either
-$(SWITCH_GDS): build/layout/%.gds: layout/switch.tcl
+$(SWITCH_GDS): build/layout/%.gds: layout/switch.tcl layout/draw.tcl
 	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
 	cd build/layout/$* && SWITCH_CELL=$* LAYOUT_GDS=../$*.gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/switch.tcl >../$*.log 2>&1 </dev/null

@@ -37,18 +37,8 @@ foreach group {cint_p cint_n ch_p ch_n} {
     }
 }
 
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {half 0.1}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 load cap_array
 tech unlock *

@@ -54,15 +54,7 @@ set y_link 2.3
 set y_plate 2.15
 
 # drawing helpers
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # a wire of the given width through the points, each segment squared off at its ends
 proc wire {layer width args} {

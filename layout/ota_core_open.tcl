@@ -114,20 +114,7 @@ set ports {vdd vss iref pd inp inn outp outn sensep sensen cm1 cm2 cm_init
            v1 v2 v3 v4 v5 cmfb_out cmfb_in fvf_drive fvf_gate vbn}
 
 # drawing helpers
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {half 0.1}} {
-    set x [snap $x]
-    set y [snap $y]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # one generated cell per shape; its labels give the terminal offsets
 array set shape {}

@@ -35,20 +35,8 @@ switch -glob $top {
     default { puts stderr "layout: no switch cell $top"; exit 1 }
 }
 
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {half 0.1}} {
-    set x [snap $x]
-    set y [snap $y]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 load $top
 tech unlock *
