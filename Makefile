@@ -3,7 +3,7 @@ PDK := ihp-sg13g2
 export PDK
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-LEAVES := cim_cell tgate ota_ab sc_cmfb bias_gen
+LEAVES := cim_cell tgate sample_switch ota_ab sc_cmfb bias_gen
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists clean
