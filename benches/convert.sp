@@ -6,7 +6,7 @@ COSCA one conversion of given weights and activations
 .options method=gear reltol=3e-3
 
 .control
-save v(vdd) v(adcp) v(adcn) v(valid) v(bl) v(blb)
+save v(vdd) v(adcp) v(adcn) v(ph_s) v(bl) v(blb)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 let stop = convert_stop
@@ -24,9 +24,9 @@ while row < 16
   let row = row + 1
 end
 
-* held sum, at tick 14 of the hold
-meas tran held when v(valid)=$&half rise=1
-let late = held + 35n
-meas tran held0 find vout at=$&late
+* held sum, 2 ns after ph_s opens
+meas tran opened when v(ph_s)=$&half fall=1
+let after = opened + 2n
+meas tran held0 find vout at=$&after
 .endc
 .end

@@ -57,7 +57,7 @@ def schedule(plan: Plan) -> dict:
         holds.append(time + (len(words) + 1) * period)
         time += (len(words) + 2) * period
     return {"origin": origin, "starts": starts, "holds": holds, "pattern_at": pattern_at,
-            "stop": holds[-1] + 15 * tick if holds else time}
+            "stop": holds[-1] + 17 * tick if holds else time}
 
 
 def write(bench: str, plan: Plan) -> str:

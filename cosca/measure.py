@@ -76,6 +76,32 @@ def transfer(levels: list[float], vdd: float) -> dict[str, float]:
     }
 
 
+def pedestal(held: list[float], tracked: list[float], vdd: float) -> dict[str, float]:
+    """Step of each sample as the sampling switch opens, and its change from the first level to the last, in LSB."""
+    if len(held) != len(tracked) or len(held) < 2:
+        raise MeasureError("the pedestal needs the held and tracked values of at least two levels")
+    steps = [after - before for after, before in zip(held, tracked)]
+    return {
+        "pedestal_lsb": abs(steps[-1] - steps[0]) / lsb(vdd),
+        "pedestal_first_mv": steps[0] * 1e3,
+        "pedestal_last_mv": steps[-1] * 1e3,
+    }
+
+
+def residue(tracked: list[float], outputs: list[float], vdd: float) -> float:
+    """Largest distance of the sampling capacitors from the outputs just before the switch opens, in LSB."""
+    if len(tracked) != len(outputs) or not tracked:
+        raise MeasureError("the residue needs as many tracked values as outputs")
+    return max(abs(sample - output) for sample, output in zip(tracked, outputs)) / lsb(vdd)
+
+
+def common_mode_mv(errors: list[float]) -> float:
+    """Largest magnitude of the output common mode against vdd/2, in mV."""
+    if not errors:
+        raise MeasureError("no common-mode reading")
+    return max(abs(error) for error in errors) * 1e3
+
+
 def full_step(step: float, vdd: float, rows: int = 16, tolerance_pct: float = 2.0) -> float:
     """How far a full-plane step lies from rows LSB, in percent; beyond the tolerance the step is not the one the band assumes."""
     error = (abs(step) / (rows * lsb(vdd)) - 1) * 100

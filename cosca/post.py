@@ -7,17 +7,26 @@ from pathlib import Path
 
 from cosca import cases, header
 from cosca.measure import (
-    MeasureError, cmfb_caps, excursion, full_step, lsb, mismatch_pct, printed, read_errors, refresh_time_constant,
-    series, settling, sums, transfer,
+    MeasureError, cmfb_caps, common_mode_mv, excursion, full_step, lsb, mismatch_pct, pedestal, printed, read_errors,
+    refresh_time_constant, residue, series, settling, sums, transfer,
 )
 
 REFERENCE_TIME_CONSTANTS = 10
 REFERENCE_MOVE_PCT = 0.01
 
 
+def instants(values: dict, planes: int, conversions: int) -> list[float]:
+    return (series(values, "cm_a", planes * conversions) + series(values, "cm_c", planes * conversions)
+            + series(values, "cm_s", conversions))
+
+
 def inl(values: dict, vdd: float, folder: Path) -> dict:
     count = len(cases.BENCH_WORDS["inl"])
-    figures = transfer(series(values, "level", count), vdd)
+    levels, tracked = series(values, "level", count), series(values, "tracked", count)
+    figures = transfer(levels, vdd)
+    figures.update(pedestal(levels, tracked, vdd))
+    figures["residue_lsb"] = residue(tracked, series(values, "output", count), vdd)
+    figures["cm_err_mv"] = common_mode_mv(instants(values, 1, count))
     lows = series(values, "line_low", count) + series(values, "line_lown", count)
     figures["line_min_v"] = min(lows)
     return figures
@@ -57,7 +66,11 @@ def wake(values: dict, vdd: float, folder: Path) -> dict:
     move = max(mismatch_pct(cm[1], cm[2]), mismatch_pct(plane[1], plane[2]))
     if move > REFERENCE_MOVE_PCT:
         raise MeasureError(f"the reference still moves by {move:.3g}% from the conversion before it")
+    later = len(cases.BENCH_WORDS["wake"]) - 1
+    readings = [values["cm_early"]] + series(values, "cm_a", later) + series(values, "cm_c", later)
+    readings += series(values, "cm_s", later + 1)
     return {
+        "cm_err_mv": common_mode_mv(readings),
         "cm_err_pct": mismatch_pct(cm[0], cm[2]),
         "plane_err_pct": mismatch_pct(plane[0], plane[2]),
         "ref_move_pct": move,
@@ -75,6 +88,11 @@ def mac(values: dict, vdd: float, folder: Path, bench: str = "mac") -> dict:
     highest, lowest = max(series(values, "out_high", 2)), min(series(values, "out_low", 2))
     figures["excursion_v"] = excursion(highest, lowest, vdd)
     figures["full_sum_lsb"] = (held[1] + 8 * lsb(vdd)) / lsb(vdd)
+    # the pedestal's change between the all-zero and all-one anchors, which span 15 LSB
+    tracked = series(values, "tracked", len(words))
+    figures.update(pedestal(held[:cases.ANCHORS], tracked[:cases.ANCHORS], vdd))
+    figures["residue_lsb"] = residue(tracked, series(values, "output", len(words)), vdd)
+    figures["cm_err_mv"] = common_mode_mv(instants(values, len(words[0]), len(words)))
     for index, (value, code) in enumerate(zip(held, ideal)):
         figures[f"sum{index}_lsb"] = (value + 8 * lsb(vdd)) / lsb(vdd)
         figures[f"ideal{index}_lsb"] = code

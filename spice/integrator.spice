@@ -50,8 +50,8 @@ xsel2r_n select_n ref5 sel2r vdd vss tgate wn=4u wp=4u
 xsel1r_n select_n ref4 sel1r vdd vss tgate wn=4u wp=4u
 
 * output sampling onto the adc capacitors
-xsample_p outp adcp ph_s vdd vss tgate wn=30u wp=30u
-xsample_n outn adcn ph_s vdd vss tgate wn=30u wp=30u
+xsample_p outp adcp ph_s ph_l vdd vss sample_switch
+xsample_n outn adcn ph_s ph_l vdd vss sample_switch
 
 * estimated wire loads and bottom-plate parasitics
 cw_sump sump vss 6f

@@ -5,8 +5,8 @@ import pytest
 
 from cosca import cases
 from cosca.measure import (
-    MeasureError, cmfb_caps, cmim_farads, excursion, full_step, mismatch_pct, printed, read_errors, refresh_time_constant,
-    series, settling, sums, transfer,
+    MeasureError, cmfb_caps, cmim_farads, common_mode_mv, excursion, full_step, mismatch_pct, pedestal, printed,
+    read_errors, refresh_time_constant, residue, series, settling, sums, transfer,
 )
 
 CASES = Path(__file__).with_name("cases")
@@ -244,3 +244,45 @@ def test_mismatch_is_relative_to_the_steady_value():
     assert mismatch_pct(0.5994, 0.6) == pytest.approx(0.1)
     with pytest.raises(MeasureError):
         mismatch_pct(0.1, 0.0)
+
+
+def test_pedestal_change_from_the_first_level_to_the_last():
+    tracked = ideal_levels()
+    held = [value + 0.001 + 0.0005 * count / 16 for count, value in enumerate(tracked)]
+    found = pedestal(held, tracked, VDD)
+    assert found["pedestal_lsb"] == pytest.approx(0.0005 / LSB, rel=1e-6)
+    assert found["pedestal_first_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert found["pedestal_last_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_pedestal_falling_with_the_level_reads_as_a_change_of_the_same_size():
+    tracked = ideal_levels()
+    held = [value - 0.0005 * count / 16 for count, value in enumerate(tracked)]
+    assert pedestal(held, tracked, VDD)["pedestal_lsb"] == pytest.approx(0.0005 / LSB, rel=1e-6)
+    assert pedestal(held, tracked, VDD)["pedestal_last_mv"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_pedestal_refuses_unequal_or_short_inputs():
+    with pytest.raises(MeasureError):
+        pedestal([0.1, 0.2], [0.1], VDD)
+    with pytest.raises(MeasureError):
+        pedestal([0.1], [0.1], VDD)
+
+
+def test_residue_is_the_largest_distance_in_either_order():
+    outputs = ideal_levels()
+    tracked = list(outputs)
+    tracked[3] += 0.002
+    tracked[9] -= 0.004
+    assert residue(tracked, outputs, VDD) == pytest.approx(0.004 / LSB, rel=1e-6)
+    tracked[3], tracked[9] = outputs[3] - 0.004, outputs[9] + 0.002
+    assert residue(tracked, outputs, VDD) == pytest.approx(0.004 / LSB, rel=1e-6)
+    with pytest.raises(MeasureError):
+        residue(tracked[:-1], outputs, VDD)
+
+
+def test_common_mode_takes_the_largest_magnitude_of_either_sign():
+    assert common_mode_mv([0.001, -0.0062, 0.004]) == pytest.approx(6.2, rel=1e-6)
+    assert common_mode_mv([-0.001, 0.0062, -0.004]) == pytest.approx(6.2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        common_mode_mv([])

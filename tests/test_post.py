@@ -30,14 +30,58 @@ def figures(done):
     return found
 
 
-def test_inl_figures_from_a_log(tmp_path):
-    lines = [f"level{count} = {-8 * LSB + count * LSB:.9e}" for count in range(17)]
+def sampled(stem, held, pedestals, conversions, planes=1, common_mode=0.001, residues=None):
+    """Held samples, the adc capacitors and outputs before ph_s opens, and common-mode readings, as a run prints them."""
+    lines = []
+    residues = residues or [0.0] * len(held)
+    for index, (value, step, left) in enumerate(zip(held, pedestals, residues)):
+        lines += [f"{stem}{index} = {value:.9e}", f"tracked{index} = {value - step:.9e}",
+                  f"output{index} = {value - step - left:.9e}", f"cm_s{index} = {common_mode}"]
+    lines += [f"cm_a{index} = {common_mode}" for index in range(planes * conversions)]
+    lines += [f"cm_c{index} = {common_mode}" for index in range(planes * conversions)]
+    return lines
+
+
+def inl_log(folder, scale=1.0, pedestals=None, common_mode=0.001, residues=None):
+    levels = [-8 * LSB + count * scale * LSB for count in range(17)]
+    lines = sampled("level", levels, pedestals or [0.0] * 17, 17, common_mode=common_mode, residues=residues)
     lines += [f"line_low{count} = 0.39" for count in range(17)] + [f"line_lown{count} = 0.38" for count in range(17)]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_inl_figures_from_a_log(tmp_path):
+    inl_log(tmp_path)
     found = figures(run(tmp_path, "inl"))
     assert found["inl_lsb"] == pytest.approx(0, abs=1e-6)
     assert found["gain_err_lsb"] == pytest.approx(0, abs=1e-6)
     assert found["line_min_v"] == 0.38
+    assert found["pedestal_lsb"] == pytest.approx(0, abs=1e-6)
+    assert found["residue_lsb"] == pytest.approx(0, abs=1e-6)
+    assert found["cm_err_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_inl_pedestal_over_the_range_and_common_mode(tmp_path):
+    inl_log(tmp_path, pedestals=[-0.0122 + 0.0249 * count / 16 for count in range(17)], common_mode=-0.0112)
+    found = figures(run(tmp_path, "inl"))
+    assert found["pedestal_lsb"] == pytest.approx(0.0249 / LSB, rel=1e-6)
+    assert found["pedestal_first_mv"] == pytest.approx(-12.2, rel=1e-6)
+    assert found["cm_err_mv"] == pytest.approx(11.2, rel=1e-6)
+
+
+def test_inl_residue_of_the_previous_sample(tmp_path):
+    residues = [0.0] * 17
+    residues[0], residues[5] = -0.003, 0.0015
+    inl_log(tmp_path, residues=residues)
+    assert figures(run(tmp_path, "inl"))["residue_lsb"] == pytest.approx(0.003 / LSB, rel=1e-6)
+
+
+def test_inl_fails_without_its_common_mode_or_tracked_values(tmp_path):
+    inl_log(tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("cm_c16 =", "cm_c_sixteen ="))
+    assert run(tmp_path, "inl").returncode == 1
+    (tmp_path / "run.log").write_text(log.replace("tracked4 =", "tracked_four ="))
+    assert run(tmp_path, "inl").returncode == 1
 
 
 def test_a_missing_log_fails(tmp_path):
@@ -51,9 +95,11 @@ def test_a_garbled_log_fails(tmp_path):
     assert run(tmp_path, "inl").returncode == 1
 
 
-def wake_log(folder, reference_at=851e-9, plane1=0.39999, cmo1=0.6):
+def wake_log(folder, reference_at=851e-9, plane1=0.39999, cmo1=0.6, common_mode=0.0006):
     shutil.copy(CASES / "sc_cmfb_caps.spice", folder / "sc_cmfb.spice")
     lines = ["cmo0 = 0.6006", f"cmo1 = {cmo1}", "cmo2 = 0.6", "plane0 = 0.399", f"plane1 = {plane1}", "plane2 = 0.4"]
+    lines += [f"cm_early = {common_mode}"] + [f"cm_{phase}{index} = 0.001" for phase in "ac" for index in range(5)]
+    lines += [f"cm_s{index} = -0.002" for index in range(6)]
     lines += ["release = 5.1e-08", f"reference_at = {reference_at}", "refresh_period = 4e-08"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
@@ -67,6 +113,15 @@ def test_wake_figures_against_the_late_reference(tmp_path):
     constant = 40e-9 / math.log(1 / (1 - 0.40898))
     assert found["refresh_tau_ns"] == pytest.approx(constant * 1e9, rel=1e-3)
     assert found["ref_time_constants"] == pytest.approx(800e-9 / constant, rel=1e-3)
+    assert found["cm_err_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_wake_common_mode_from_200_ns_on(tmp_path):
+    wake_log(tmp_path, common_mode=-0.0071)
+    assert figures(run(tmp_path, "wake"))["cm_err_mv"] == pytest.approx(7.1, rel=1e-6)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("cm_s5 =", "cm_s_last ="))
+    assert run(tmp_path, "wake").returncode == 1
 
 
 def test_wake_fails_on_a_reference_that_still_moves(tmp_path):
@@ -145,14 +200,13 @@ def test_settle_fails_without_its_edge(tmp_path):
     assert run(tmp_path, "settle").returncode == 1
 
 
-def mac_log(bench, errors=None, bits=None, lsb=LSB, weights=None):
+def mac_log(bench, errors=None, bits=None, lsb=LSB, weights=None, pedestals=None):
     """The log of a run that holds every sum at its ideal with the given weights, plus errors in LSB."""
     errors = errors or {}
     words, weights = cases.BENCH_WORDS[bench], weights or cases.BENCH_WEIGHTS[bench]
-    lines = []
-    for index, (planes, weight) in enumerate(zip(words, weights)):
-        held = -8 * LSB + (cases.ideal_lsb(planes, weight) + errors.get(index, 0)) * lsb
-        lines.append(f"held{index} = {held:.9e}")
+    held = [-8 * LSB + (cases.ideal_lsb(planes, weight) + errors.get(index, 0)) * lsb
+            for index, (planes, weight) in enumerate(zip(words, weights))]
+    lines = sampled("held", held, pedestals or [0.0] * len(words), len(words), 4)
     bits = bits if bits is not None else [0.9 if cases.PATTERN >> row & 1 else -0.9 for row in range(cases.ROWS)]
     lines += [f"bit{row} = {value}" for row, value in enumerate(bits)]
     lines += ["out_high0 = 0.78", "out_high1 = 0.77", "out_low0 = 0.42", "out_low1 = 0.43"]
@@ -202,6 +256,16 @@ def test_mac_full_sum_follows_the_all_one_conversion(tmp_path):
     assert found["sum_err_lsb"] == pytest.approx(0, abs=1e-6)
 
 
+def test_mac_pedestal_between_the_anchors_and_residue(tmp_path):
+    (tmp_path / "run.log").write_text(mac_log("mac", pedestals=[-0.012, 0.012, 0.03]))
+    found = figures(run(tmp_path, "mac"))
+    assert found["pedestal_lsb"] == pytest.approx(0.024 / LSB, rel=1e-6)
+    assert found["residue_lsb"] == pytest.approx(0, abs=1e-6)
+    assert found["cm_err_mv"] == pytest.approx(1.0, rel=1e-6)
+    (tmp_path / "run.log").write_text(mac_log("mac").replace("cm_a11 =", "cm_a_last ="))
+    assert run(tmp_path, "mac").returncode == 1
+
+
 def test_mac_counts_read_errors(tmp_path):
     bits = [0.9 if cases.PATTERN >> row & 1 else -0.9 for row in range(cases.ROWS)]
     bits[0], bits[2] = -bits[0], -bits[2]
@@ -231,7 +295,5 @@ def test_a_name_printed_twice_with_two_values_fails(tmp_path):
 
 def test_inl_gain_error_against_16_lsb(tmp_path):
     for scale, expected in ((1.02, 0.32), (0.98, 0.32), (2.0, 16.0)):
-        lines = [f"level{count} = {-8 * LSB + count * scale * LSB:.9e}" for count in range(17)]
-        lines += [f"line_low{count} = 0.39" for count in range(17)] + [f"line_lown{count} = 0.38" for count in range(17)]
-        (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        inl_log(tmp_path, scale)
         assert figures(run(tmp_path, "inl"))["gain_err_lsb"] == pytest.approx(expected, rel=1e-6)
