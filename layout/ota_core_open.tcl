@@ -22,7 +22,7 @@ array set size {
     c_MI4p {1 0.13 1}  c_MI4n {0.5 0.13 1}  c_MI6p {1 0.13 1}  c_MI6n {0.5 0.13 1}
     c_MI7p {1 0.13 1}  c_MI7n {0.5 0.13 1}  c_MI8p {3 0.13 1}  c_MI8n {1.5 0.13 1}
     c_MS1pn {3 0.13 1}  c_MS1pp {3 0.13 1}  c_MS1nn {3 0.13 1}  c_MS1np {3 0.13 1}
-    c_MS2pn {1.5 0.13 1}  c_MS2pp {1.5 0.13 1}  c_MS2nn {1.5 0.13 1}  c_MS2np {1.5 0.13 1}
+    c_MS2pn {1.5 0.13 1}  c_MS2pp {2.8 0.13 1}  c_MS2nn {1.5 0.13 1}  c_MS2np {2.8 0.13 1}
     c_MS3pn {3 0.13 1}  c_MS3pp {3 0.13 1}  c_MS3nn {3 0.13 1}  c_MS3np {3 0.13 1}
     c_MS4pn {1.5 0.13 1}  c_MS4pp {1.5 0.13 1}  c_MS4nn {1.5 0.13 1}  c_MS4np {1.5 0.13 1}
     c_MS5n {2 0.13 1}  c_MS5p {2 0.13 1}

@@ -21,7 +21,9 @@ T {refresh switches and capacitors, plus side} 260 -340 0 0 0.3 0.3 {}
 T {minus side} 260 160 0 0 0.3 0.3 {}
 T {refresh caps: 100 fF, about half the vcmfb charge moves per refresh} 620 -120 0 0 0.2 0.2 {}
 T {at VDD/2, about 9k at ss, 0.9 ns with Cs} 140 100 0 0 0.2 0.2 {}
-T {near vbias, 9k at ss, matches MS4} 140 -160 0 0 0.2 0.2 {}
+T {near vbias, 9k at ss. The pMOS opens last and is wide
+enough that its holes cancel the nMOS electrons on Cs,
+which had left the output common mode 4 to 7 mV high} 140 -160 0 0 0.2 0.2 {}
 T {output swing, about 9k at ss} 760 100 0 0 0.2 0.2 {}
 T {near vbias} 760 -160 0 0 0.2 0.2 {}
 T {sense caps: 30 fF, 130 fF load with Cs, bottom plate on the output} 1120 -120 0 0 0.2 0.2 {}
@@ -265,8 +267,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -220 0 0 {name=MS2pn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -220 0 0 {name=MS2pp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -220 0 0 {name=MS2pp l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.952p ad=0.952p ps=6.28u pd=6.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -220 0 0 {name=MS4pn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -290,8 +292,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=Csp model=cap_cmim w=8u l=8u m=1 s
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 280 0 0 {name=MS2nn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 280 0 0 {name=MS2np l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 280 0 0 {name=MS2np l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.952p ad=0.952p ps=6.28u pd=6.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MS4nn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
