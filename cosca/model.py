@@ -38,7 +38,13 @@ LADDER_NOISE_RATIO = 0.5
 
 # the kit's capacitor corners scale the MIM area term only
 MIM_SKEW = {"wcs": 1.1, "bcs": 0.9}
+
+# a slew step may overshoot 16 LSB by this much; a shorter one has not settled in the run
 STEP_TOLERANCE = 0.05
+SHORTEST_STEP = 0.5
+
+# outputs against vcmo at which the sampling switch's pedestal is simulated
+PEDESTAL_LEVELS = (-0.2, 0.0, 0.2)
 
 
 def kt_over_c(capacitance: float, temp: float) -> float:
@@ -107,6 +113,7 @@ class Column:
     tau_share: float
     slew: float
     noise: dict = field(default_factory=dict)
+    pedestal: tuple = (0.0, 0.0, 0.0)
 
     @property
     def tick(self) -> float:
@@ -139,9 +146,27 @@ def side_output(column: Column, side: Side, counts: list[int], sign: int) -> flo
     return held
 
 
+def sampled(column: Column, output: float) -> float:
+    """One side's sample on the adc capacitor once ph_s opens: the output and the switch's pedestal at that output."""
+    constant, slope, curvature = column.pedestal
+    return output + constant + slope * output + curvature * output ** 2
+
+
 def held_sum(column: Column, counts: list[int]) -> float:
-    """Differential held sum for active rows 0 to n - 1 in each plane, least significant plane first."""
-    return side_output(column, column.positive, counts, 1) - side_output(column, column.negative, counts, -1)
+    """Differential held sample for active rows 0 to n - 1 in each plane, least significant plane first."""
+    positive = side_output(column, column.positive, counts, 1)
+    negative = side_output(column, column.negative, counts, -1)
+    return sampled(column, positive) - sampled(column, negative)
+
+
+def pedestal_fit(levels: list[float], steps: list[float]) -> tuple:
+    """Quadratic through three (output against vcmo, pedestal) points."""
+    if len(levels) != 3 or len(steps) != 3 or len(set(levels)) != 3:
+        raise MeasureError("the pedestal needs three distinct output levels")
+    (x0, x1, x2), (y0, y1, y2) = levels, steps
+    curvature = ((y2 - y0) / (x2 - x0) - (y1 - y0) / (x1 - x0)) / (x2 - x1)
+    slope = (y1 - y0) / (x1 - x0) - curvature * (x0 + x1)
+    return y0 - slope * x0 - curvature * x0 ** 2, slope, curvature
 
 
 def single_plane(column: Column) -> list[float]:
@@ -158,12 +183,17 @@ def sum_linearity(column: Column, planes: int = PLANES) -> float:
 
 
 def agreement(model: list[float], transistors: list[float], vdd: float) -> float:
-    """Largest difference of two transfers, after the mean difference (the offset) is removed, in LSB."""
+    """Largest difference of two transfers, after their difference at the first level (zero rows) is removed, in LSB.
+    Only the offset goes: removing a mean or a fitted line would hide a gain error."""
     if len(model) != len(transistors) or len(model) < 2:
         raise MeasureError("the transfers have different lengths")
     differences = [measured - modelled for modelled, measured in zip(model, transistors)]
-    offset = sum(differences) / len(differences)
-    return max(abs(difference - offset) for difference in differences) / lsb(vdd)
+    return max(abs(difference - differences[0]) for difference in differences) / lsb(vdd)
+
+
+def full_scale_lsb(levels: list[float], rows: float, vdd: float) -> float:
+    """Signed error of the span from the first level to the last against rows LSB."""
+    return (levels[-1] - levels[0]) / lsb(vdd) - rows
 
 
 def with_mismatch(column: Column, unit_area_um2: float, units: int, seed: int) -> Column:
@@ -294,7 +324,10 @@ class Loop:
 
 def slew_rate(rising: float, falling: float, step: float, vdd: float) -> float:
     """Steepest slope towards a full-plane step."""
-    if abs(abs(step) / (ROWS * lsb(vdd)) - 1) > STEP_TOLERANCE:
+    # a slow amplifier leaves the step short at the end of the run, which the loop's gain and time constant
+    # already carry, so only a step far short or past 16 LSB means the testbench did not make its step
+    ratio = abs(step) / (ROWS * lsb(vdd))
+    if ratio > 1 + STEP_TOLERANCE or ratio < SHORTEST_STEP:
         raise MeasureError(f"the slew step is {step:.4g} V, not {ROWS} LSB")
 
     # the edge's feedthrough kicks the output the other way first, so only the step's own direction counts
@@ -467,11 +500,15 @@ def parameters(folder: Path, vdd: float, temp: float, netlist: Path, skew: float
                                              loops[state].crossover)
     ladder = ladder_noise(folder, temp)
     adc = instance_capacitor((ROOT / "benches" / "fixture.inc").read_text(), "xadc_p", skew)
-    column = replace(column, noise=sampled_noise(column, adc, ladder, amplifier))
+    switch = printed((folder / "model_sample.log").read_text())
+    steps = series(switch, "pedestal", len(PEDESTAL_LEVELS))
+    column = replace(column, noise=sampled_noise(column, adc, ladder, amplifier),
+                     pedestal=pedestal_fit(list(PEDESTAL_LEVELS), steps))
     figures = {
         "unit_ff": unit * 1e15, "cint_ff": integrating * 1e15, "line_ff": line * 1e15,
         "parasitic_ff": parasitic * 1e15, "adc_ff": adc * 1e15,
-        "slew_v_per_ns": slew * 1e-9, "ladder_noise_ratio": ladder["ratio"],
+        "slew_v_per_ns": slew * 1e-9, "step_short_pct": (1 - abs(values["step"]) / (ROWS * lsb(vdd))) * 100,
+        "pedestal_slope_pct": column.pedestal[1] * 100, "ladder_noise_ratio": ladder["ratio"],
         "ladder_density_nv": ladder["density"] * 1e9,
     }
     for state, loop in loops.items():
@@ -498,6 +535,7 @@ def main() -> int:
         benches = ROOT / "benches"
         simulate(benches / "model" / "loop.sp", folder, header, netlist)
         simulate(benches / "model" / "step.sp", folder, header, netlist)
+        simulate(benches / "model" / "sample.sp", folder, header, netlist)
         column, figures = parameters(folder, vdd, temp, netlist, MIM_SKEW.get(os.environ.get("SIGNOFF_CAP", ""), 1.0))
 
         variance = sum_noise(column, PLANES)
@@ -509,17 +547,29 @@ def main() -> int:
 
         levels = single_plane(column)
         step = (levels[-1] - levels[0]) / ROWS
-        figures["model_gain_err_lsb"] = abs((levels[-1] - levels[0]) / lsb(vdd) - ROWS)
+        figures["model_gain_err_lsb"] = abs(full_scale_lsb(levels, ROWS, vdd))
+        figures["model_full_scale_lsb"] = full_scale_lsb(levels, ROWS, vdd)
         figures["model_inl_lsb"] = max(abs(level - levels[0] - count * step) for count, level in enumerate(levels)) / step
         _, area = netlist_unit(netlist.read_text())
         units, _ = bank_units((ROOT / "spice" / "cap_bank.spice").read_text())
         figures["sum_inl_lsb"] = sum_linearity(with_mismatch(column, area, units, seed))
 
-        # the transistor transfer is run at typical only, where the agreement row holds
+        # the transistor runs are made at typical only, where the agreement row holds; both read the held sample
         if corner == "tt":
             output = simulate(benches / "inl.sp", folder, header, netlist)
             transistors = series(printed(output), "level", ROWS + 1)
+            figures["transistor_full_scale_lsb"] = full_scale_lsb(transistors, ROWS, vdd)
             figures["agree_lsb"] = agreement(levels, transistors, vdd)
+
+            words, weights = cases.BENCH_WORDS["mac"], cases.BENCH_WEIGHTS["mac"]
+            output = simulate(benches / "mac.sp", folder, header, netlist)
+            measured = series(printed(output), "held", len(words))
+            modelled = [held_sum(column, [bin(word & weight).count("1") for word in planes])
+                        for planes, weight in zip(words, weights)]
+            for index, (mine, theirs) in enumerate(zip(modelled, measured)):
+                figures[f"model_mac{index}_lsb"] = mine / lsb(vdd) + 8
+                figures[f"transistor_mac{index}_lsb"] = theirs / lsb(vdd) + 8
+            figures["agree_mac_lsb"] = agreement(modelled, measured, vdd)
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print(f"cosca.model: {error}", file=sys.stderr)
         return 1

@@ -87,11 +87,52 @@ def test_agreement_removes_the_offset_in_either_order():
     ideal = [-8 * LSB + count * LSB for count in range(17)]
     measured = [level + 0.01 for level in ideal]
     measured[8] += 0.2 * LSB
-    expected = 0.2 * (1 - 1 / 17)
-    assert model.agreement(ideal, measured, VDD) == pytest.approx(expected)
-    assert model.agreement(measured, ideal, VDD) == pytest.approx(expected)
+    assert model.agreement(ideal, measured, VDD) == pytest.approx(0.2)
+    assert model.agreement(measured, ideal, VDD) == pytest.approx(0.2)
     with pytest.raises(MeasureError):
         model.agreement(ideal, measured[:16], VDD)
+
+
+def test_agreement_fails_a_model_without_its_gain_term():
+    # the transistors' transfer lands 0.8% short of 16 LSB, as an amplifier of A beta = 124 leaves it
+    measured = model.single_plane(ideal_column(gain=124 * 17 / 16, line=UNIT * 48 / 16 - 1e-18))
+    assert model.full_scale_lsb(measured, 16, VDD) == pytest.approx(-16 / 125, rel=0.02)
+    without_gain = model.single_plane(ideal_column())
+    assert model.agreement(without_gain, measured, VDD) > 0.1
+    assert model.agreement(measured, without_gain, VDD) > 0.1
+    # a mean taken out instead of the offset would have halved the miss and passed the row
+    differences = [theirs - mine for mine, theirs in zip(without_gain, measured)]
+    mean = sum(differences) / len(differences)
+    assert max(abs(value - mean) for value in differences) / LSB < 0.1
+
+
+def test_full_scale_error_has_the_sign_of_the_span():
+    levels = [-8 * LSB + count * 1.01 * LSB for count in range(17)]
+    assert model.full_scale_lsb(levels, 16, VDD) == pytest.approx(0.16)
+    levels = [-8 * LSB + count * 0.99 * LSB for count in range(17)]
+    assert model.full_scale_lsb(levels, 16, VDD) == pytest.approx(-0.16)
+
+
+def test_pedestal_slope_scales_the_held_transfer():
+    column = replace(ideal_column(), pedestal=(-0.003, 0.01, 0.0))
+    levels = model.single_plane(column)
+    assert model.full_scale_lsb(levels, 16, VDD) == pytest.approx(0.16, rel=1e-6)
+    # an even term and a constant are common to both sides at mid-scale and leave the zero-row level alone
+    column = replace(ideal_column(), pedestal=(-0.003, 0.0, 0.05))
+    assert model.held_sum(column, [8]) == pytest.approx(0, abs=1e-9)
+    assert model.held_sum(column, [0]) == pytest.approx(-8 * LSB, abs=1e-9)
+
+
+def test_pedestal_fit_through_three_points():
+    constant, slope, curvature = model.pedestal_fit([-0.2, 0.0, 0.2], [-0.0122, 0.0, 0.0127])
+    assert constant == pytest.approx(0.0, abs=1e-12)
+    assert slope == pytest.approx(0.0249 / 0.4, rel=1e-9)
+    assert curvature == pytest.approx(0.0005 / 0.08, rel=1e-9)
+    for level in (-0.2, 0.0, 0.2):
+        fitted = constant + slope * level + curvature * level ** 2
+        assert fitted == pytest.approx({-0.2: -0.0122, 0.0: 0.0, 0.2: 0.0127}[level], abs=1e-12)
+    with pytest.raises(MeasureError):
+        model.pedestal_fit([-0.2, 0.2, 0.2], [0.0, 0.0, 0.0])
 
 
 def test_sum_linearity_sees_a_short_halving_capacitor():
@@ -225,7 +266,15 @@ def test_slew_is_read_in_the_step_direction_only():
     assert model.slew_rate(3.3e8, -3e9, 0.79, VDD) == pytest.approx(3.3e8)
     assert model.slew_rate(3e9, -3.3e8, -0.79, VDD) == pytest.approx(3.3e8)
     with pytest.raises(MeasureError, match="not 16 LSB"):
-        model.slew_rate(3.3e8, -3e9, 0.4, VDD)
+        model.slew_rate(3.3e8, -3e9, 0.35, VDD)
+    with pytest.raises(MeasureError, match="not 16 LSB"):
+        model.slew_rate(3.3e8, -3e9, 0.85, VDD)
+
+
+def test_a_short_slew_step_is_read_as_slow_settling():
+    # the planted narrow input pair at slow: a 0.714 V step where 16 LSB are 0.76 V
+    assert model.slew_rate(1.1e8, -3e9, 0.714, 1.14) == pytest.approx(1.1e8)
+    assert model.slew_rate(3e9, -1.1e8, -0.714, 1.14) == pytest.approx(1.1e8)
     with pytest.raises(MeasureError, match="never moves"):
         model.slew_rate(-1e6, -3e9, 0.79, VDD)
 
