@@ -107,3 +107,6 @@ iladder vss vcmo dc 0 ac 0
 .nodeset v(xintegrator.half_in_p)={vdd/3} v(xintegrator.half_in_n)={vdd/3}
 .nodeset v(xintegrator.half_out_p)={vdd/3} v(xintegrator.half_out_n)={vdd/3}
 .nodeset v(xintegrator.select_p)={vdd/3} v(xintegrator.select_n)={vdd/3}
+* the outputs and summing nodes start at vcmo and vcmi, since under a weak amplifier the search otherwise ends
+* in its transient fallback and fails
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/3} v(sumn)={vdd/3}
