@@ -49,8 +49,8 @@ xsel2r_n select_n ref5 sel2r vdd vss tgate_4
 xsel1r_n select_n ref4 sel1r vdd vss tgate_4
 
 * output sampling onto the adc capacitors
-xsample_p outp adcp ph_s vdd vss tgate wn=30u wp=30u
-xsample_n outn adcn ph_s vdd vss tgate wn=30u wp=30u
+xsample_p outp adcp ph_s ph_l vdd vss sample_switch
+xsample_n outn adcn ph_s ph_l vdd vss sample_switch
 
 * estimated wires between the leaves at 0.1 fF/um; the array's extraction holds its plates and buses
 cw_sump sump vss 6f $ 60 um, array bus to the amplifier input and three switches
