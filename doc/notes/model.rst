@@ -1,7 +1,7 @@
 Column model
 ============
 
-The column's model (cosca/model.py) follows one conversion through the integrator's charge transfers, one side of the differential circuit at a time, and takes its parameters from simulations that its own testbench (model, a command testbench in signoff/cosca.toml) runs at each corner on the extracted core, with the cells and switches from their schematics. It gives the dynamic range of the four-plane sum (dr_db), the four-plane linearity over every combination of plane counts (sum_inl_lsb), and the single-plane transfer, which it compares with the transistors (agree_lsb). The transistor transfer is a run of the inl testbench with its stimulus, made inside the model testbench at typical only, where the agreement row holds, because it takes about 9 of the testbench's 12 minutes there.
+The column's model (cosca/model.py) follows one conversion through the integrator's charge transfers, one side of the differential circuit at a time, and takes its parameters from simulations that its own testbench (model, a command testbench in signoff/cosca.toml) runs at each corner on the extracted core, with the cells and switches from their schematics. It gives the dynamic range of the four-plane sum (dr_db), the four-plane linearity over every combination of plane counts (sum_inl_lsb), and the single-plane transfer, which it compares with the transistors (agree_lsb). The transistor runs are the inl and mac testbenches with their stimuli, made inside the model testbench at typical only, where the agreement row holds. Both read the held sample on the ADC's capacitors after ph_s opens, as the ADC does.
 
 Transfer
 --------
@@ -19,6 +19,8 @@ and when a plane moves the charge Q = n Cu VDD from the line onto the feedback c
    y' = (Cf (1 + 1/A) y + Cp y / A + Q) / (Cf (1 + 1/A) + (Cp + Cl) / A)
 
 Cp is the summing node's own capacitance, the amplifier's input included, and Cl the line's. A step of n rows therefore lands short by 1/(1 + A beta) with beta = Cf / (Cf + Cp + Cl). With A infinite the two equations give the halving (S + R)/2 and the sum R + LSB n_k 2^(k-P) of the architecture.
+
+The delivered sample is the output plus the sampling switch's pedestal at that output, c0 + c1 y + c2 y^2 on each side, so c1 is a gain term of the column and c0 and c2 cancel between the sides at mid-scale.
 
 Each step settles from where the last one left it. While the error exceeds SR tau the output slews at SR, after which it decays with the loop's time constant tau = 1/(2 pi f_c). A one-plane sharing settles over the 6 ticks of ph_c, a sharing with more planes over the 8 ticks of ph_a, and each plane over the 7 ticks from the drivers' edge to the end of ph_a, at 2.5 ns a tick for the 25 MHz bit clock.
 
@@ -64,7 +66,9 @@ Parameters
    * - Cp, Cl
      - Cint (1/beta - 1) with the lines at vcmi, and the rest of the one-plane accumulate's summing node
    * - SR
-     - the largest slope of a full-plane step in the frozen accumulate state (benches/model/step.sp)
+     - the largest slope of a full-plane step in the frozen accumulate state (benches/model/step.sp). A step that ends short of 16 LSB is read as a loop that has not settled in the run, which the loop's gain and time constant already carry, and its shortfall is printed (step_short_pct); a step more than 5% past 16 LSB, or short of half of it, fails the testbench
+   * - c0, c1, c2
+     - the pedestal that sample_switch leaves on the ADC's capacitor at outputs of vcmo - 0.2 V, vcmo and vcmo + 0.2 V, each driven from 200 Ohm, with ph_s and ph_l timed as in the hold (benches/model/sample.sp)
    * - amplifier noise
      - .noise in the accumulate, sharing and sampling states, with KLU off
    * - ladder noise
@@ -73,7 +77,7 @@ Parameters
 Results
 -------
 
-Model figures, from the model testbench (signoff sim, one run per corner) on the extracted core. tt and slow ran at commit 49dc95b, the other corners at e3d5e7f, which changes only the end of the slew step's run.
+Model figures, from the model testbench (signoff sim, one run per corner) on the extracted core. tt and slow ran at commit 49dc95b, the other corners at e3d5e7f, which changes only the end of the slew step's run. The runs after the sampling switch and the pedestal term came in are named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -123,14 +127,14 @@ Model figures, from the model testbench (signoff sim, one run per corner) on the
 
 The amplifier's noise dominates. At tt each plane's accumulate leaves 485 uV and the hold 453 uV, against 229 uV for a precharge of Ch with the ladder's tap noise, 156 uV for the reset and 50 uV for a line reset. The amplifier's input-referred noise is about 17 nV/sqrt(Hz) above its 1/f corner near 10 MHz. The vcmo tap's noise density is 1.01 times 4kT Re(Z) at every corner, so the poly resistors of the ladder make noise. The settling residue of a full-plane step at 25 MHz is 2e-5 LSB or less, and the sums' linearity comes from the capacitor mismatch of the seed's draw.
 
-At tt the transistor transfer has a full-scale gain error of 0.073 LSB and the model 0.060 LSB; with the mean offset removed the two transfers agree within 0.0068 LSB.
+With sample_switch, the held sample and the pedestal term (commit 0714846, extracted core), the model testbench at tt gives dr_db 60.16 dB with 736 uV of noise on the four-plane sum. The switch's pedestal slope is -0.0018% a side, so the pedestal term is small. The transistor transfer ends 0.075 LSB short of 16 LSB and the model 0.063 LSB short, and with only the zero-row offset removed the two transfers agree within 0.012 LSB (agree_lsb). mac's three four-plane sums lie 0.028, 14.977 and 4.326 LSB above R on the model and 0.024, 14.958 and 4.325 LSB on the transistors, within 0.015 LSB of each other after the all-zero sum's offset (agree_mac_lsb).
 
 Planted fault
 -------------
 
-The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
+The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. At slow the faulty amplifier's full-plane step ended 6% short of 16 LSB (crossover 11.7 MHz), and the model refused such a step, so signoff read no catch. The model now reads a short step as slow settling. With this revision's model on a patched copy (commit 0714846), dr_db falls to 47.0 dB at slow and 48.2 dB at tt, where agree_lsb reads 2.3 LSB. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
 
 Not modelled
 ------------
 
-The switches' charge injection and the amplifier's offset, which the agreement removes as an offset; the common-mode samples of the CMFB and of vcmi, which do not reach the differential output; noise folding beyond the single pole of each state; and the dependence of the amplifier's gain on the output swing. The mismatch draw is one seed, and the agreement is made on the typical models without mismatch.
+The charge injection of every switch but the sampling switch, and the amplifier's offset, which the agreement removes as the offset at zero rows; the common-mode samples of the CMFB and of vcmi, which do not reach the differential output; noise folding beyond the single pole of each state; and the dependence of the amplifier's gain on the output swing. The mismatch draw is one seed, and the agreement is made on the typical models without mismatch.

@@ -22,7 +22,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 Figures come from `.ci/run` on a clean clone of commit b18f75c, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 31 minutes on 8 cores. An earlier clean-clone run of 5a1945f, before the reasons in signoff/pending, the sc_cmfb block testbench (which CI does not run) and the apt step of .ci/run changed, gave the same figures in 34 minutes. Later commits change documents only.
 
-Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell and tgate have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
+Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell, tgate and sample_switch have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
 
 Worst is the worst figure over the five corners (over three for the drawn core, over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's own checks, the corner crossings outside CI, and the planted narrow input pair, which signoff reads as no catch because the model refuses the slow corner under it.
 
@@ -75,7 +75,7 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: cim_cell, tgate, ota_ab, sc_cmfb and bias_gen, each placed in signal-flow order and joined by wires, with the reason for each size beside its device |
+| xschem/ | leaf schematics: cim_cell, tgate, sample_switch (the output sampling switch), ota_ab, sc_cmfb and bias_gen, each placed in signal-flow order and joined by wires, with the reason for each size beside its device |
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cap_bank.spice is typed out by cap_bank.py |
 | rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv) and the cosimulation wrapper; rtl/tb/ holds the logic testbench, its reference model and the reset test |
 | flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
