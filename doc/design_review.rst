@@ -185,7 +185,7 @@ Three plan changes found in this work are not in the plan's sequencing table yet
 Review of the landed column
 ---------------------------
 
-D1 to D8 come from a design review of the column as landed, with the amplifier core drawn and extracted. R16 to R20 come from a review of the plan's changes that followed it, by reading and hand calculation only. The rows below are those that the column's own work covers (D4, D5, D7, D8 and R16, R18, R20 belong to the loop testbench, the drawn core, the conversion command and the steps beyond the specification). Figures are from signoff sim runs of this revision, one testbench at one corner, on the extracted core with the cells, switches and capacitor banks from their schematics, unless a row says otherwise.
+D1 to D8 come from a design review of the column as landed, with the amplifier core drawn and extracted. R16 to R20 come from a review of the plan's changes that followed it, by reading and hand calculation only. The rows below are those that the column's own work covers (D4, D5, D7, D8 and R16, R18, R20 belong to the loop testbench, the drawn core, the conversion command and the steps beyond the specification). Figures are from signoff sim runs of commit 0714846, one testbench at one corner, on the extracted core with the cells, switches and capacitor banks from their schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -200,22 +200,22 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - Every transfer figure was read at tick 14 of the hold, while ph_s still tracked the outputs. On the held sample the 30 um ph_s gates left -12.2 mV at 0 rows and +12.7 mV at 16 rows at tt, and the gain row read 0.42 LSB at tt and 0.26 LSB at slow against 0.25.
      - high
      - inl, mac, mac_long, convert and the model's transistor runs read the held sample 2 ns after ph_s falls. The sampling switch is sample_switch (see R17 and the note on the sampling switch).
-     - inl and mac at every corner on the held sample. The gain row reads 0.075 LSB at tt, 0.067 at slow and 0.091 at fast against 0.25, the INL 0.0016, 0.0015 and 0.0033 LSB, and mac's sums lie within 0.0073, 0.0066 and 0.0060 LSB of their line. Passes.
+     - inl and mac at every corner on the held sample, mac_long at tt. The gain row reads 0.075 LSB at tt, 0.067 at slow, 0.091 at fast, 0.072 at sf and 0.086 at fs against 0.25, the INL is 0.0034 LSB or less, and mac's sums lie within 0.0073 LSB of their line at tt (0.0066, 0.0060, 0.0044 and 0.0051 LSB at slow, fast, sf and fs; mac_long 0.0076 LSB). Passes.
    * - R17
      - The pedestal's slope goes as W L over the ADC's capacitance and the tracking time constant as that capacitance times L over W, so no width meets both the 0.05 LSB pedestal budget and the tracking.
      - high
      - A 20 um gate on ph_s and ph_l opens at the end of hold tick 5, after it has taken the ADC capacitor off the previous sample, beside a 3 um gate on ph_s alone that opens last, with 1.5 um half-size dummies on the ADC side. The pedestal is budgeted at fast, the tracking at slow.
-     - inl at every corner prints pedestal_lsb (the project's row pedestal, 0.05 LSB) and residue_lsb, the ADC capacitors' distance from the outputs 1 ns before ph_s opens; mac prints both over its anchors. inl: pedestal 0.0009 LSB at tt, 0.00002 at slow and 0.0022 at fast, residue 0.00013, 0.0016 and 0.00004 LSB. mac: pedestal 0.0009, 0.00001 and 0.0022 LSB, residue 0.0001, 0.0006 and 0.00004 LSB. Passes. The 50 MHz mode's shorter hold is not built, so its tracking is not shown.
+     - inl at every corner prints pedestal_lsb (the project's row pedestal, 0.05 LSB) and residue_lsb, the ADC capacitors' distance from the outputs 1 ns before ph_s opens; mac prints both over its anchors. inl: pedestal 0.0009 LSB at tt, 0.00002 at slow, 0.0022 at fast, 0.0009 at sf and 0.0011 at fs, residue 0.0016 LSB at slow and 0.00015 LSB or less elsewhere. mac: pedestal 0.0022 LSB or less, residue 0.0006 LSB at slow and 0.0001 LSB or less elsewhere. Passes. The 50 MHz mode's shorter hold is not built, so its tracking is not shown.
    * - R19
      - Read from the held sample, the wake rows would fall one tick after the specification's 200 ns, and a common-mode budget of 5 mV in every transient fails by design when the ADC's capacitors connect from 0 V.
      - medium
      - The wake rows stay on the outputs (outp, outn) at 200 ns after release, against a reference read as far into a later hold, while ph_s still tracks. The common-mode rows read the outputs at named instants: 0.2 ns before ph_a, ph_c and ph_s fall, and in wake from 200 ns after release on.
-     - wake at every corner: the 200 ns reading falls 34.4 ns into the first hold at tt. cm_err_pct 0.014% at tt, 0.065% at slow and 0.066% at fast, plane_err_pct 0.0039%, 0.0010% and 0.0018%. Passes.
+     - wake at every corner: the 200 ns reading falls 34.4 ns into the first hold at tt. cm_err_pct 0.014% at tt, 0.065% at slow, 0.066% at fast, 0.014% at sf and 0.0035% at fs, plane_err_pct 0.0045% or less. Passes.
    * - D2
      - The output common mode sat 10 to 12 mV above vcmo at tt and at fast with 1.14 V, 4 to 6 mV at slow, with nothing to bound it; the top output reached 0.81 V at tt. The sc_cmfb block testbench settled 4.4 mV off.
      - medium
      - The project's rows output_cm_inl, output_cm_mac, output_cm_mac_long and output_cm_wake (5 mV). The refresh switches' injection on Cs, the larger part, is cancelled by a 2.8 um pMOS in MS2. The static balance of M3c and M4c against the vbn diode reads 0.95 mV at tt (ota_ab block testbench, schematic), so their sizes are kept (see the note on the CMFB's common-mode offset).
-     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.14 mV at tt (its 0.6 mV wake-up check still fails with 1.1 mV). In the column the common mode still sits high: cm_err_mv 12.6 mV at tt, 8.4 at slow and 18.1 at fast (inl), 9.5, 4.4 and 15.5 mV (mac), 12.1, 7.5 and 17.6 mV (wake), largest as ph_c opens before a single plane and as ph_s opens. Fails except mac at slow, listed in signoff/pending.
+     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.14 mV at tt (its 0.6 mV wake-up check still fails with 1.1 mV). In the column the common mode still sits high, largest as ph_c opens before a single plane and as ph_s opens. cm_err_mv at tt, slow, fast, sf and fs: 12.6, 8.4, 18.1, 13.9 and 10.4 mV (inl), 9.5, 4.4, 15.5, 9.5 and 8.8 mV (mac), 12.1, 7.5, 17.6, 13.3 and 9.7 mV (wake), and 9.5 mV at tt (mac_long). Fails except mac at slow, listed in signoff/pending.
    * - D3
      - The model's agreement row took out the mean difference of two near-straight transfers, which hid a missing gain term (0.037 LSB against 0.1), and its transistor run was read before ph_s opened.
      - medium
@@ -225,4 +225,4 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - The model refused a step more than 5% short, so under the planted narrow input pair it stopped at slow and signoff read no catch.
      - low
      - A short step is read as slow settling (its shortfall printed as step_short_pct); only a step past 16 LSB by more than 5% or short of half of it fails the model. The fault stays aimed at dynamic_range.
-     - Under the planted fault (signoff sim of the model testbench on a patched copy of this revision) the model runs at slow and tt: the step ends 6.0% short at slow and 3.9% at tt, and dr_db falls to 47.0 dB at slow and 48.2 dB at tt against 50, so dynamic_range fails; agree_lsb reads 2.3 LSB at tt. Passes at the corners run.
+     - Under the planted fault (signoff sim of the model testbench at each corner on a patched copy of commit 0714846) the model runs at every corner: the step ends 6.0% short at slow and 3.9% at tt, and dr_db reads 47.0 dB at slow, 48.2 at tt, 55.0 at fast, 52.7 at sf and 56.1 at fs against 50, so dynamic_range fails at slow and tt; agree_lsb reads 2.3 LSB at tt. Passes; the planted fault is no longer a listed miss.

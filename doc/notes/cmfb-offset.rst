@@ -45,7 +45,7 @@ Half-size nMOS dummies on the Cs plates cancelled it as well (0.45 um: -0.09, -0
 What remains
 ------------
 
-On the extracted core, with the new switch, the column still holds its output common mode above vcmo. At tt it is 3.0 to 5.8 mV as ph_a opens in the four planes of mac, 9.2 to 9.5 mV as ph_s opens (mac) and up to 12.6 mV as ph_c opens before a single plane (inl). The largest readings (cm_err_mv) grow with temperature:
+On the extracted core, with the new switch, the column still holds its output common mode above vcmo. At tt it is 3.0 to 5.8 mV as ph_a opens in the four planes of mac, 9.2 to 9.5 mV as ph_s opens (mac) and up to 12.6 mV as ph_c opens before a single plane (inl). The largest readings (cm_err_mv, signoff sim of each testbench at each corner, commit 0714846):
 
 .. list-table::
    :header-rows: 1
@@ -54,17 +54,25 @@ On the extracted core, with the new switch, the column still holds its output co
      - tt (mV)
      - slow (mV)
      - fast (mV)
+     - sf (mV)
+     - fs (mV)
    * - inl
      - 12.6
      - 8.4
      - 18.1
+     - 13.9
+     - 10.4
    * - mac
      - 9.5
      - 4.4
      - 15.5
+     - 9.5
+     - 8.8
    * - wake, from 200 ns on
      - 12.1
      - 7.5
      - 17.6
+     - 13.3
+     - 9.7
 
  The common mode rises through the hold, where cm2 keeps Cs across the outputs without a refresh and the ADC's capacitors are connected, and it is highest in the one-plane sharing, where the CMFB is refreshing and Cc alone senses the outputs. Neither the static balance nor the refresh injection accounts for this at tt, and it was not traced further. The project's common-mode rows stay listed as misses with their figures.

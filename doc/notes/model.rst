@@ -127,12 +127,12 @@ Model figures, from the model testbench (signoff sim, one run per corner) on the
 
 The amplifier's noise dominates. At tt each plane's accumulate leaves 485 uV and the hold 453 uV, against 229 uV for a precharge of Ch with the ladder's tap noise, 156 uV for the reset and 50 uV for a line reset. The amplifier's input-referred noise is about 17 nV/sqrt(Hz) above its 1/f corner near 10 MHz. The vcmo tap's noise density is 1.01 times 4kT Re(Z) at every corner, so the poly resistors of the ladder make noise. The settling residue of a full-plane step at 25 MHz is 2e-5 LSB or less, and the sums' linearity comes from the capacitor mismatch of the seed's draw.
 
-With sample_switch, the held sample and the pedestal term (commit 0714846, extracted core), the model testbench at tt gives dr_db 60.16 dB with 736 uV of noise on the four-plane sum. The switch's pedestal slope is -0.0018% a side, so the pedestal term is small. The transistor transfer ends 0.075 LSB short of 16 LSB and the model 0.063 LSB short, and with only the zero-row offset removed the two transfers agree within 0.012 LSB (agree_lsb). mac's three four-plane sums lie 0.028, 14.977 and 4.326 LSB above R on the model and 0.024, 14.958 and 4.325 LSB on the transistors, within 0.015 LSB of each other after the all-zero sum's offset (agree_mac_lsb).
+With sample_switch, the held sample and the pedestal term (commit 0714846, extracted core), the model testbench gives dr_db 60.16 dB at tt and 60.80 dB at slow, with 736 and 650 uV of noise on the four-plane sum. The switch's pedestal slope is -0.0018% a side, so the pedestal term is small. The transistor transfer ends 0.075 LSB short of 16 LSB and the model 0.063 LSB short, and with only the zero-row offset removed the two transfers agree within 0.012 LSB (agree_lsb). mac's three four-plane sums lie 0.028, 14.977 and 4.326 LSB above R on the model and 0.024, 14.958 and 4.325 LSB on the transistors, within 0.015 LSB of each other after the all-zero sum's offset (agree_mac_lsb).
 
 Planted fault
 -------------
 
-The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. At slow the faulty amplifier's full-plane step ended 6% short of 16 LSB (crossover 11.7 MHz), and the model refused such a step, so signoff read no catch. The model now reads a short step as slow settling. With this revision's model on a patched copy (commit 0714846), dr_db falls to 47.0 dB at slow and 48.2 dB at tt, where agree_lsb reads 2.3 LSB. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
+The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. At slow the faulty amplifier's full-plane step ended 6% short of 16 LSB (crossover 11.7 MHz), and the model refused such a step, so signoff read no catch. The model now reads a short step as slow settling. With this model on a patched copy of commit 0714846 the testbench runs at every corner, and dr_db reads 47.0 dB at slow, 48.2 at tt (where agree_lsb reads 2.3 LSB), 55.0 at fast, 52.7 at sf and 56.1 at fs, so the dynamic range row fails at slow and tt. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
 
 Not modelled
 ------------

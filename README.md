@@ -24,7 +24,7 @@ Figures come from `.ci/run` on a clean clone of commit b18f75c, with an empty HO
 
 Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell, tgate and sample_switch have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
 
-Worst is the worst figure over the five corners (over three for the drawn core, over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's own checks, the corner crossings outside CI, and the planted narrow input pair, which signoff reads as no catch because the model refuses the slow corner under it.
+Worst is the worst figure over the five corners (over three for the drawn core, over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's own checks, the corner crossings outside CI, and the project's output common-mode rows. The commits after that run read every transfer figure from the held sample behind a new sampling switch and add the pedestal and common-mode rows, so the table above predates them.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|

@@ -140,7 +140,7 @@ Power is 0.80 mW at tt for one four-plane conversion at a 25 MHz bit clock, of w
 Not met:
 
 - The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner but fast: 10.27 ns at slow is the worst figure, 7.07 ns at fast the best. The 15 ns row of the 25 MHz bit clock is met at every corner. Six recorded attempts on the compensation capacitors and the bias currents met 7.5 ns only on the schematic; the closest settles in 7.66 ns at slow on the extracted core and takes the phase margin at fast to 53.6 degrees, below its 55 degree row (see the note on settling for a 50 MHz bit clock).
-- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV checks, while the column's wake_cm row is met; the planted narrow input pair stops the model at slow, so the sign-off reads it as no catch, although it takes dr_db to 48.3 dB at tt. signoff/pending lists each with its figures.
+- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV wake-up check (1.1 mV at tt) and meets its settled one, while the column's wake_cm row is met; the output common mode sits 4 to 18 mV above vcmo at the instants that the project's common-mode rows read (see the note on the CMFB's common-mode offset). signoff/pending lists each with its figures.
 
 ## Curves
 
