@@ -132,7 +132,7 @@ With sample_switch, the held sample and the pedestal term (commit 0714846, extra
 Planted fault
 -------------
 
-The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. At slow the faulty amplifier's full-plane step ended 6% short of 16 LSB (crossover 11.7 MHz), and the model refused such a step, so signoff read no catch. The model now reads a short step as slow settling. With this model on a patched copy of commit 0714846 the testbench runs at every corner, and dr_db reads 47.0 dB at slow, 48.2 at tt (where agree_lsb reads 2.3 LSB), 55.0 at fast, 52.7 at sf and 56.1 at fs, so the dynamic range row fails at slow and tt. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
+The planted fault (tests/faults/narrow_input_pair.patch) draws the input pair at 0.8 um in place of 8 um, in the schematic and the layout script alike. With it the accumulate crossover falls to 15 MHz and the amplifier's noise per plane rises to 2.3 mV, so dr_db falls to 48.3 dB at tt (model testbench, signoff sim on a patched copy of e3d5e7f), and agree_lsb rises to 1.2 LSB, since the single-pole settling of the model no longer follows a loop that leaves a fifth of each step unsettled. At slow the faulty amplifier's full-plane step ended 6% short of 16 LSB (crossover 11.7 MHz), and the model refused such a step, so signoff read no catch. The model now reads a short step as slow settling. Under the fault the frozen states' operating point search at tt then ended in its transient fallback and failed, so the testbench starts the outputs at vcmo and the summing nodes at vcmi (.nodeset in benches/model/frozen.inc); the nominal model's figures did not move with it. With this model on a patched copy of commit 0714846 the testbench runs at every corner, and dr_db reads 47.0 dB at slow, 48.2 at tt (where agree_lsb reads 2.3 LSB), 55.0 at fast, 52.7 at sf and 56.1 at fs, so the dynamic range row fails at slow and tt. A pair four times too small (2 um) was tried first: crossover 38 MHz and dr_db 56.4 dB at tt (the model's equations on that extracted core's loop and noise runs, with the nominal core's slew), which leaves the row met, so it could not serve.
 
 Not modelled
 ------------
