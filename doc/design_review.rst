@@ -185,7 +185,7 @@ Three plan changes found in this work are not in the plan's sequencing table yet
 Review of the landed column
 ---------------------------
 
-D1 to D8 come from a design review of the column as landed, with the amplifier core drawn and extracted. R16 to R20 come from a review of the plan's changes that followed it, by reading and hand calculation only. The rows below are those that the column's own work covers (D4, D5, D7, D8 and R16, R18, R20 belong to the loop testbench, the drawn core, the conversion command and the steps beyond the specification). Figures are from signoff sim runs of commit 0714846, one testbench at one corner, on the extracted core with the cells, switches and capacitor banks from their schematics, unless a row says otherwise.
+D1 to D8 come from a design review of the column as landed, with the amplifier core drawn and extracted. R16 to R20 come from a review of the plan's changes that followed it, by reading and hand calculation only. D8 and R16, R18 and R20 belong to the bank and the 50 MHz mode, which are not built yet. Figures are from signoff sim runs of commit 0714846, one testbench at one corner, on the extracted core with the cells, switches and capacitor banks from their schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -225,4 +225,24 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - The model refused a step more than 5% short, so under the planted narrow input pair it stopped at slow and signoff read no catch.
      - low
      - A short step is read as slow settling (its shortfall printed as step_short_pct); only a step past 16 LSB by more than 5% or short of half of it fails the model. The fault stays aimed at dynamic_range.
-     - Under the planted fault (signoff sim of the model testbench at each corner on a patched copy of commit 0714846) the model runs at every corner: the step ends 6.0% short at slow and 3.9% at tt, and dr_db reads 47.0 dB at slow, 48.2 at tt, 55.0 at fast, 52.7 at sf and 56.1 at fs against 50, so dynamic_range fails at slow and tt; agree_lsb reads 2.3 LSB at tt. Passes; the planted fault is no longer a listed miss.
+     - Under the planted fault (signoff sim of the model testbench at each corner on a patched copy of commit 0714846) the model runs at every corner: the step ends 6.0% short at slow and 3.9% at tt, and dr_db reads 47.0 dB at slow, 48.2 at tt, 55.0 at fast, 52.7 at sf and 56.1 at fs against 50, so dynamic_range fails at slow and tt; agree_lsb reads 2.3 LSB at tt. That patch had come to apply with fuzz after the ota_ab schematic was redrawn, and narrowed M11, M1, M1a and M2 in the schematic against M1, M1a, M2 and M2a in the layout script. It was made again against the present files, so that it narrows the input quad alone in both; the faults check of the CI run named in the README is its covering run.
+   * - D4
+     - In the hold the sequencer keeps cm2 high, so Cs sits beside Cc while the ADC's capacitors load the outputs, and the loop testbench's sampling state froze cm1 instead.
+     - medium
+     - A sixth frozen state in the loop and core_loop testbenches: the hold's first ticks as the sequencer runs them (ph_s and ph_l with cm2 high, sel1r high), where the wide gate of the sampling switch also conducts. The operating-point check tightens from 10 mV to 5 mV.
+     - loop at fast (signoff sim of commit 33ed4fa, extracted core): state 6 gives pm 78.9 and cm_pm 84.0 degrees, the lowest margins staying in state 3 (64.3 degrees) and state 5; core_loop at fast on the redrawn core (see D5): state 6 at 75.0 degrees. Every corner in the CI run named in the README. Passes.
+   * - D5
+     - In the drawn core M11 sat about 15 um from the input quad's centroid, and the mirror diodes M3a and M4a sat off their outputs' centroid and were not mirrored.
+     - low
+     - M11's two units sit at the centre of the input row, between the M2a units, so that every device of the quad and M11 share one centroid. M3a and M4a are drawn as single-finger units at the centroid of M3 and M4 and mirrored about it, with M3b and M4b mirrored beside them (splitting those as well cost another degree of margin). The vbn diode sits between M4c and M3c, which copy its current, in common centroid with them (see D2).
+     - signoff run signoff/ota_core.toml --only drc,lvs: DRC clean, LVS match, 22267 um2. core_loop, extracted (signoff sim at each corner): 56.1 degrees at fast, 59.3 at tt and 61.6 at slow once M11 and the mirror diodes had moved, 56.0 at fast once the vbn diode had moved too, against 55 (56.6 before). Every corner in the CI run named in the README. Passes, with 1 degree of margin at fast.
+   * - D7
+     - ``make convert CORNER=hot`` emptied the previous run's folder before it refused the corner, an activation that was not a number gave Python's own message, and 08 was refused.
+     - low
+     - make convert first runs the input check (``python3 -m cosca.convert --check``), which reads the corners from the limits file and parses the weight word and each activation as decimal, leading zeros allowed, or 0x hexadecimal, naming the row of a bad activation; only then does it build and simulate.
+     - tests/test_convert.py: 08 and 0x0F accepted, six words that are no number refused with their row, a corner of hot refused by make with the previous run's folder untouched, and the check writing nothing. Passes.
+   * - bit lines
+     - Seen in the review and not explained: the bit lines' read-back difference reaches 1.24 V at 1.2 V, so one bit line leaves the rails during a read.
+     - low
+     - Explained in the note on the bit lines above the supply during a read: the bench's precharge device lifts both floating lines by about 35 mV as it turns off, and the word line adds 4 mV more. The junctions stay far from conduction and the cell is not disturbed, so nothing is changed.
+     - A side run of mac at tt (schematic cells, outside CI) printed the lines at each step of the read. mac at every corner reads every weight back (read_errors 0). Passes.
