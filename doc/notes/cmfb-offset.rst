@@ -76,3 +76,7 @@ On the extracted core, with the new switch, the column still holds its output co
      - 9.7
 
  The common mode rises through the hold, where cm2 keeps Cs across the outputs without a refresh and the ADC's capacitors are connected, and it is highest in the one-plane sharing, where the CMFB is refreshing and Cc alone senses the outputs. Neither the static balance nor the refresh injection accounts for this at tt, and it was not traced further. The project's common-mode rows stay listed as misses with their figures.
+
+With every leaf drawn and extracted (the cell array, the capacitor array and the switch leaves besides the core), the same readings are lower: cm_err_mv 5.73 mV in inl at tt, largest as ph_c opens (5.5 to 5.7 mV there, 3.5 to 3.9 mV as ph_s opens), and 10.5 mV in mac at fast (signoff sim of commit 1d727d4, one testbench at one corner).
+
+A third attempt widened the pMOS of MS4, the vcmfb-side switch that joins Cs to the CMFB's output, from 1.5 to 2.8 um, on the view that its nMOS electrons land on vcmfb each time a refresh ends. In inl at tt on the drawn column the reading moved the other way, from 5.73 to 9.35 mV (ph_c instants down to 4.7 mV, ph_s and ph_a instants up to 7.2 and 6.6 mV), so MS4 was left at 1.5 um. After three recorded attempts the rows stay listed as misses with their figures.
