@@ -98,7 +98,7 @@ F1 to F10 come from a reading of the first cut with its testbenches rerun at tt 
      - Every conversion ran with all weights 1, so a cell whose NAND ignores q passed every row.
      - high
      - mac and mac_long write all ones and run the all-zero and all-one anchors, then write 0xA5C3 (eight zeros), read it back through bl and blb with the bench precharge, and run every later conversion on it, with ideals from the written weights.
-     - mac at every corner: 0.0046 to 0.0075 LSB (worst at tt), read_errors 0 at every corner. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q inputs to vdd in the hand-drawn cell, and mac fails under it (faults check of the CI run; 2.94 LSB at tt in a signoff sim run on a patched copy). Passes.
+     - mac at every corner: 0.0046 to 0.0075 LSB (worst at tt), read_errors 0 at every corner. The planted fault tests/faults/nand_ignores_weight.patch ties the NAND's q inputs to vdd in the cell's schematic and, since the cell array is drawn, in its layout script as well (LVS and DRC still pass on the patched copy), and mac fails under it (faults check of the CI run named in the README; 2.94 LSB at tt in a signoff sim run on a patched copy of commit 6fcddee). Passes.
    * - F3
      - An integrator with half of Cint doubles every LSB and passed inl, mac and settle.
      - medium
