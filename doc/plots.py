@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from cosca import cases  # noqa: E402
 from cosca.measure import MeasureError, printed, series, transfer  # noqa: E402
+from cosca.post import LOOP_STATES  # noqa: E402
 
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26, "sf": 1.14, "fs": 1.26}
 SIZE = (5.0, 3.2)
@@ -104,8 +105,8 @@ def loop_plot(spec: Path, out: Path) -> None:
     worst = None
     for folder in sorted((spec / "loop").iterdir()):
         run = printed((folder / "run.log").read_text(errors="replace"))
-        margins = series(run, "pm", 5, first=1)
-        state = min(range(5), key=lambda index: margins[index])
+        margins = series(run, "pm", LOOP_STATES, first=1)
+        state = min(range(LOOP_STATES), key=lambda index: margins[index])
         if worst is None or margins[state] < worst[0]:
             worst = (margins[state], folder, state + 1)
     if worst is None:

@@ -20,40 +20,57 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit b18f75c, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for signoff/ota_core.toml, and took 31 minutes on 8 cores. An earlier clean-clone run of 5a1945f, before the reasons in signoff/pending, the sc_cmfb block testbench (which CI does not run) and the apt step of .ci/run changed, gave the same figures in 34 minutes. Later commits change documents only.
+Figures come from `.ci/run` on a clean clone of commit b9912b9, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 42 minutes on 8 cores (220 core-minutes). Later commits change documents and the plot script only.
 
-Every row of the specification is built and measured. The column testbenches simulate the drawn core's extracted netlist (ota_core_open, 22204 um2, layout in doc/layout.png), with the cells, switches and capacitor banks from their schematics; signoff calls these rows "met on the schematic" because cim_cell, tgate and sample_switch have no layout, and the source column says what was extracted. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted core; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The drawn core is clean in the kit's DRC deck and matches its schematic in LVS, and its own row is from its extracted netlist alone. The limits are the specification's.
+Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
 
-Worst is the worst figure over the five corners (over three for the drawn core, over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the runs' own (build/signoff/cosca/spec/table.md and build/signoff/ota_core/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes; the missed settling stretch row is listed in signoff/pending with the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's own checks, the corner crossings outside CI, and the project's output common-mode rows. The commits after that run read every transfer figure from the held sample behind a new sampling switch and add the pedestal and common-mode rows, so the table above predates them.
+Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes. The project's common-mode rows are missed at the corners that the range shows and are listed in signoff/pending with the settling stretch row and the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0011974 to 0.0033478 | inl | extracted core | met on the schematic |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017778 | LSB | tt sample 2 | 0.0063676 to 0.017778 | inl | extracted core | met on the schematic |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | met on the schematic |
-| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 64.279 | deg | fast | 64.279 to 67.637 | loop | extracted core | met on the schematic |
-| common-mode feedback loop phase margin | at least 45 | 79.027 | deg | fast | 79.027 to 79.628 | loop | extracted core | met on the schematic |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.012 | deg | fs | 98.012 to 102.5 | loop | extracted core | met on the schematic |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074901 | % | fast | 0.0035995 to 0.074901 | wake | extracted core | met on the schematic |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0037824 | % | sf | 0.00058138 to 0.0037824 | wake | extracted core | met on the schematic |
-| supply current in power-down | at most 2 | 1.002 | uA | fast | 1.002 to 1.002 | pd | extracted core, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.80042 | mW | tt | 0.80042 to 0.80042 | power | extracted core, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0074915 | LSB | tt | 0.0046478 to 0.0074915 | mac | extracted core | met on the schematic |
-| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | extracted core | met on the schematic |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0079383 | LSB | tt | 0.0079383 to 0.0079383 | mac_long | extracted core | met on the schematic |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.0068497 | LSB | tt | 0.0068497 to 0.0068497 | model | model, parameters from the extracted core | met on the schematic |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0080281 | LSB | slow | 0.002125 to 0.0080281 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011197 | LSB | tt sample 5 | 0.0050425 to 0.011197 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 70.696 | deg | fast | 70.696 to 72.33 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.094 | deg | slow | 81.094 to 82.593 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.663 | deg | fast | 98.663 to 104.08 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.091943 | % | fs | 0.0071307 to 0.091943 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012678 | % | fs | 0.0047308 to 0.012678 | wake | every leaf extracted | met |
+| supply current in power-down | at most 2 | 1.0546 | uA | fast | 1.0546 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.81513 | mW | tt | 0.81513 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.012616 | LSB | slow | 0.0010508 to 0.012616 | mac | every leaf extracted | met |
+| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0031333 | LSB | tt | 0.0031333 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.042188 | LSB | tt | 0.042188 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1288 | ns | slow | 1.2314 at fast, 0.1288 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.1156 | ns | fast | 0.2734 at slow, 0.1156 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066926 to 0.088535 | inl | extracted core | met on the schematic |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.069792 | LSB | fast | 0.049676 to 0.069792 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00074737 to 0.0045886 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.968 | mV | fast | 3.9962 to 13.968 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.534 | mV | fast | 3.4389 to 10.534 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.17 | mV | tt | 4.17 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.74 | mV | fast | 1.8424 to 13.74 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0881 to 1.6892 | header | kit-cell sequencer | met on the schematic |
-| the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 to 0 | header | kit-cell sequencer | met on the schematic |
-| integrator loop phase margin of the drawn core, loaded by the integrator's capacitors, extracted | at least 55 | 56.635 | deg | fast | 56.635 to 61.992 | core_loop | extracted | met on the extracted core |
+| the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
+
+The drawn leaves, each clean in the kit's DRC deck, matched to its schematic in LVS and extracted for capacitance, with its own configuration and row (same run):
+
+| leaf | contents | area (um2) | its own row | worst | where | configuration |
+|---|---|---|---|---|---|---|
+| ota_core_open | ota_ab, sc_cmfb and bias_gen (doc/layout.png) | 22267 | integrator loop phase margin of the drawn core, at least 55 deg | 56.00 deg | fast | signoff/ota_core.toml |
+| cim_array | 16 cim_cell rows between two dummy rows (doc/cim_array.png) | 2425 | each row's charge onto colp and coln against the mean, at most 0.5% | 0.130% | fast | signoff/cim_array.toml |
+| cap_array | Cint and Ch of both sides, 4 x 48 units with a dummy ring (doc/cap_array.png) | 10366 | each group against its partner, within 0.25% | 0.032% (Ch_n against Cint_n) | fast | signoff/cap_array.toml |
+| tgate_4 | 4 um transmission gate with its inverter | 156 | on-resistance at VDD/2, at most 10 kOhm | 5.78 kOhm | slow | signoff/switches.toml |
+| tgate_20 | 20 um transmission gate with its inverter | 222 | on-resistance at VDD/2, at most 1.5 kOhm | 1.05 kOhm | slow | signoff/switches.toml |
+| sample_switch | the output sampling switch: a 20 um gate on ph_s and ph_l beside a 3 um gate on ph_s with its dummies | 719 | on-resistance at VDD/2, at most 1.2 kOhm; pedestal change over the single-plane range, within 0.05 LSB | 0.94 kOhm; 0.0045 LSB | slow; fast | signoff/switches.toml |
+
+Under mismatch the column's offset is before trim, since it has none: over the ten fixed-seed samples of inl at tt it spreads from -0.34 to +0.46 LSB (sigma 0.26 LSB, mean +0.02 LSB), while the gain row stays within 0.07 LSB (same run, every leaf extracted).
 
 ## Getting started
 
@@ -81,7 +98,7 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
 | benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, model.py, the column's model that the model testbench runs, logic.py, which runs the logic testbenches in Icarus for the logic bench, flow.py, which reads the flow's reports for the flow bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
-| layout/ | the Magic scripts that draw the core (ota_core_open.tcl), the cell array (cim_array.tcl), the array of Cint and Ch (cap_array.tcl) and the switch leaves (switch.tcl), the step that finishes the core's GDS, and render_png.py, which renders the pictures in doc/ |
+| layout/ | the Magic scripts that draw the core (ota_core_open.tcl), the cell array (cim_array.tcl), the array of Cint and Ch (cap_array.tcl) and the switch leaves (switch.tcl), with their shared drawing helpers (draw.tcl), the step that finishes the core's GDS, and render_png.py, which renders the pictures in doc/ |
 | signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves), the copies of the locked limits, and the pending list |
 | doc/ | the datasheet with its plots and plots.py, which draws them from a run, the design review table, and short notes on design failures |
 | tests/ | the project's tests; tests/cases/ holds the inputs they write, tests/faults/ the planted faults |
@@ -127,7 +144,7 @@ The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz b
 | request | start high on a clk edge, with planes set; taken from the third edge after release |
 | activations | x[15:0] set 5 ticks before each plane period and held through its tick 0 |
 | conversion | reset period, one period per plane, then the hold: P + 2 periods (240 ns at four planes) |
-| held sum | valid high through the hold; the testbenches read vout at tick 14 of the hold, 35 ns after valid rises |
+| held sum | valid high through the hold; ph_s opens at the end of hold tick 14, and the testbenches read the sample that adcp and adcn then hold, 2 ns after ph_s falls |
 | power-down release | pd low with clk running; the first conversion can be requested at once and is held 200 ns after release |
 
 ## A conversion of one's own

@@ -80,7 +80,7 @@ The clock runs at 16 ticks per bit period (2.5 ns ticks, 400 MHz, for a 25 MHz b
 | request | start high on a clk edge, with planes set; taken from the third edge after release |
 | activations | x[15:0] set 5 ticks before each plane period and held through its tick 0 |
 | conversion | reset period, one period per plane, then the hold: P + 2 periods (240 ns at four planes) |
-| held sum | valid high through the hold; the testbenches read vout at tick 14 of the hold, 35 ns after valid rises |
+| held sum | valid high through the hold; ph_s opens at the end of hold tick 14, and the testbenches read the sample that adcp and adcn then hold, 2 ns after ph_s falls |
 | power-down release | pd low with clk running; the first conversion can be requested at once and is held 200 ns after release |
 
 ## Sequencing
@@ -100,47 +100,65 @@ A request is served at the end of the second wake-up period, of an idle period o
 
 ## Noise, dynamic range and the model
 
-The dynamic range rows and the model's agreement with the transistors come from the column's Python model (cosca/model.py), whose parameters the model testbench simulates at each corner on the extracted core: the amplifier's DC gain, feedback factor and loop crossover in five frozen states from AC runs, its slew rate from a step, its noise from .noise, the capacitances from the netlists and the MIM mismatch from the kit's statistical model. ngspice has no periodic noise analysis, so the output noise is an estimate: the kT/C of every sampling and reset switch, carried through the charge transfers and the halvings, and the amplifier's .noise output integrated over the loop's noise bandwidth in each state. The dynamic range is the four-plane full scale, 15 LSB above R (0.75 V at 1.2 V), over that rms noise. The model's single-plane transfer is compared with a transistor run of the inl testbench's 17 levels made at tt inside the same testbench, offset removed.
+The dynamic range rows and the model's agreement with the transistors come from the column's Python model (cosca/model.py), whose parameters the model testbench simulates at each corner on the extracted leaves: the amplifier's DC gain, feedback factor and loop crossover in five frozen states from AC runs, its slew rate from a step, its noise from .noise, the capacitances from the netlists, the sampling switch's pedestal from a deck of its own and the MIM mismatch from the kit's statistical model. ngspice has no periodic noise analysis, so the output noise is an estimate: the kT/C of every sampling and reset switch, carried through the charge transfers and the halvings, and the amplifier's .noise output integrated over the loop's noise bandwidth in each state. The dynamic range is the four-plane full scale, 15 LSB above R (0.75 V at 1.2 V), over that rms noise. The model's single-plane transfer is compared with a transistor run of the inl testbench's 17 levels made at tt inside the same testbench, read on the held sample, with only the offset at zero rows removed, so that a gain error shows; the model's and the transistors' full-scale errors are printed side by side, and mac's three four-plane sums are compared as well.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit b18f75c with an empty HOME. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The column rows are simulated on the drawn core's extracted netlist, with the cells, switches and capacitor banks from their schematics; the signoff command calls such rows "met on the schematic" because the cells and switches have no layout. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis. The dynamic range and agreement rows are the model's, with parameters simulated on the extracted core. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The last row is the drawn core alone on its extracted netlist. The limits are the specification's, and every offset is before trim, since the column has none.
+The figures are from `.ci/run` on a clean clone of commit b9912b9 with an empty HOME. Every leaf of the column is drawn, and the column testbenches simulate the extracted netlists of the amplifier core, the cell array, the capacitor array and the switch leaves, with estimated loads only on the wires between leaves. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis, simulated from their SPICE netlists, so signoff calls them "met on the schematic". The dynamic range and agreement rows are the model's, with parameters simulated on the extracted leaves. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The limits are the specification's, the project's own rows carry the project's limits, and every offset is before trim, since the column has none.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0033478 | LSB | fast | 0.0011974 to 0.0033478 | inl | extracted core | met on the schematic |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.017778 | LSB | tt sample 2 | 0.0063676 to 0.017778 | inl | extracted core | met on the schematic |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | met on the schematic |
-| settling for a 50 MHz bit clock | at most 7.5 | 10.266 | ns | slow | 7.0714 to 10.266 | settle | extracted core | missed on the schematic (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 64.279 | deg | fast | 64.279 to 67.637 | loop | extracted core | met on the schematic |
-| common-mode feedback loop phase margin | at least 45 | 79.027 | deg | fast | 79.027 to 79.628 | loop | extracted core | met on the schematic |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.012 | deg | fs | 98.012 to 102.5 | loop | extracted core | met on the schematic |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.074901 | % | fast | 0.0035995 to 0.074901 | wake | extracted core | met on the schematic |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0037824 | % | sf | 0.00058138 to 0.0037824 | wake | extracted core | met on the schematic |
-| supply current in power-down | at most 2 | 1.002 | uA | fast | 1.002 to 1.002 | pd | extracted core, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.80042 | mW | tt | 0.80042 to 0.80042 | power | extracted core, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0074915 | LSB | tt | 0.0046478 to 0.0074915 | mac | extracted core | met on the schematic |
-| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 to 0 | mac | extracted core | met on the schematic |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0079383 | LSB | tt | 0.0079383 to 0.0079383 | mac_long | extracted core | met on the schematic |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.734 | dB | fast | 59.734 to 60.806 | model | model, parameters from the extracted core | met on the schematic (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.0068497 | LSB | tt | 0.0068497 to 0.0068497 | model | model, parameters from the extracted core | met on the schematic |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0080281 | LSB | slow | 0.002125 to 0.0080281 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011197 | LSB | tt sample 5 | 0.0050425 to 0.011197 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 70.696 | deg | fast | 70.696 to 72.33 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.094 | deg | slow | 81.094 to 82.593 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.663 | deg | fast | 98.663 to 104.08 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.091943 | % | fs | 0.0071307 to 0.091943 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012678 | % | fs | 0.0047308 to 0.012678 | wake | every leaf extracted | met |
+| supply current in power-down | at most 2 | 1.0546 | uA | fast | 1.0546 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.81513 | mW | tt | 0.81513 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.012616 | LSB | slow | 0.0010508 to 0.012616 | mac | every leaf extracted | met |
+| weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0031333 | LSB | tt | 0.0031333 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.042188 | LSB | tt | 0.042188 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1288 | ns | slow | 1.2314 at fast, 0.1288 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.1156 | ns | fast | 0.2734 at slow, 0.1156 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.088535 | LSB | fast | 0.066926 to 0.088535 | inl | extracted core | met on the schematic |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.069792 | LSB | fast | 0.049676 to 0.069792 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00074737 to 0.0045886 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.968 | mV | fast | 3.9962 to 13.968 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.534 | mV | fast | 3.4389 to 10.534 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.17 | mV | tt | 4.17 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.74 | mV | fast | 1.8424 to 13.74 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0881 to 1.6892 | header | kit-cell sequencer | met on the schematic |
-| the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 to 0 | header | kit-cell sequencer | met on the schematic |
-| integrator loop phase margin of the drawn core, loaded by the integrator's capacitors, extracted | at least 55 | 56.635 | deg | fast | 56.635 to 61.992 | core_loop | extracted | met on the extracted core |
+| the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
-Power is 0.80 mW at tt for one four-plane conversion at a 25 MHz bit clock, of which 0.41 mW enters the sequencer's kit cells, the charge of the column's switch gates and row lines that they drive included.
+Each drawn leaf is clean in the kit's DRC deck, matches its schematic in LVS and has a row of its own on its extracted netlist alone (same run):
+
+| leaf | contents | area (um2) | its own row | worst | where | configuration |
+|---|---|---|---|---|---|---|
+| ota_core_open | ota_ab, sc_cmfb and bias_gen (doc/layout.png) | 22267 | integrator loop phase margin of the drawn core, at least 55 deg | 56.00 deg | fast | signoff/ota_core.toml |
+| cim_array | 16 cim_cell rows between two dummy rows (doc/cim_array.png) | 2425 | each row's charge onto colp and coln against the mean, at most 0.5% | 0.130% | fast | signoff/cim_array.toml |
+| cap_array | Cint and Ch of both sides, 4 x 48 units with a dummy ring (doc/cap_array.png) | 10366 | each group against its partner, within 0.25% | 0.032% (Ch_n against Cint_n) | fast | signoff/cap_array.toml |
+| tgate_4 | 4 um transmission gate with its inverter | 156 | on-resistance at VDD/2, at most 10 kOhm | 5.78 kOhm | slow | signoff/switches.toml |
+| tgate_20 | 20 um transmission gate with its inverter | 222 | on-resistance at VDD/2, at most 1.5 kOhm | 1.05 kOhm | slow | signoff/switches.toml |
+| sample_switch | the output sampling switch: a 20 um gate on ph_s and ph_l beside a 3 um gate on ph_s with its dummies | 719 | on-resistance at VDD/2, at most 1.2 kOhm; pedestal change over the single-plane range, within 0.05 LSB | 0.94 kOhm; 0.0045 LSB | slow; fast | signoff/switches.toml |
+
+Power is 0.82 mW at tt for one four-plane conversion at a 25 MHz bit clock, of which 0.41 mW enters the sequencer's kit cells, the charge of the column's switch gates and row lines that they drive included (power testbench, same run).
+
+The column's offset under mismatch, before trim: over the ten fixed-seed samples of inl at tt it lies between -0.34 and +0.46 LSB, with a sigma of 0.26 LSB and a mean of +0.02 LSB, while the gain row stays between 0.027 and 0.067 LSB over the same samples (inl testbench, every leaf extracted, same run).
 
 Not met:
 
-- The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner but fast: 10.27 ns at slow is the worst figure, 7.07 ns at fast the best. The 15 ns row of the 25 MHz bit clock is met at every corner. Six recorded attempts on the compensation capacitors and the bias currents met 7.5 ns only on the schematic; the closest settles in 7.66 ns at slow on the extracted core and takes the phase margin at fast to 53.6 degrees, below its 55 degree row (see the note on settling for a 50 MHz bit clock).
-- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV wake-up check (1.1 mV at tt) and meets its settled one, while the column's wake_cm row is met; the output common mode sits 4 to 18 mV above vcmo at the instants that the project's common-mode rows read (see the note on the CMFB's common-mode offset). signoff/pending lists each with its figures.
+- The project's output common-mode rows (within 5 mV of vcmo as ph_a, ph_c and ph_s open, and from 200 ns after release on): the output common mode sits above vcmo by up to 13.97 mV at fast in inl, 10.53 mV at fast in mac and 13.74 mV at fast in wake, and by 4 to 6 mV at the other corners. mac is met at every corner but fast and mac_long at tt. Three recorded attempts are in the note on the CMFB's common-mode offset.
+- The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner: 11.97 ns at slow is the worst figure, 9.08 ns at fast the best, against 10.27 and 7.07 ns with the core alone extracted. The 15 ns row of the 25 MHz bit clock is met at every corner (see the note on settling for a 50 MHz bit clock).
+- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV wake-up check (1.1 mV at tt) and meets its settled one. signoff/pending lists each with its figures.
 
 ## Curves
 
@@ -148,20 +166,28 @@ The plots are drawn by doc/plots.py from the runs named in each caption, with `p
 
 ![single-plane transfer and INL](transfer.png)
 
-The single-plane transfer at tt, inl testbench, extracted core (clean-clone CI run of b18f75c).
+The single-plane transfer at tt, inl testbench, every leaf extracted (clean-clone CI run of b9912b9).
 
 ![settling](settle.png)
 
-The full-plane step at slow, the slowest corner, settle testbench, extracted core (clean-clone CI run of b18f75c).
+The full-plane step at slow, the slowest corner, settle testbench, every leaf extracted (clean-clone CI run of b9912b9).
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast), loop testbench, extracted core (clean-clone CI run of b18f75c). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast, 70.7 degrees), loop testbench, every leaf extracted (clean-clone CI run of b9912b9). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, the corner with the largest common-mode error at 200 ns (dashed line), wake testbench, extracted core (clean-clone CI run of b18f75c).
+The outputs after power-down release at fast, with the 200 ns reading as a dashed line (the largest common-mode error at 200 ns is at fs, 0.092%), wake testbench, every leaf extracted (clean-clone CI run of b9912b9).
 
 ![layout](layout.png)
 
-The drawn core, ota_core_open (ota_ab, sc_cmfb and bias_gen), 22204 um2.
+The drawn core, ota_core_open (ota_ab, sc_cmfb and bias_gen), 22267 um2.
+
+![cell array](cim_array.png)
+
+The cell array, cim_array: 16 rows of cim_cell between two dummy rows, 2425 um2.
+
+![capacitor array](cap_array.png)
+
+The array of Cint and Ch, cap_array: 4 x 48 units in common centroid inside a ring of dummies, with a band at the right edge kept for the gain trim, 10366 um2.
