@@ -15,3 +15,5 @@ Fix
 ---
 
 Only the ratio of the row's unit to the integrating capacitor's sets the gain. A lone 2.2 um unit drawn with one TopMetal1 tab across its margin extracts 0.298 fF between its plates in the same extraction style, so Cint and Ch drawn from the same unit carry nearly the same share, and the full scale should then fall back to within about 0.5% (0.08 LSB) of the schematic's. The row stays missed with the drawn array until the capacitor array is drawn; it was not rerun with both. The model reads the extracted array's unit together with its rows' wiring (``netlist_unit`` in cosca/model.py), so that its full scale follows the layout; the model testbench was not run on this change.
+
+With the capacitor array drawn as well, both sides of the ratio carry their wiring, and the gain row holds: 0.054 LSB at tt, 0.050 at slow, 0.070 at fast, 0.051 at sf and 0.067 at fs, and 0.027 to 0.067 LSB over the ten mismatch samples at tt (inl testbench, every leaf extracted, clean-clone CI run of b9912b9).
