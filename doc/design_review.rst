@@ -215,7 +215,7 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - The output common mode sat 10 to 12 mV above vcmo at tt and at fast with 1.14 V, 4 to 6 mV at slow, with nothing to bound it; the top output reached 0.81 V at tt. The sc_cmfb block testbench settled 4.4 mV off.
      - medium
      - The project's rows output_cm_inl, output_cm_mac, output_cm_mac_long and output_cm_wake (5 mV). The refresh switches' injection on Cs, the larger part, is cancelled by a 2.8 um pMOS in MS2. The static balance of M3c and M4c against the vbn diode reads 0.95 mV at tt (ota_ab block testbench, schematic), so their sizes are kept (see the note on the CMFB's common-mode offset).
-     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.14 mV at tt (its 0.6 mV wake-up check still fails with 1.1 mV). In the column the common mode still sits high, largest as ph_c opens before a single plane and as ph_s opens. cm_err_mv at tt, slow, fast, sf and fs: 12.6, 8.4, 18.1, 13.9 and 10.4 mV (inl), 9.5, 4.4, 15.5, 9.5 and 8.8 mV (mac), 12.1, 7.5, 17.6, 13.3 and 9.7 mV (wake), and 9.5 mV at tt (mac_long). Fails except mac at slow, listed in signoff/pending.
+     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.14 mV at tt (its 0.6 mV wake-up check still fails with 1.1 mV). In the column the common mode still sits high, largest as ph_c opens before a single plane and as ph_s opens. cm_err_mv at tt, slow, fast, sf and fs: 12.6, 8.4, 18.1, 13.9 and 10.4 mV (inl), 9.5, 4.4, 15.5, 9.5 and 8.8 mV (mac), 12.1, 7.5, 17.6, 13.3 and 9.7 mV (wake), and 9.5 mV at tt (mac_long). With every leaf drawn (clean-clone CI run of b9912b9) the readings fall to 5.73, 4.00, 13.97, 5.69 and 6.10 mV (inl), 4.17, 4.43, 10.53, 4.26 and 3.44 mV (mac) and 6.07, 1.84, 13.74, 6.03 and 5.60 mV (wake), and 4.17 mV at tt (mac_long). A third attempt, MS4's pMOS widened, raised the inl reading at tt and was not kept. Fails at fast in every testbench and at most corners in inl and wake, listed in signoff/pending.
    * - D3
      - The model's agreement row took out the mean difference of two near-straight transfers, which hid a missing gain term (0.037 LSB against 0.1), and its transistor run was read before ph_s opened.
      - medium
@@ -225,7 +225,7 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - The model refused a step more than 5% short, so under the planted narrow input pair it stopped at slow and signoff read no catch.
      - low
      - A short step is read as slow settling (its shortfall printed as step_short_pct); only a step past 16 LSB by more than 5% or short of half of it fails the model. The fault stays aimed at dynamic_range.
-     - Under the planted fault (signoff sim of the model testbench at each corner on a patched copy of commit 0714846) the model runs at every corner: the step ends 6.0% short at slow and 3.9% at tt, and dr_db reads 47.0 dB at slow, 48.2 at tt, 55.0 at fast, 52.7 at sf and 56.1 at fs against 50, so dynamic_range fails at slow and tt; agree_lsb reads 2.3 LSB at tt. That patch had come to apply with fuzz after the ota_ab schematic was redrawn, and narrowed M11, M1, M1a and M2 in the schematic against M1, M1a, M2 and M2a in the layout script. It was made again against the present files, so that it narrows the input quad alone in both; the faults check of the CI run named in the README is its covering run.
+     - Under the planted fault (signoff sim of the model testbench at each corner on a patched copy of commit 0714846) the model runs at every corner: the step ends 6.0% short at slow and 3.9% at tt, and dr_db reads 47.0 dB at slow, 48.2 at tt, 55.0 at fast, 52.7 at sf and 56.1 at fs against 50, so dynamic_range fails at slow and tt; agree_lsb reads 2.3 LSB at tt. That patch had come to apply with fuzz after the ota_ab schematic was redrawn, and narrowed M11, M1, M1a and M2 in the schematic against M1, M1a, M2 and M2a in the layout script. It was made again against the present files, so that it narrows the input quad alone in both; in the faults check of the clean-clone CI run of b9912b9, with every leaf drawn, dynamic_range fails under it, so the fault is caught.
    * - D4
      - In the hold the sequencer keeps cm2 high, so Cs sits beside Cc while the ADC's capacitors load the outputs, and the loop testbench's sampling state froze cm1 instead.
      - medium
