@@ -15,3 +15,14 @@ proc via {layer x y {half 0.1}} {
     set y [snap $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
+
+# the horizontal extent of a track's terminals, kept in a global array
+proc widen {name key x} {
+    upvar #0 $name span
+    if {[info exists span($key)]} {
+        lassign $span($key) x1 x2
+        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}

@@ -414,12 +414,7 @@ foreach item $stubs {
     if {$layer eq "metal4"} {
         lappend taken [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
     }
-    if {[info exists span($key)]} {
-        lassign $span($key) x1 x2
-        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        set span($key) [list $x $x]
-    }
+    widen span $key $x
 }
 
 # nets on more than one track get a Metal4 column near the middle of their terminals,

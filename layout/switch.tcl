@@ -161,12 +161,7 @@ foreach item $stubs {
     set yt $track($key)
     rect metal2 [expr {$x - 0.1}] [expr {min($ys, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($ys, $yt) + 0.15}]
     via via2 $x $yt
-    if {[info exists span($key)]} {
-        lassign $span($key) x1 x2
-        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        set span($key) [list $x $x]
-    }
+    widen span $key $x
 }
 
 # nets on more than one track meet on a Metal4 column right of the rows, each on a column of its own
