@@ -20,7 +20,7 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit b9912b9, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 42 minutes on 8 cores (220 core-minutes). Later commits change documents and the plot script only.
+Figures come from `.ci/run` on a clean clone of commit b9912b9, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 42 minutes on 8 cores (220 core-minutes). Later commits change documents, the plot script and the layout scripts' shared helpers, whose GDS is unchanged in a layer-by-layer XOR.
 
 Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
 
