@@ -26,6 +26,7 @@ class Plan:
     write_all: float = 20e-9
     start: float = 30e-9
     powered_down: bool = False
+    held: bool = False
 
 
 def wave(name: str, node: str, changes: list, first: str = "0") -> str:
@@ -68,8 +69,12 @@ def write(bench: str, plan: Plan) -> str:
         out.append(f"* conversions start at {', '.join(f'{t * 1e9:.1f}n' for t in times['starts'])}; run to {times['stop'] * 1e9:.1f}n")
     out.append("")
 
-    out.append("* supply, ramped from 0 V since the run starts with every node at 0 V")
-    out.append(f"vsupply vdd 0 pwl(0 0 {plan.ramp * 1e9:.3f}n {high})")
+    if plan.held:
+        out.append("* supply up from the start: the run begins at the operating point with pd high, as a long power-down leaves it")
+        out.append(f"vsupply vdd 0 {high}")
+    else:
+        out.append("* supply, ramped from 0 V since the run starts with every node at 0 V")
+        out.append(f"vsupply vdd 0 pwl(0 0 {plan.ramp * 1e9:.3f}n {high})")
     out.append("")
 
     if plan.clock == "pulse":
@@ -147,6 +152,7 @@ PLANS = {
     "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
     "settle": Plan(tick=5e-9, words=[[cases.FULL]]),
     "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9),
+    "wake_held": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9, held=True),
     "pd": Plan(ramp=20e-9, clock="stopped", write_all=30e-9, powered_down=True),
     "halving": Plan(words=[[0], [cases.FULL]]),
     "power": Plan(words=cases.BENCH_WORDS["power"], clock="pulse"),

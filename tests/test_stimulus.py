@@ -38,3 +38,12 @@ def test_wake_converts_back_to_back_up_to_a_late_reference():
         assert after == pytest.approx(before + period)
     assert times["holds"][0] + 36e-9 - plan.release == pytest.approx(200e-9, abs=1e-9)
     assert times["holds"][-1] + 36e-9 - plan.release >= 780e-9
+
+
+def test_the_held_wake_differs_from_the_wake_in_its_supply_alone():
+    short, long = (stimulus.write(bench, stimulus.PLANS[bench]).split("\n") for bench in ("wake", "wake_held"))
+    differing = [(a, b) for a, b in zip(short, long) if a != b]
+    assert len(short) == len(long)
+    assert [b.split()[0] for a, b in differing if not b.startswith("*")] == ["vsupply"]
+    assert "vsupply vdd 0 {vdd}" in long
+    assert "vsupply vdd 0 pwl(0 0 20.000n {vdd})" in short

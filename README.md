@@ -82,7 +82,7 @@ Run the main job, the mac testbench's three four-plane conversions at typical, w
 
 A conversion of one's own weights and activations is `make convert` (see below).
 
-Run the whole check, as CI does (builds every netlist and the drawn cells' GDS, runs `signoff run` whole on signoff/cosca.toml and then on the drawn cells' configurations, signoff/ota_core.toml, signoff/cap_array.toml and signoff/switches.toml, prints signoff/pending, runs the project's own layout rule check on every drawn cell, then the project's tests):
+Run the whole check, as CI does (builds every netlist and the drawn cells' GDS, runs `signoff run` whole on signoff/cosca.toml, then on the drawn cells' configurations, signoff/ota_core.toml, signoff/cim_array.toml, signoff/cap_array.toml and signoff/switches.toml, and on signoff/wake_crossings.toml, the wake testbenches at 85 C after a short and a long power-down, prints signoff/pending, runs the project's own layout rule check on every drawn cell, then the project's tests):
 
     bash .ci/run
 
