@@ -114,8 +114,9 @@ module cosca_seq_core (
   assign first_plane      = (plane_index_next == 2'd0);
   assign early            = (t <= 4'd5);
   assign accumulate       = (t >= 4'd7) && (t <= 4'd14);
-  // cm_init holds until vcmo and vbn, which the cmfb samples, have settled (about 35 ns after release)
-  assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd11);
+  // cm_init is short: while it holds the cmfb open, the outputs run to a rail as the bias comes up, and the
+  // common-mode loop then has to slew them back before the first conversion
+  assign wake_cm_init     = (s == WAKE) && !wake_second_next && (t <= 4'd3);
   assign wake_alternate   = (s == WAKE) && !wake_cm_init;
   // the cmfb's capacitors swap every second tick, so that each transfer has two ticks for the common-mode
   // loop to settle; the pairs fall so that the last before tick 15 is a whole one

@@ -24,18 +24,18 @@ vbias_source bias_source 0 0.42
 rbias bias_source vbias 5k
 cbias vbias 0 200f
 
-* sequencer outputs through 1 kOhm, as the sequencing table runs them: cm_init for 12 ticks, then the wake-up's
-* refresh pairs, which swap cm1 and cm2 every second tick (cm1 in tick 12, 15 to 16, 19 to 20, ..., 31; cm2 in
-* 13 to 14, 17 to 18, ..., 29 to 30), then one refresh per 16-tick period (cm1 in ticks 0 to 6, cm2 in 8 to 14)
-vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {12*tick-edge} 1 1)
+* sequencer outputs through 1 kOhm, as the sequencing table runs them: cm_init for 4 ticks, then the wake-up's
+* refresh pairs, which swap cm1 and cm2 every second tick (cm1 in tick 4, 7 to 8, 11 to 12, ..., 31; cm2 in
+* 5 to 6, 9 to 10, ..., 29 to 30), then one refresh per 16-tick period (cm1 in ticks 0 to 6, cm2 in 8 to 14)
+vinit init_source 0 pulse(0 {high} 0 {edge} {edge} {4*tick-edge} 1 1)
 rinit init_source cm_init 1k
-* cm1's single ticks 12 and 31 (the last runs on into the first period's cm1), its pairs from 15 to 30
-vcm1_ends cm1_ends 0 pwl(0 0 {12*tick} 0 {12*tick+edge} {high} {13*tick} {high} {13*tick+edge} 0
+* cm1's single ticks 4 and 31 (the last runs on into the first period's cm1), its pairs from 7 to 28
+vcm1_ends cm1_ends 0 pwl(0 0 {4*tick} 0 {4*tick+edge} {high} {5*tick} {high} {5*tick+edge} 0
 + {31*tick} 0 {31*tick+edge} {high} {32*tick} {high} {32*tick+edge} 0)
-vcm1_wake cm1_wake cm1_ends pulse(0 {high} {15*tick} {edge} {edge} {2*tick-edge} {4*tick} 4)
+vcm1_wake cm1_wake cm1_ends pulse(0 {high} {7*tick} {edge} {edge} {2*tick-edge} {4*tick} 6)
 vcm1_run cm1_source cm1_wake pulse(0 {high} {32*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm1 cm1_source cm1 1k
-vcm2_wake cm2_wake 0 pulse(0 {high} {13*tick} {edge} {edge} {2*tick-edge} {4*tick} 5)
+vcm2_wake cm2_wake 0 pulse(0 {high} {5*tick} {edge} {edge} {2*tick-edge} {4*tick} 7)
 vcm2_run cm2_source cm2_wake pulse(0 {high} {40*tick} {edge} {edge} {7*tick-edge} {16*tick})
 rcm2 cm2_source cm2 1k
 

@@ -4,7 +4,7 @@ CMFB wake-up
 Design
 ------
 
-After pd is released the sequencer holds cm_init for the first 12 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 every second tick for the other 20 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Each refresh moves about half of the sense capacitors' error (Cs of 100 fF against Cc of 30 fF and about 130 fF of M3c and M4c gate on the CMFB node).
+After pd is released the sequencer holds cm_init for the first 4 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 every second tick for the other 28 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Cs is 100 fF and Cc 30 fF, with about 130 fF of M3c and M4c gate on the CMFB node. The sections below keep the history: the first ones describe cm_init held for 12 ticks.
 
 Symptom
 -------
@@ -105,3 +105,135 @@ With the column on the drawn core's extracted netlist, attempt 9 gave 0.179% at 
      - 0.020%
 
 Attempt 11 is kept. Attempt 12 is better at fast but fails at slow, which points at transfers that the slower common-mode loop there cannot finish in one tick. With no refresh in the hold the refresh spacing that the wake testbench reads is 80 ns (the plane's cm1 to the first of the next reset period), and the reference at 800 ns is 14.5 of those time constants after release. All figures are from signoff sim of the wake testbench on the extracted core, one run per corner.
+
+At the hot crossings
+--------------------
+
+The column's corners hold 85 C only with ff and fs transistors at 1.26 V. At ss, 1.26 V, 85 C with worst-case passives the first conversion's output common mode 200 ns after release sat 0.215% above its steady value after a long power-down (the run starting from the operating point with pd high) and 0.171% after the wake testbench's short one, and at ss, 1.14 V, 85 C 0.107% after a long one. From the second conversion on the common mode was steady within 0.001%.
+
+Cause
+~~~~~
+
+With cm_init holding the CMFB node at vbn, the common-mode loop is open while the bias generator comes up (the cascode biases vbnc and vbpc take about 40 ns after release, M11's filtered gate about 50 ns at ss and 85 C). The amplifier's open-loop balance ran the outputs down to about 0.16 V, and a long power-down leaves them near 0 V to begin with. Once cm_init ended, the loop had to pull the outputs up with M3c and M4c's share of the fold current alone, about 9 mV/ns at ss and 85 C, so the slew ended only about 85 ns after release, and overshot. The reset period's refreshes, with the summing nodes tied to vcmi and only the CMFB closing the common-mode loop, took out only a fifth to a third of the rest per refresh, and the plane's single refresh left about 1.3 mV for the first hold.
+
+Attempts
+~~~~~~~~
+
+Each figure is the first conversion's common mode against the sixth at 200 ns after release, in percent, positive above. They come from ngspice runs of the deck that signoff sim wrote for the wake testbench at each corner, on the extracted leaves of commit cfc900f, with the attempt made in that deck (switches added to the integrator, capacitor sizes changed in the extracted core, the sequencer rebuilt from changed RTL). The runs start from the operating point with pd high, except at slow, which starts from 0 V like the wake testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ss, 1.26 V, 85 C
+     - ss, 1.14 V, 85 C
+     - slow
+     - fs
+   * - 0
+     - as landed: cm_init for 12 ticks, Cs 100 fF
+     - +0.215
+     - +0.107
+     -
+     -
+   * - 1
+     - the outputs tied to vcmo by a tgate_20 each while cm_init holds
+     - -0.048
+     - -0.128
+     -
+     - -0.020
+   * - 2
+     - as 1, the ADC's capacitors tied to vcmo as well
+     - -0.053
+     - -0.138
+     - -0.203
+     - -0.026
+   * - 3
+     - as 1, cm_init for 24 ticks
+     - -0.106
+     - -0.226
+     -
+     -
+   * - 4
+     - as 1, M11's gate filter shorted while cm_init holds
+     -
+     - -0.145
+     -
+     -
+   * - 5
+     - as 1, Cc and Cs doubled
+     - -0.421
+     - -0.586
+     -
+     -
+   * - 6
+     - cm_init for 8 ticks, no tie
+     - +0.152
+     - +0.069
+     - -0.039
+     - +0.043
+   * - 7
+     - cm_init for 4 ticks
+     - +0.119
+     - +0.070
+     - -0.014
+     - +0.002
+   * - 8
+     - cm_init for 1 tick
+     - +0.137
+     - +0.105
+     - +0.018
+     - -0.000
+   * - 9
+     - as 7, with the tie of 1
+     - -0.006
+     - -0.090
+     - -0.136
+     - -0.007
+   * - 10
+     - as 7, cm1 and cm2 swapped every tick in the wake-up
+     - -0.017
+     - -0.216
+     - -0.371
+     - -0.037
+   * - 11
+     - as 7, cm1 and cm2 swapped every fourth tick in the wake-up and reset periods
+     - +0.279
+     - +0.264
+     - +0.167
+     - +0.061
+   * - 12
+     - as 7, Cc halved
+     - +0.132
+     - +0.118
+     - +0.035
+     -
+   * - 13
+     - as 7, Cc doubled
+     - -0.106
+     - -0.241
+     - -0.295
+     -
+   * - 14
+     - as 7, Cs 1.5 times
+     - +0.033
+     - -0.054
+     - -0.141
+     -
+   * - 15
+     - as 7, Cs 1.25 times
+     - +0.078
+     - +0.013
+     - -0.071
+     - -0.007
+
+The tie of attempt 1 removes the slew, but the amplifier's imbalance while its bias comes up flows into the ladder and pulls vcmo down by 40 to 60 mV at 1.14 V, so the CMFB starts from that error and removes it too slowly. With an ideal vcmo and M11's filter shorted (a diagnostic run, not a design) attempt 1 still gave -0.136% at ss, 1.14 V, 85 C, the rest of its error coming from the ADC capacitors' kick in the first hold. Attempt 2 removes that kick but loads the ladder more, and ends no better. Every change that sped up the correction at ss, 1.26 V, 85 C (the tie, faster swaps, larger Cs, larger Cc) pushed slow and ss, 1.14 V, 85 C below their steady value.
+
+Fix
+~~~
+
+cm_init holds for 4 ticks (attempt 7), so the common-mode loop closes while the bias comes up and the outputs start back about 20 ns sooner. It changes nothing after the wake-up. With it drawn and extracted (signoff run of signoff/wake_crossings.toml, signoff sim of the wake testbench at slow and fs) the first conversion's common mode is 0.071% off after a short power-down at ss, 1.26 V, 85 C, 0.034% at ss, 1.14 V, 85 C, 0.009% at tt, 1.26 V, 85 C, 0.013% at slow and 0.009% at fs, and after a long power-down 0.070% at ss, 1.14 V, 85 C, 0.002% at fs, 0.001% at tt, 1.26 V, 85 C and 0.045% at fast. At ss, 1.26 V, 85 C after a long power-down it is 0.119%, and the row stays unmet there.
+
+Cs at 120 fF (attempt 15, drawn and extracted, with MS2's pMOS at 3.2 um so that the sc_cmfb block testbench still settled within 0.23 mV) met the row at every corner of both configurations: 0.069% at worst after a long power-down and 0.092% at slow after a short one. It was not kept, because Cs also loads the outputs and changes the refresh switches' charge during conversions. In a clean-clone CI run with it the project's own output common-mode rows rose at slow from 4.00 to 5.42 mV (inl) and from 4.43 to 5.76 mV (mac, from a side run, since the CI run of mac at slow stopped with a time step too small during the supply ramp), above their 5 mV, where they had been met, and the settling row grew from 11.97 to 12.66 ns at slow. With MS2's pMOS left at 2.8 um the mac reading at slow was 5.23 mV.
+
+At 0 C ngspice finds no operating point with pd high and falls back to a transient one, so the long power-down runs at 85 C only. A side run of wake_held from that fallback gave 0.094% at slow and 0.007% at sf with Cs at 120 fF (signoff sim, outside the configuration).

@@ -149,7 +149,7 @@ module cosca_seq_model (
     // common-mode feedback
     case (period)
       WAKE_FIRST:
-        if (tick <= 11) begin
+        if (tick <= 3) begin
           cm_init_w = 1'b1;
         end else begin
           cm1_w = !refresh_pair;

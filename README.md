@@ -161,7 +161,7 @@ Each control is high in the ticks below, where k is the plane and P the planes o
 
 | period | ticks 0 to 5 | tick 6 | ticks 7 to 14 | tick 15 |
 |---|---|---|---|---|
-| wake-up, 32 ticks | rst, ph_l, ph_p, sel2r; cm_init in ticks 0 to 11, the refresh pairs after it | as before | as before | as before |
+| wake-up, 32 ticks | rst, ph_l, ph_p, sel2r; cm_init in ticks 0 to 3, the refresh pairs after it | as before | as before | as before |
 | idle | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r, cm1 | rst, ph_l, ph_p, sel2r; cm2 from tick 8 | sel2r |
 | reset | busy, rst, ph_l, ph_p, sel2r, refresh pairs | as before | as before | busy, sel2r |
 | plane k, P = 1 | busy, ph_l, ph_c, cm1; sel2r for k = 0 | busy, cm1 | busy, ph_a; cm2 from tick 8 | busy |
