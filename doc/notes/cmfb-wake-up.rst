@@ -232,8 +232,8 @@ The tie of attempt 1 removes the slew, but the amplifier's imbalance while its b
 Fix
 ~~~
 
-cm_init holds for 4 ticks (attempt 7), so the common-mode loop closes while the bias comes up and the outputs start back about 20 ns sooner. It changes nothing after the wake-up. With it drawn and extracted (signoff run of signoff/wake_crossings.toml, signoff sim of the wake testbench at slow and fs) the first conversion's common mode is 0.071% off after a short power-down at ss, 1.26 V, 85 C, 0.034% at ss, 1.14 V, 85 C, 0.009% at tt, 1.26 V, 85 C, 0.013% at slow and 0.009% at fs, and after a long power-down 0.070% at ss, 1.14 V, 85 C, 0.002% at fs, 0.001% at tt, 1.26 V, 85 C and 0.045% at fast. At ss, 1.26 V, 85 C after a long power-down it is 0.119%, and the row stays unmet there.
+cm_init holds for 4 ticks (attempt 7), so the common-mode loop closes while the bias comes up and the outputs start back about 20 ns sooner. It changes nothing after the wake-up. With it, on the extracted leaves (clean-clone CI run of 4a9ef5a), the first conversion's common mode is 0.071% off after a short power-down at ss, 1.26 V, 85 C, 0.034% at ss, 1.14 V, 85 C and 0.009% at tt, 1.26 V, 85 C, and 0.011% at tt, 0.013% at slow, 0.046% at fast, 0.00002% at sf and 0.009% at fs; after a long power-down it is 0.070% at ss, 1.14 V, 85 C, 0.002% at fs, 0.001% at tt, 1.26 V, 85 C and 0.045% at fast. At ss, 1.26 V, 85 C after a long power-down it is 0.119%, and the row stays unmet there.
 
 Cs at 120 fF (attempt 15, drawn and extracted, with MS2's pMOS at 3.2 um so that the sc_cmfb block testbench still settled within 0.23 mV) met the row at every corner of both configurations: 0.069% at worst after a long power-down and 0.092% at slow after a short one. It was not kept, because Cs also loads the outputs and changes the refresh switches' charge during conversions. In a clean-clone CI run with it the project's own output common-mode rows rose at slow from 4.00 to 5.42 mV (inl) and from 4.43 to 5.76 mV (mac, from a side run, since the CI run of mac at slow stopped with a time step too small during the supply ramp), above their 5 mV, where they had been met, and the settling row grew from 11.97 to 12.66 ns at slow. With MS2's pMOS left at 2.8 um the mac reading at slow was 5.23 mV.
 
-At 0 C ngspice finds no operating point with pd high and falls back to a transient one, so the long power-down runs at 85 C only. A side run of wake_held from that fallback gave 0.094% at slow and 0.007% at sf with Cs at 120 fF (signoff sim, outside the configuration).
+At 0 C ngspice finds no operating point with pd high and falls back to a transient one, so the long power-down runs at 85 C only. A side run of wake_held from that fallback gave 0.006% at slow (signoff sim, outside the configuration), but the state it starts from is not one that a power-down leaves.

@@ -20,43 +20,51 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit b9912b9, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 42 minutes on 8 cores (220 core-minutes). Later commits change documents, the plot script and the layout scripts' shared helpers, whose GDS is unchanged in a layer-by-layer XOR.
+Figures come from `.ci/run` on a clean clone of commit 4a9ef5a, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml and signoff/wake_crossings.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 60 minutes on 8 cores (329 core-minutes). Later commits change documents and plots only.
 
 Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
 
-Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md) with the bench and source columns added. signoff prints stretch rows as notes. The project's common-mode rows are missed at the corners that the range shows and are listed in signoff/pending with the settling stretch row and the other open items: the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI.
+Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md, and build/signoff/wake_crossings/spec/table.md for the four wake rows at the hot crossings) with the bench and source columns added. signoff prints stretch rows as notes.
+
+The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp. signoff/wake_crossings.toml runs them at the crossings of the supply range with ss and tt at 85 C, which the five corners leave out: ss_high_hot is ss, 1.26 V, 85 C with worst-case passives, ss_low_hot the same at 1.14 V and tt_high_hot tt, 1.26 V, 85 C. It runs them there after the same short power-down, and after a long one (the wake_held testbench, which starts from the operating point with the supply up and pd high) there and at fast and fs. After a long power-down at ss_high_hot the first conversion's output common mode is 0.119% off its steady value 200 ns after release, and the column fails that row there.
+
+That row, the project's common-mode rows at the corners that the range shows, the settling stretch row and the other open items (the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI) are listed in signoff/pending.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0080281 | LSB | slow | 0.002125 to 0.0080281 | inl | every leaf extracted | met |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011197 | LSB | tt sample 5 | 0.0050425 to 0.011197 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0078243 | LSB | slow | 0.0023877 to 0.0078243 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011146 | LSB | tt sample 5 | 0.0050784 to 0.011146 | inl | every leaf extracted | met |
 | differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | met |
 | settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | missed (stretch) |
 | integrator loop phase margin, differential mode, extracted | at least 55 | 70.696 | deg | fast | 70.696 to 72.33 | loop | every leaf extracted | met |
 | common-mode feedback loop phase margin | at least 45 | 81.094 | deg | slow | 81.094 to 82.593 | loop | every leaf extracted | met |
 | phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.663 | deg | fast | 98.663 to 104.08 | loop | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.091943 | % | fs | 0.0071307 to 0.091943 | wake | every leaf extracted | met |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012678 | % | fs | 0.0047308 to 0.012678 | wake | every leaf extracted | met |
-| supply current in power-down | at most 2 | 1.0546 | uA | fast | 1.0546 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.81513 | mW | tt | 0.81513 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.012616 | LSB | slow | 0.0010508 to 0.012616 | mac | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.04642 | % | fast | 1.7371e-05 to 0.04642 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012277 | % | slow | 0.00023893 to 0.012277 | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.070667 | % | ss_high_hot | 0.0707 at ss_high_hot, 0.0340 at ss_low_hot, 0.0087 at tt_high_hot | wake | every leaf extracted | met |
+| reference bit-plane output, the same | at most 0.1 | 0.017497 | % | ss_high_hot | 0.0175 at ss_high_hot, 0.0167 at ss_low_hot, 0.0091 at tt_high_hot | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, fast and fs | at most 0.1 | 0.11939 | % | ss_high_hot | 0.1194 at ss_high_hot, 0.0696 at ss_low_hot, 0.0009 at tt_high_hot, 0.0453 at fast, 0.0017 at fs | wake_held | every leaf extracted | missed |
+| reference bit-plane output, the same | at most 0.1 | 0.019765 | % | ss_high_hot | 0.0198 at ss_high_hot, 0.0183 at ss_low_hot, 0.0096 at tt_high_hot, 0.0005 at fast, 0.0096 at fs | wake_held | every leaf extracted | met |
+| supply current in power-down | at most 2 | 1.0547 | uA | fast | 1.0547 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.79732 | mW | tt | 0.79732 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00094991 to 0.013254 | mac | every leaf extracted | met |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0031333 | LSB | tt | 0.0031333 | mac_long | every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0030454 | LSB | tt | 0.0030454 | mac_long | every leaf extracted | met |
 | four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met |
 | dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.042188 | LSB | tt | 0.042188 | model | model, parameters from every leaf extracted | met |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.042514 | LSB | tt | 0.042514 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
-| worst setup slack at slow and fast with 5% derate | at least 0 | 0.1288 | ns | slow | 1.2314 at fast, 0.1288 at slow | flow | routed sequencer | met |
-| worst hold slack at slow and fast with 5% derate | at least 0 | 0.1156 | ns | fast | 0.2734 at slow, 0.1156 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.069792 | LSB | fast | 0.049676 to 0.069792 | inl | every leaf extracted | met |
-| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00074737 to 0.0045886 | inl | every leaf extracted | met |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.968 | mV | fast | 3.9962 to 13.968 | inl | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.534 | mV | fast | 3.4389 to 10.534 | mac | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.17 | mV | tt | 4.17 | mac_long | every leaf extracted | met |
-| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.74 | mV | fast | 1.8424 to 13.74 | wake | every leaf extracted | missed |
-| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0881 to 1.6892 | header | kit-cell sequencer | met on the schematic |
+| worst setup slack at slow and fast with 5% derate | at least 0 | 0.1225 | ns | slow | 1.233 at fast, 0.1225 at slow | flow | routed sequencer | met |
+| worst hold slack at slow and fast with 5% derate | at least 0 | 0.119 | ns | fast | 0.2835 at slow, 0.119 at fast | flow | routed sequencer | met |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.07003 | LSB | fast | 0.049135 to 0.07003 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00073895 to 0.0045886 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.989 | mV | fast | 4.3689 to 13.989 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.546 | mV | fast | 3.4369 to 10.546 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.1352 | mV | tt | 4.1352 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.751 | mV | fast | 1.853 to 13.751 | wake | every leaf extracted | missed |
+| the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0381 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
 The drawn leaves, each clean in the kit's DRC deck, matched to its schematic in LVS and extracted for capacitance, with its own configuration and row (same run):
@@ -99,7 +107,7 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, model.py, the column's model that the model testbench runs, logic.py, which runs the logic testbenches in Icarus for the logic bench, flow.py, which reads the flow's reports for the flow bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
 | layout/ | the Magic scripts that draw the core (ota_core_open.tcl), the cell array (cim_array.tcl), the array of Cint and Ch (cap_array.tcl) and the switch leaves (switch.tcl), with their shared drawing helpers (draw.tcl), the step that finishes the core's GDS, and render_png.py, which renders the pictures in doc/ |
-| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves), the copies of the locked limits, and the pending list |
+| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves, wake_crossings.toml for the wake testbenches at 85 C), the copies of the locked limits, and the pending list |
 | doc/ | the datasheet with its plots and plots.py, which draws them from a run, the design review table, and short notes on design failures |
 | tests/ | the project's tests; tests/cases/ holds the inputs they write, tests/faults/ the planted faults |
 
