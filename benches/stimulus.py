@@ -3,7 +3,7 @@
 
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -152,11 +152,12 @@ PLANS = {
     "mac_long": Plan(words=cases.BENCH_WORDS["mac_long"], pattern=cases.PATTERN, write_all=15e-9, start=20e-9),
     "settle": Plan(tick=5e-9, words=[[cases.FULL]]),
     "wake": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9),
-    "wake_held": Plan(words=cases.BENCH_WORDS["wake"], release=51e-9, ramp=20e-9, write_all=30e-9, start=60e-9, held=True),
     "pd": Plan(ramp=20e-9, clock="stopped", write_all=30e-9, powered_down=True),
     "halving": Plan(words=[[0], [cases.FULL]]),
     "power": Plan(words=cases.BENCH_WORDS["power"], clock="pulse"),
 }
+# the wake testbench after a long power-down differs in its start alone
+PLANS["wake_held"] = replace(PLANS["wake"], held=True)
 
 
 def main() -> None:
