@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES) $(TGATES)))
 .PHONY: all netlists clean
 .DELETE_ON_ERROR:
 
-all: netlists build/cosca_seq.vvp build/cosca_seq_core_cells.spice build/cosca_seq_aon_cells.spice
+all: netlists build/cosca_seq.vvp build/cosca_seq_core.vvp build/cosca_seq_core_cells.spice build/cosca_seq_aon_cells.spice
 
 netlists: $(NETLISTS)
 
@@ -62,6 +62,11 @@ clean:
 	rm -rf build
 
 build/cosca_seq.vvp: rtl/cosca_seq.sv rtl/cosca_seq_core.sv rtl/cosca_seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# the core alone, for the testbench whose sequencer has its always-on part as kit cells
+build/cosca_seq_core.vvp: rtl/cosca_seq_core.sv rtl/cosca_seq_core_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 

@@ -82,7 +82,8 @@ xpre_blb blb s_pre_b bank bank sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.
 xwrite0 bl s_write0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwrite1 blb s_write1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* sequencer: each testbench includes the cosimulated one (sequencer.inc) or the kit cells (sequencer_cells.inc)
+* sequencer: each testbench includes the cosimulated one (sequencer.inc), the kit cells (sequencer_cells.inc), or
+* the cosimulated core behind the always-on part as kit cells (sequencer_aon.inc)
 xsequencer vdd vss clk rst_n pd start planes1 planes0 x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + rst ph_l ph_a ph_c ph_p sel2r sel1r ph_s cm1 cm2 cm_init
 + xd0 xd1 xd2 xd3 xd4 xd5 xd6 xd7 xd8 xd9 xd10 xd11 xd12 xd13 xd14 xd15

@@ -27,7 +27,7 @@ array set size {
     c_MS4pn {1.5 0.13 1}  c_MS4pp {1.5 0.13 1}  c_MS4nn {1.5 0.13 1}  c_MS4np {1.5 0.13 1}
     c_MS5n {2 0.13 1}  c_MS5p {2 0.13 1}
     c_Ccp 4.4  c_Ccn 4.4  c_Csp 8  c_Csn 8  c_Cb 5.7
-    c_Rb {0.5 19}
+    c_Rb {0.5 7.6}
 
     b_Miref_switch {2 0.13 1}  b_Mdiode {4 1 2 2}  b_Moff_vbn {0.5 0.13 1}  b_Msink_pc {2 1 1}
     b_Mpc_top {0.65 1 1}  b_Mpc_bottom {1.75 0.3 1}  b_Moff_vbpc {0.5 0.13 1}

@@ -28,8 +28,8 @@ T {output swing, about 9k at ss} 760 100 0 0 0.2 0.2 {}
 T {near vbias} 760 -160 0 0 0.2 0.2 {}
 T {sense caps: 30 fF, 130 fF load with Cs, bottom plate on the output} 1120 -120 0 0 0.2 0.2 {}
 T {start-up clamp: vcmfb to vbias in wake-up} 1280 20 0 0 0.2 0.2 {}
-T {local bias: 10k and 50 fF, so the refresh switches' injection splits nearly as it does at vcmfb} 1360 380 0 0 0.2 0.2 {}
-T {and depends less on the bias line; 0.5 ns} 1360 400 0 0 0.2 0.2 {}
+T {local bias: 4k and 50 fF, so Cs precharges within its two ticks at slow (10k left part of each} 1360 380 0 0 0.2 0.2 {}
+T {wake-up refresh's error on Cs); 1 ns with both Cs} 1360 400 0 0 0.2 0.2 {}
 N 220 -1300 220 -1230 {lab=vdd}
 N 220 -1170 220 -1130 {lab=refresh_mid}
 N 220 -1070 220 -1010 {lab=refresh_b}
@@ -322,7 +322,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MS5p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 1500 220 0 0 {name=Rb w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 220 0 0 {name=Rb w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1580 310 0 0 {name=Cb model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -1200 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 250 -1100 0 1 {name=l2 sig_type=std_logic lab=vdd}

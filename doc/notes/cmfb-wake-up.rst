@@ -4,7 +4,7 @@ CMFB wake-up
 Design
 ------
 
-After pd is released the sequencer holds cm_init for the first 4 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors. It then alternates cm1 and cm2 every second tick for the other 28 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Cs is 100 fF and Cc 30 fF, with about 130 fF of M3c and M4c gate on the CMFB node. The sections below keep the history: the first ones describe cm_init held for 12 ticks.
+After pd is released the sequencer holds cm_init for the first 4 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors between vcmo and the local bias node, which Rb (4 kOhm) and Cb (50 fF) filter from vbn. It then alternates cm1 and cm2 every second tick for the other 28 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Cs is 100 fF and Cc 30 fF, with about 130 fF of M3c and M4c gate on the CMFB node. The sections below keep the history: the first ones describe cm_init held for 12 ticks.
 
 Symptom
 -------
@@ -236,4 +236,65 @@ cm_init holds for 4 ticks (attempt 7), so the common-mode loop closes while the 
 
 Cs at 120 fF (attempt 15, drawn and extracted, with MS2's pMOS at 3.2 um so that the sc_cmfb block testbench still settled within 0.23 mV) met the row at every corner of both configurations: 0.069% at worst after a long power-down and 0.092% at slow after a short one. It was not kept, because Cs also loads the outputs and changes the refresh switches' charge during conversions. In a clean-clone CI run with it the project's own output common-mode rows rose at slow from 4.00 to 5.42 mV (inl) and from 4.43 to 5.76 mV (mac, from a side run, since the CI run of mac at slow stopped with a time step too small during the supply ramp), above their 5 mV, where they had been met, and the settling row grew from 11.97 to 12.66 ns at slow. With MS2's pMOS left at 2.8 um the mac reading at slow was 5.23 mV.
 
-At 0 C ngspice finds no operating point with pd high and falls back to a transient one, so the long power-down runs at 85 C only. A side run of wake_held from that fallback gave 0.006% at slow (signoff sim, outside the configuration), but the state it starts from is not one that a power-down leaves.
+The long power-down in the figures above started from an operating point that the sequencer's cosimulation set, with every control at 0 V; the next section gives the start that the wake_held testbench now uses, and its figures.
+
+After a long power-down at slow
+-------------------------------
+
+Symptom
+~~~~~~~
+
+At slow (ss, 1.14 V, 0 C, worst-case passives) the first conversion's output common mode sat 0.109% below its steady value 200 ns after release after a long power-down, against 0.1%, and 0.013% after a short one. The column's testbenches had not run that case.
+
+The testbench
+~~~~~~~~~~~~~
+
+With every control from the cosimulated sequencer, ngspice found no operating point with pd high at 0 C. At 85 C the one it found had every control at 0 V: at the operating point the cosimulation's bridges drive their first level, not the wake-up levels that the isolation gates force while pd is high (rst, ph_l, ph_p, sel2r and cm_init high). The wake_held testbench now holds the sequencer's always-on part as the flow's kit cells around the cosimulated core (benches/sequencer_aon.inc), so the controls sit at those levels at the operating point, and ngspice finds it at 0 C by dynamic gmin stepping. The outputs then start at 0.20 V and the ADC capacitors at 0.61 V. signoff/wake_crossings.toml runs it at slow too. From that start alone, with the column unchanged, ss, 1.26 V, 85 C read +0.092% after a long power-down, against +0.119% from the old start.
+
+Cause
+~~~~~
+
+Under cm_init the outputs rise from 0.20 V to 0.34 V, and the refreshes then bring them to vcmo. Each refresh precharges Cs for two ticks between vcmo and the local bias node, which Rb fed from vbn through 10 kOhm. With both Cs and Cb on it that node settles with about 2.5 ns at tt, and more with worst-case resistors at 0 C, and Cs arrives 60 to 80 mV off vbn while the outputs are still low. Each wake-up refresh therefore corrected only part of the error. The common mode came within 6 mV of its steady value only as the wake-up ended, and the reset period's and the plane's refreshes left 0.6 mV for the first hold.
+
+Attempts
+~~~~~~~~
+
+Each figure is the first conversion's common mode against the sixth, 200 ns after release, after a long power-down at slow, in percent, positive above. Attempts 1 to 3 and 5 are ngspice runs of the deck that signoff sim wrote for wake_held at slow on the extracted leaves, with the change made in that deck (switches added to the extracted core, the sequencer's core rebuilt from changed RTL, Rb's instance edited). Attempts 4, 6 and 7 are signoff sim runs with Rb drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - slow
+   * - 0
+     - as landed: Rb 10 kOhm, cm_init for 4 ticks
+     - -0.109
+   * - 1
+     - Cc precharged between vbn and vcmo while cm_init holds, through two transmission gates per side that move Cc's output plate from the output to vcmo
+     - -0.093
+   * - 2
+     - as 1, cm_init for 8 ticks
+     - -0.071
+   * - 3
+     - in the wake-up, cm2 for three ticks of every four and cm1 for one
+     - -0.445
+   * - 4
+     - Rb 2 kOhm
+     - -0.073
+   * - 5
+     - Rb shorted (a diagnostic run, not a design)
+     - -0.074
+   * - 6
+     - Rb 6 kOhm
+     - -0.083
+   * - 7
+     - Rb 4 kOhm
+     - -0.071
+
+Attempt 1 showed that Cc's start is not the cause: with its charge right at the end of cm_init the outputs still came up as slowly. Attempt 2 met the row at slow, but takes eight more transistors in the drawn core. Attempts 4 to 7 show the local bias node's settling as the cause: below about 4 kOhm the figure no longer moves. Attempt 4 met every wake row at every corner and crossing, after a short and a long power-down (0.073% at worst), but raised the project's output common-mode row in mac at slow from 4.82 to 5.007 mV, above its 5 mV, so it was not kept. With attempt 7 mac at slow reads 4.85 mV, and 3.89, 4.06 and 3.17 mV at tt, sf and fs, and inl at slow 4.43 mV (signoff sim of each at that corner).
+
+Fix
+~~~
+
+Rb is 4 kOhm (attempt 7), which settles the local bias node within about 1 ns with both Cs on it. The sc_cmfb block testbench reads 0.75 mV at its wake-up check (against its own 0.6 mV) and 0.06 mV settled at tt, against 1.19 and 0.16 mV with 10 kOhm.

@@ -102,12 +102,12 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 |---|---|
 | xschem/ | leaf schematics: cim_cell, tgate, sample_switch (the output sampling switch), ota_ab, sc_cmfb and bias_gen, each placed in signal-flow order and joined by wires, with the reason for each size beside its device |
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cim_array.spice and cap_array.spice, the drawn arrays' schematics, are typed out by cim_array.py and cap_array.py, cap_bank.spice (the drawn core's loop testbench and the model) by cap_bank.py, and tgate_size.py writes each size of the tgate leaf as a cell of its own |
-| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv) and the cosimulation wrapper; rtl/tb/ holds the logic testbench, its reference model and the reset test |
+| rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the cosimulation wrapper of the whole sequencer and that of its core alone (cosca_seq_core_cosim.sv); rtl/tb/ holds the logic testbench, its reference model and the reset test |
 | flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
-| benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include or as kit cells, the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
+| benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include, as kit cells, or as its cosimulated core behind the always-on part's kit cells (sequencer_aon.inc, for wake_held), the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, model.py, the column's model that the model testbench runs, logic.py, which runs the logic testbenches in Icarus for the logic bench, flow.py, which reads the flow's reports for the flow bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
 | layout/ | the Magic scripts that draw the core (ota_core_open.tcl), the cell array (cim_array.tcl), the array of Cint and Ch (cap_array.tcl) and the switch leaves (switch.tcl), with their shared drawing helpers (draw.tcl), the step that finishes the core's GDS, and render_png.py, which renders the pictures in doc/ |
-| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves, wake_crossings.toml for the wake testbenches at 85 C), the copies of the locked limits, and the pending list |
+| signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves, wake_crossings.toml for the wake testbenches at the hot crossings and after a long power-down), the copies of the locked limits, and the pending list |
 | doc/ | the datasheet with its plots and plots.py, which draws them from a run, the design review table, and short notes on design failures |
 | tests/ | the project's tests; tests/cases/ holds the inputs they write, tests/faults/ the planted faults |
 
