@@ -259,7 +259,7 @@ Under cm_init the outputs rise from 0.20 V to 0.34 V, and the refreshes then bri
 Attempts
 ~~~~~~~~
 
-Each figure is the first conversion's common mode against the sixth, 200 ns after release, after a long power-down at slow, in percent, positive above. Attempts 1 to 3 and 5 are ngspice runs of the deck that signoff sim wrote for wake_held at slow on the extracted leaves, with the change made in that deck (switches added to the extracted core, the sequencer's core rebuilt from changed RTL, Rb's instance edited). Attempts 4, 6 and 7 are signoff sim runs with Rb drawn and extracted.
+Each figure is the first conversion's common mode against the sixth, 200 ns after release, after a long power-down at slow, in percent, positive above. Attempts 1 to 3 and 5 are ngspice runs of the deck that signoff sim wrote for wake_held at slow on the extracted leaves, with the change made in that deck (switches added to the extracted core, the sequencer's core rebuilt from changed RTL, Rb's instance edited). Attempt 0 is a signoff sim run of the landed column, and attempts 4, 6 and 7 signoff sim runs with Rb drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -297,4 +297,4 @@ Attempt 1 showed that Cc's start is not the cause: with its charge right at the 
 Fix
 ~~~
 
-Rb is 4 kOhm (attempt 7), which settles the local bias node within about 1 ns with both Cs on it. The sc_cmfb block testbench reads 0.75 mV at its wake-up check (against its own 0.6 mV) and 0.06 mV settled at tt, against 1.19 and 0.16 mV with 10 kOhm.
+Rb is 4 kOhm (attempt 7), which settles the local bias node within about 1 ns with both Cs on it. With it, on the extracted leaves (clean-clone CI run of c1c0a75), the first conversion's common mode 200 ns after release is 0.071% off after a long power-down at slow, 0.072% at ss, 1.26 V, 85 C, 0.070% at ss, 1.14 V, 85 C, 0.017% at tt, 1.26 V, 85 C, 0.053% at fast and 0.015% at fs. After a short power-down it is 0.029% at tt, 0.018% at slow, 0.052% at fast, 0.019% at sf and 0.026% at fs, and 0.059%, 0.052% and 0.026% at the three crossings. tt and sf are not run after a long power-down. The sc_cmfb block testbench reads 0.75 mV at its wake-up check (against its own 0.6 mV) and 0.06 mV settled at tt, against 1.19 and 0.16 mV with 10 kOhm.

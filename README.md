@@ -20,50 +20,50 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 4a9ef5a, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml and signoff/wake_crossings.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml) and the switch leaves (signoff/switches.toml), and took 60 minutes on 8 cores (329 core-minutes). Later commits change documents and plots only.
+Figures come from `.ci/run` on a clean clone of commit c1c0a75, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml), the switch leaves (signoff/switches.toml) and the wake testbenches that the column's corners leave out (signoff/wake_crossings.toml), and took 91 minutes on 8 cores. Later commits change documents and plots only.
 
-Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
+Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and the wake_held testbench holds its always-on part so; signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
 
-Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md, and build/signoff/wake_crossings/spec/table.md for the four wake rows at the hot crossings) with the bench and source columns added. signoff prints stretch rows as notes.
+Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md, and build/signoff/wake_crossings/spec/table.md for the four wake rows at the hot crossings and after a long power-down) with the bench and source columns added. signoff prints stretch rows as notes.
 
-The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp. signoff/wake_crossings.toml runs them at the crossings of the supply range with ss and tt at 85 C, which the five corners leave out: ss_high_hot is ss, 1.26 V, 85 C with worst-case passives, ss_low_hot the same at 1.14 V and tt_high_hot tt, 1.26 V, 85 C. It runs them there after the same short power-down, and after a long one (the wake_held testbench, which starts from the operating point with the supply up and pd high) there and at fast and fs. After a long power-down at ss_high_hot the first conversion's output common mode is 0.119% off its steady value 200 ns after release, and the column fails that row there.
+The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp. signoff/wake_crossings.toml runs them at the crossings of the supply range with ss and tt at 85 C, which the five corners leave out: ss_high_hot is ss, 1.26 V, 85 C with worst-case passives, ss_low_hot the same at 1.14 V and tt_high_hot tt, 1.26 V, 85 C. It runs them there after the same short power-down, and after a long one there and at slow, fast and fs. The wake_held testbench, for the long power-down, starts from the operating point with the supply up and pd high; the sequencer's always-on part is kit cells there, so that its isolation gates hold the controls at their wake-up levels. After a long power-down the first conversion's output common mode is at most 0.072% off its steady value 200 ns after release (0.072% at ss_high_hot, 0.071% at slow); tt and sf are not run after a long power-down.
 
-That row, the project's common-mode rows at the corners that the range shows, the settling stretch row and the other open items (the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI) are listed in signoff/pending.
+The project's common-mode rows at the corners that the range shows, the settling stretch row and the other open items (the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI) are listed in signoff/pending.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0078243 | LSB | slow | 0.0023877 to 0.0078243 | inl | every leaf extracted | met |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011146 | LSB | tt sample 5 | 0.0050784 to 0.011146 | inl | every leaf extracted | met |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | met |
-| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | missed (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 70.696 | deg | fast | 70.696 to 72.33 | loop | every leaf extracted | met |
-| common-mode feedback loop phase margin | at least 45 | 81.094 | deg | slow | 81.094 to 82.593 | loop | every leaf extracted | met |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.663 | deg | fast | 98.663 to 104.08 | loop | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.04642 | % | fast | 1.7371e-05 to 0.04642 | wake | every leaf extracted | met |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012277 | % | slow | 0.00023893 to 0.012277 | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.070667 | % | ss_high_hot | 0.0707 at ss_high_hot, 0.0340 at ss_low_hot, 0.0087 at tt_high_hot | wake | every leaf extracted | met |
-| reference bit-plane output, the same | at most 0.1 | 0.017497 | % | ss_high_hot | 0.0175 at ss_high_hot, 0.0167 at ss_low_hot, 0.0091 at tt_high_hot | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, fast and fs | at most 0.1 | 0.11939 | % | ss_high_hot | 0.1194 at ss_high_hot, 0.0696 at ss_low_hot, 0.0009 at tt_high_hot, 0.0453 at fast, 0.0017 at fs | wake_held | every leaf extracted | missed |
-| reference bit-plane output, the same | at most 0.1 | 0.019765 | % | ss_high_hot | 0.0198 at ss_high_hot, 0.0183 at ss_low_hot, 0.0096 at tt_high_hot, 0.0005 at fast, 0.0096 at fs | wake_held | every leaf extracted | met |
-| supply current in power-down | at most 2 | 1.0547 | uA | fast | 1.0547 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.79732 | mW | tt | 0.79732 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00094991 to 0.013254 | mac | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0077389 | LSB | slow | 0.0024036 to 0.0077389 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011144 | LSB | tt sample 5 | 0.0050707 to 0.011144 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 70.695 | deg | fast | 70.695 to 72.33 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.411 | deg | slow | 81.411 to 82.537 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.388 | deg | fast | 98.388 to 103.26 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.052286 | % | fast | 0.017889 to 0.052286 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.01773 | % | slow | 0.00076458 to 0.01773 | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.059419 | % | ss_high_hot | 0.0594 at ss_high_hot, 0.0521 at ss_low_hot, 0.0257 at tt_high_hot | wake | every leaf extracted | met |
+| reference bit-plane output, the same | at most 0.1 | 0.023735 | % | ss_low_hot | 0.0225 at ss_high_hot, 0.0237 at ss_low_hot, 0.0095 at tt_high_hot | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, slow, fast and fs | at most 0.1 | 0.071724 | % | ss_high_hot | 0.0717 at ss_high_hot, 0.0700 at ss_low_hot, 0.0174 at tt_high_hot, 0.0706 at slow, 0.0525 at fast, 0.0155 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.024688 | % | ss_low_hot | 0.0238 at ss_high_hot, 0.0247 at ss_low_hot, 0.0106 at tt_high_hot, 0.0076 at slow, 0.0005 at fast, 0.0116 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| supply current in power-down | at most 2 | 1.0553 | uA | fast | 1.0553 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.79747 | mW | tt | 0.79747 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00086707 to 0.013254 | mac | every leaf extracted | met |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0030454 | LSB | tt | 0.0030454 | mac_long | every leaf extracted | met |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.042514 | LSB | tt | 0.042514 | model | model, parameters from every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.002993 | LSB | tt | 0.002993 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.038967 | LSB | tt | 0.038967 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1225 | ns | slow | 1.233 at fast, 0.1225 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.119 | ns | fast | 0.2835 at slow, 0.119 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.07003 | LSB | fast | 0.049135 to 0.07003 | inl | every leaf extracted | met |
-| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00073895 to 0.0045886 | inl | every leaf extracted | met |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.989 | mV | fast | 4.3689 to 13.989 | inl | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.546 | mV | fast | 3.4369 to 10.546 | mac | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.1352 | mV | tt | 4.1352 | mac_long | every leaf extracted | met |
-| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.751 | mV | fast | 1.853 to 13.751 | wake | every leaf extracted | missed |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.070139 | LSB | fast | 0.048941 to 0.070139 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045867 | LSB | fast | 0.00074526 to 0.0045867 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.58 | mV | fast | 4.43 to 13.58 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.9826 | mV | fast | 3.1676 to 9.9826 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8898 | mV | tt | 3.8898 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.446 | mV | fast | 2.0769 to 13.446 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0381 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
@@ -90,7 +90,7 @@ Run the main job, the mac testbench's three four-plane conversions at typical, w
 
 A conversion of one's own weights and activations is `make convert` (see below).
 
-Run the whole check, as CI does (builds every netlist and the drawn cells' GDS, runs `signoff run` whole on signoff/cosca.toml, then on the drawn cells' configurations, signoff/ota_core.toml, signoff/cim_array.toml, signoff/cap_array.toml and signoff/switches.toml, and on signoff/wake_crossings.toml, the wake testbenches at 85 C after a short and a long power-down, prints signoff/pending, runs the project's own layout rule check on every drawn cell, then the project's tests):
+Run the whole check, as CI does (builds every netlist and the drawn cells' GDS, runs `signoff run` whole on signoff/cosca.toml, then on the drawn cells' configurations, signoff/ota_core.toml, signoff/cim_array.toml, signoff/cap_array.toml and signoff/switches.toml, and on signoff/wake_crossings.toml, the wake testbenches at the hot crossings after a short and a long power-down and at slow, fast and fs after a long one, prints signoff/pending, runs the project's own layout rule check on every drawn cell, then the project's tests):
 
     bash .ci/run
 

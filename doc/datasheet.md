@@ -104,46 +104,46 @@ The dynamic range rows and the model's agreement with the transistors come from 
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 4a9ef5a with an empty HOME; the four wake rows at the hot crossings come from signoff/wake_crossings.toml in the same run. Every leaf of the column is drawn, and the column testbenches simulate the extracted netlists of the amplifier core, the cell array, the capacitor array and the switch leaves, with estimated loads only on the wires between leaves. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis, simulated from their SPICE netlists, so signoff calls them "met on the schematic". The dynamic range and agreement rows are the model's, with parameters simulated on the extracted leaves. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The limits are the specification's, the project's own rows carry the project's limits, and every offset is before trim, since the column has none.
+The figures are from `.ci/run` on a clean clone of commit c1c0a75 with an empty HOME; the four wake rows at the hot crossings and after a long power-down come from signoff/wake_crossings.toml in the same run. Every leaf of the column is drawn, and the column testbenches simulate the extracted netlists of the amplifier core, the cell array, the capacitor array and the switch leaves, with estimated loads only on the wires between leaves. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis, and the wake rows after a long power-down its always-on part, simulated from their SPICE netlists, so signoff calls them "met on the schematic". The dynamic range and agreement rows are the model's, with parameters simulated on the extracted leaves. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The limits are the specification's, the project's own rows carry the project's limits, and every offset is before trim, since the column has none.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0078243 | LSB | slow | 0.0023877 to 0.0078243 | inl | every leaf extracted | met |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011146 | LSB | tt sample 5 | 0.0050784 to 0.011146 | inl | every leaf extracted | met |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | met |
-| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0796 to 11.966 | settle | every leaf extracted | missed (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 70.696 | deg | fast | 70.696 to 72.33 | loop | every leaf extracted | met |
-| common-mode feedback loop phase margin | at least 45 | 81.094 | deg | slow | 81.094 to 82.593 | loop | every leaf extracted | met |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.663 | deg | fast | 98.663 to 104.08 | loop | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.04642 | % | fast | 1.7371e-05 to 0.04642 | wake | every leaf extracted | met |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.012277 | % | slow | 0.00023893 to 0.012277 | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.070667 | % | ss_high_hot | 0.0707 at ss_high_hot, 0.0340 at ss_low_hot, 0.0087 at tt_high_hot | wake | every leaf extracted | met |
-| reference bit-plane output, the same | at most 0.1 | 0.017497 | % | ss_high_hot | 0.0175 at ss_high_hot, 0.0167 at ss_low_hot, 0.0091 at tt_high_hot | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, fast and fs | at most 0.1 | 0.11939 | % | ss_high_hot | 0.1194 at ss_high_hot, 0.0696 at ss_low_hot, 0.0009 at tt_high_hot, 0.0453 at fast, 0.0017 at fs | wake_held | every leaf extracted | missed |
-| reference bit-plane output, the same | at most 0.1 | 0.019765 | % | ss_high_hot | 0.0198 at ss_high_hot, 0.0183 at ss_low_hot, 0.0096 at tt_high_hot, 0.0005 at fast, 0.0096 at fs | wake_held | every leaf extracted | met |
-| supply current in power-down | at most 2 | 1.0547 | uA | fast | 1.0547 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.79732 | mW | tt | 0.79732 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00094991 to 0.013254 | mac | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0077389 | LSB | slow | 0.0024036 to 0.0077389 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011144 | LSB | tt sample 5 | 0.0050707 to 0.011144 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 70.695 | deg | fast | 70.695 to 72.33 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.411 | deg | slow | 81.411 to 82.537 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.388 | deg | fast | 98.388 to 103.26 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.052286 | % | fast | 0.017889 to 0.052286 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.01773 | % | slow | 0.00076458 to 0.01773 | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.059419 | % | ss_high_hot | 0.0594 at ss_high_hot, 0.0521 at ss_low_hot, 0.0257 at tt_high_hot | wake | every leaf extracted | met |
+| reference bit-plane output, the same | at most 0.1 | 0.023735 | % | ss_low_hot | 0.0225 at ss_high_hot, 0.0237 at ss_low_hot, 0.0095 at tt_high_hot | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, slow, fast and fs | at most 0.1 | 0.071724 | % | ss_high_hot | 0.0717 at ss_high_hot, 0.0700 at ss_low_hot, 0.0174 at tt_high_hot, 0.0706 at slow, 0.0525 at fast, 0.0155 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.024688 | % | ss_low_hot | 0.0238 at ss_high_hot, 0.0247 at ss_low_hot, 0.0106 at tt_high_hot, 0.0076 at slow, 0.0005 at fast, 0.0116 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| supply current in power-down | at most 2 | 1.0553 | uA | fast | 1.0553 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.79747 | mW | tt | 0.79747 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00086707 to 0.013254 | mac | every leaf extracted | met |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0030454 | LSB | tt | 0.0030454 | mac_long | every leaf extracted | met |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.324 | model | model, parameters from every leaf extracted | met (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.042514 | LSB | tt | 0.042514 | model | model, parameters from every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.002993 | LSB | tt | 0.002993 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.038967 | LSB | tt | 0.038967 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1225 | ns | slow | 1.233 at fast, 0.1225 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.119 | ns | fast | 0.2835 at slow, 0.119 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.07003 | LSB | fast | 0.049135 to 0.07003 | inl | every leaf extracted | met |
-| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045886 | LSB | fast | 0.00073895 to 0.0045886 | inl | every leaf extracted | met |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.989 | mV | fast | 4.3689 to 13.989 | inl | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 10.546 | mV | fast | 3.4369 to 10.546 | mac | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 4.1352 | mV | tt | 4.1352 | mac_long | every leaf extracted | met |
-| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.751 | mV | fast | 1.853 to 13.751 | wake | every leaf extracted | missed |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.070139 | LSB | fast | 0.048941 to 0.070139 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045867 | LSB | fast | 0.00074526 to 0.0045867 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.58 | mV | fast | 4.43 to 13.58 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.9826 | mV | fast | 3.1676 to 9.9826 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8898 | mV | tt | 3.8898 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.446 | mV | fast | 2.0769 to 13.446 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0381 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
-The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp, with the ADC's capacitors at 0 V. The hot crossings of the supply range, which the five corners leave out, are ss_high_hot (ss, 1.26 V, 85 C, worst-case passives), ss_low_hot (the same at 1.14 V) and tt_high_hot (tt, 1.26 V, 85 C). The wake_held testbench starts from the operating point with the supply up and pd high, where leakage has set every node that power-down leaves floating, as a long power-down leaves them; it runs at 85 C only, since at 0 C ngspice finds no such operating point.
+The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp, with the ADC's capacitors at 0 V. The hot crossings of the supply range, which the five corners leave out, are ss_high_hot (ss, 1.26 V, 85 C, worst-case passives), ss_low_hot (the same at 1.14 V) and tt_high_hot (tt, 1.26 V, 85 C). The wake_held testbench starts from the operating point with the supply up and pd high, where leakage has set every node that power-down leaves floating, as a long power-down leaves them, with the sequencer's always-on part as kit cells so that its isolation gates hold the controls at their wake-up levels. It runs at the hot crossings, slow, fast and fs; tt and sf are not run after a long power-down.
 
 Each drawn leaf is clean in the kit's DRC deck, matches its schematic in LVS and has a row of its own on its extracted netlist alone (same run):
 
@@ -162,10 +162,9 @@ The column's offset under mismatch, before trim: over the ten fixed-seed samples
 
 Not met:
 
-- The output common mode after a long power-down at ss, 1.26 V, 85 C: the column fails the specification's wake row there. The first conversion's common mode 200 ns after release is 0.119% off its steady value against 0.1% (wake_held testbench, every leaf extracted, same run). After a short power-down it is 0.071% there, and every other corner and crossing meets the row. cm_init now lasts 4 ticks, which brought it down from 0.215%. Larger refresh capacitors met the row but pushed the project's output common-mode rows at slow above their 5 mV, and were not kept (see the note on the CMFB's wake-up).
-- The project's output common-mode rows (within 5 mV of vcmo as ph_a, ph_c and ph_s open, and from 200 ns after release on): the output common mode sits above vcmo by up to 13.99 mV at fast in inl, 10.55 mV at fast in mac and 13.75 mV at fast in wake, and by up to 6 mV at the other corners. mac is met at every corner but fast and mac_long at tt. Three recorded attempts are in the note on the CMFB's common-mode offset.
+- The project's output common-mode rows (within 5 mV of vcmo as ph_a, ph_c and ph_s open, and from 200 ns after release on): the output common mode sits above vcmo by up to 13.58 mV at fast in inl, 9.98 mV at fast in mac and 13.45 mV at fast in wake, and by up to 5.71 mV at the other corners. mac is met at every corner but fast and mac_long at tt. Three recorded attempts are in the note on the CMFB's common-mode offset.
 - The settling stretch row (7.5 ns for a 50 MHz bit clock) is missed at every corner: 11.97 ns at slow is the worst figure, 9.08 ns at fast the best, against 10.27 and 7.07 ns with the core alone extracted. The 15 ns row of the 25 MHz bit clock is met at every corner (see the note on settling for a 50 MHz bit clock).
-- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV wake-up check (1.19 mV at tt) and meets its settled one. signoff/pending lists each with its figures.
+- Outside the rows: the amplifier's DC gain is 45.1 to 49.6 dB at the lowest point of the swing over the five corners (its block testbench, schematic), against the plan's 60 dB; the CMFB's block testbench misses its own 0.6 mV wake-up check (0.75 mV at tt) and meets its settled one. signoff/pending lists each with its figures.
 
 ## Curves
 
@@ -173,19 +172,19 @@ The plots are drawn by doc/plots.py from the runs named in each caption, with `p
 
 ![single-plane transfer and INL](transfer.png)
 
-The single-plane transfer at tt, inl testbench, every leaf extracted (clean-clone CI run of 4a9ef5a).
+The single-plane transfer at tt, inl testbench, every leaf extracted (clean-clone CI run of c1c0a75).
 
 ![settling](settle.png)
 
-The full-plane step at slow, the slowest corner, settle testbench, every leaf extracted (clean-clone CI run of 4a9ef5a).
+The full-plane step at slow, the slowest corner, settle testbench, every leaf extracted (clean-clone CI run of c1c0a75).
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast, 70.7 degrees), loop testbench, every leaf extracted (clean-clone CI run of 4a9ef5a). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast, 70.7 degrees), loop testbench, every leaf extracted (clean-clone CI run of c1c0a75). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, with the 200 ns reading as a dashed line (the largest common-mode error at 200 ns over the five corners, 0.046%; at the hot crossings it is 0.071% after a short power-down and 0.119% after a long one, at ss, 1.26 V, 85 C), wake testbench, every leaf extracted (clean-clone CI run of 4a9ef5a).
+The outputs after power-down release at fast, with the 200 ns reading as a dashed line (the largest common-mode error at 200 ns over the five corners, 0.052%; at the hot crossings it is 0.059% after a short power-down at ss, 1.26 V, 85 C, and after a long power-down 0.072% there and 0.071% at slow), wake testbench, every leaf extracted (clean-clone CI run of c1c0a75).
 
 ![layout](layout.png)
 
