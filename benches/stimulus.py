@@ -19,6 +19,7 @@ class Plan:
     tick: float = 2.5e-9
     words: list = field(default_factory=list)
     release: float = 0.0
+    release_lag: float = 0.0
     ramp: float = 10e-9
     clock: str = "sine"
     pattern: int | None = None
@@ -93,7 +94,8 @@ def write(bench: str, plan: Plan) -> str:
     if plan.powered_down:
         out.append(wave("vpd", "s_pd", [], high))
     else:
-        out.append(wave("vpd", "s_pd", [(plan.release, "0")] if plan.release else [], high if plan.release else "0"))
+        fall = plan.release + plan.release_lag
+        out.append(wave("vpd", "s_pd", [(fall, "0")] if plan.release else [], high if plan.release else "0"))
     out.append("")
 
     out.append("* weights")
@@ -158,6 +160,10 @@ PLANS = {
 }
 # the wake testbench after a long power-down differs in its start alone
 PLANS["wake_held"] = replace(PLANS["wake"], held=True)
+# and its late release in when s_pd falls alone: pd crosses half supply about 2 ns after the clock edge at 50.6 ns
+# and 0.5 ns before the next, the latest that the release synchroniser still takes on that edge at ss, 1.14 V,
+# 85 C, so the wake-up and the conversions keep their times
+PLANS["wake_held_late"] = replace(PLANS["wake_held"], release_lag=1.5e-9)
 
 
 def main() -> None:

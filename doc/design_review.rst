@@ -256,3 +256,8 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - high
      - Rb 4 kOhm; wake_held starts with the isolation cells at their power-down levels.
      - signoff/wake_crossings.toml at slow: 0.071% (same run). Passes.
+   * - W3
+     - pd released late in the clock period, into 0.5 pF per side, left the first conversion's common mode 0.107% high at ss, 1.14 V, 85 C.
+     - high
+     - cm_init ties the outputs to vcmo.
+     - signoff/wake_crossings.toml, wake_held_late: 0.052% at worst (signoff sim). Passes.

@@ -52,11 +52,16 @@ xsel1r_n select_n ref4 sel1r vdd vss tgate_4
 xsample_p outp adcp ph_s ph_l vdd vss sample_switch
 xsample_n outn adcn ph_s ph_l vdd vss sample_switch
 
+* outputs to vcmo while cm_init holds, so that a wake-up starts them at vcmo, with the cmfb's charge set there,
+* rather than slewing them up from where a long power-down leaves them
+xtie_p outp ref3 cm_init vdd vss tgate_20
+xtie_n outn ref3 cm_init vdd vss tgate_20
+
 * estimated wires between the leaves at 0.1 fF/um; the array's extraction holds its plates and buses
 cw_sump sump vss 6f $ 60 um, array bus to the amplifier input and three switches
 cw_sumn sumn vss 6f $ 60 um
-cw_outp outp vss 10f $ 100 um, amplifier output to the array bus and four switches
-cw_outn outn vss 10f $ 100 um
+cw_outp outp vss 12f $ 120 um, amplifier output to the array bus and five switches
+cw_outn outn vss 12f $ 120 um
 cw_half_out_p half_out_p vss 4f $ 40 um, array bus to two switches
 cw_half_out_n half_out_n vss 4f $ 40 um
 cw_half_in_p half_in_p vss 4f $ 40 um

@@ -47,3 +47,12 @@ def test_the_held_wake_differs_from_the_wake_in_its_supply_alone():
     assert [b.split()[0] for a, b in differing if not b.startswith("*")] == ["vsupply"]
     assert "vsupply vdd 0 {vdd}" in long
     assert "vsupply vdd 0 pwl(0 0 20.000n {vdd})" in short
+
+
+def test_the_late_release_differs_from_the_held_wake_in_when_pd_falls_alone():
+    held, late = (stimulus.write(bench, stimulus.PLANS[bench]).split("\n") for bench in ("wake_held", "wake_held_late"))
+    differing = [(a, b) for a, b in zip(held, late) if a != b]
+    assert len(held) == len(late)
+    assert [b.split()[0] for a, b in differing if not b.startswith("*")] == ["vpd"]
+    assert "vpd s_pd 0 pwl(0 {vdd} 52.500n {vdd} 52.600n 0)" in late
+    assert stimulus.schedule(stimulus.PLANS["wake_held_late"]) == stimulus.schedule(stimulus.PLANS["wake_held"])

@@ -4,7 +4,7 @@ CMFB wake-up
 Design
 ------
 
-After pd is released the sequencer holds cm_init for the first 4 ticks of the wake-up, which ties the CMFB node to vbn and precharges the refresh capacitors between vcmo and the local bias node, which Rb (4 kOhm) and Cb (50 fF) filter from vbn. It then alternates cm1 and cm2 every second tick for the other 28 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Cs is 100 fF and Cc 30 fF, with about 130 fF of M3c and M4c gate on the CMFB node. The sections below keep the history: the first ones describe cm_init held for 12 ticks.
+After pd is released the sequencer holds cm_init for the first 4 ticks of the wake-up, which ties the outputs to vcmo through a tgate_20 each, ties the CMFB node to vbn and precharges the refresh capacitors between vcmo and the local bias node, which Rb (4 kOhm) and Cb (50 fF) filter from vbn. It then alternates cm1 and cm2 every second tick for the other 28 ticks, and again through the reset period of every conversion. Each plane period refreshes once, and the hold keeps cm2 throughout without a refresh. Cs is 100 fF and Cc 30 fF, with about 130 fF of M3c and M4c gate on the CMFB node. The sections below keep the history: the first ones describe cm_init held for 12 ticks.
 
 Symptom
 -------
@@ -298,3 +298,66 @@ Fix
 ~~~
 
 Rb is 4 kOhm (attempt 7), which settles the local bias node within about 1 ns with both Cs on it. With it, on the extracted leaves (clean-clone CI run of c1c0a75), the first conversion's common mode 200 ns after release is 0.071% off after a long power-down at slow, 0.072% at ss, 1.26 V, 85 C, 0.070% at ss, 1.14 V, 85 C, 0.017% at tt, 1.26 V, 85 C, 0.053% at fast and 0.015% at fs. After a short power-down it is 0.029% at tt, 0.018% at slow, 0.052% at fast, 0.019% at sf and 0.026% at fs, and 0.059%, 0.052% and 0.026% at the three crossings. tt and sf are not run after a long power-down. The sc_cmfb block testbench reads 0.75 mV at its wake-up check (against its own 0.6 mV) and 0.06 mV settled at tt, against 1.19 and 0.16 mV with 10 kOhm.
+
+Released late in the clock period
+---------------------------------
+
+Symptom
+~~~~~~~
+
+At ss, 1.14 V, 85 C with worst-case passives the first conversion's output common mode sat 0.107% above its steady value 200 ns after release after a long power-down, against 0.1%, when pd fell at 52.5 ns, 1.99 ns after a clk edge and the latest phase that the release synchroniser still takes on the next edge, into the datasheet's 0.5 pF per side (signoff sim of wake_held_late at ss_low_hot on the landed column, every leaf extracted). At ss, 1.26 V, 85 C it read 0.099%, and at slow -0.072%. The wake_held testbench released pd 0.49 ns after an edge only, near the most favourable phase, into kit MIM capacitors of 0.55 pF with worst-case capacitors, and read 0.070% there.
+
+The testbench
+~~~~~~~~~~~~~
+
+wake_held_late is wake_held with s_pd falling 1.5 ns later, in the same clock period, so the wake-up and the conversions keep their times, and with plain 0.5 pF capacitors on adcp and adcn. signoff/wake_crossings.toml runs it at ss_low_hot, ss_high_hot and slow against the specification's 0.1% on the common mode and the plane.
+
+Cause
+~~~~~
+
+A long power-down at 85 C leaves the outputs at 0.02 V and the ADC capacitors at 0.08 V. The analog blocks start at release, and the cascode biases are up about 30 ns later. From then on the outputs rose at about 7 mV/ns, limited by the share of the fold current that M3c and M4c give up, and reached vcmo only about 80 ns after release, at the end of the wake-up. The common mode then overshot its steady value by about 7 mV, the reset period's refreshes took out only about a quarter of the rest each, and 0.45 mV remained before the first hold. The ADC capacitors' 0.19 V kick as ph_s closed, and the recovery of vbnc and the FVF from it, added about 0.16 mV more by the reading. A late release leaves the slew 1.5 ns less before the sequence, which runs from the clk edge, and reads 1.5 ns later into the hold, where the common mode still rose.
+
+Attempts
+~~~~~~~~
+
+Each figure is the first conversion's common mode against the sixth, 200 ns after a late release into 0.5 pF per side, in percent, positive above. Each is an ngspice run of the deck that signoff sim wrote for wake_held_late on the landed column's extracted leaves, with the change made in that deck (multipliers on the extracted bias devices, the sequencer's core rebuilt from changed RTL, switches added to the integrator, Rb's instance edited).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ss, 1.14 V, 85 C
+     - slow
+   * - 0
+     - as landed
+     - +0.107
+     - -0.072
+   * - 1
+     - the vbpc and vbnc branches of the bias generator at three times their width and current
+     - +0.120
+     - -0.066
+   * - 2
+     - ph_s closed through the wake-up, so the ADC capacitors follow the outputs
+     - +0.294
+     -
+   * - 3
+     - the outputs tied to vcmo by a tgate_20 each while cm_init holds
+     - +0.013
+     - -0.054
+   * - 4
+     - as 3, Rb 10 kOhm
+     - -0.057
+     - -0.138
+   * - 5
+     - as 3, cm_init for 8 ticks
+     - -0.002
+     - -0.062
+
+Attempt 1 brought the biases up about 8 ns sooner, but the outputs rose no faster, so the slew and not the bias start sets the error. Attempt 2 removes the ADC capacitors' kick but adds 1 pF to what the slew must charge. Attempt 3 removes the slew: the isolation cells hold cm_init high through the power-down, so the tie is closed at release and the outputs follow the ladder up before the amplifier's bias is up to pull on them. They stand at 0.46 V when cm_init ends, with the CMFB node at vbn, so the CMFB's charge is near its steady value from the start, and the first conversion's common mode before the hold is within 0.03 mV of the sixth's. The same tie had pulled vcmo down in attempts 1 and 9 at the hot crossings above, whose runs started every control at 0 V, so that the tie closed only at the sequencer's first wake-up tick; that difference was not traced further. Attempt 4 shows that Rb at 4 kOhm is still needed at slow.
+
+Fix
+~~~
+
+The outputs are tied to vcmo while cm_init holds (attempt 3), by two tgate_20 leaves in the integrator beside the other output switches; nothing in the drawn core changes. With the column as committed (signoff sim, one testbench at one corner each, every leaf extracted), the first conversion's common mode 200 ns after release is 0.052% off after a late release at ss, 1.26 V, 85 C; after a long power-down released 0.49 ns after a clk edge it is 0.031% at ss, 1.26 V, 85 C, 0.068% at slow and 0.034% at fast; after a short power-down 0.037% at fast and 0.021% at ss, 1.26 V, 85 C. The project's output common-mode rows at fast read 13.40 mV in inl, 9.84 mV in mac and 13.29 mV in wake, against 13.58, 9.98 and 13.45 mV before.
+
