@@ -21,7 +21,7 @@ Findings R1 to R10 came from a review of the column plan and the requirements ou
      - Wake-up: the ADC's 0.5 pF capacitors, at 0 V from the supply ramp, were connected 17.5 ns before the 200 ns reading.
      - high
      - ph_s runs from tick 0 of the hold, 35 ns before the reading. The DM and CM crossover with 0.5 pF per side is a loop-testbench state.
-     - wake at every corner with the ADC capacitors starting at 0 V: plane_err_pct 0.018% at slow is the worst, and cm_err_pct 0.052% at fast (clean-clone CI run of c1c0a75, see R14). loop, sampling state: DM crossover 120 MHz and CM crossover 33 MHz at slow, under the plan's 45 MHz budget for the common mode, with the wake rows met. Passes.
+     - wake at every corner with the ADC capacitors starting at 0 V: plane_err_pct 0.0060% at fs is the worst, and cm_err_pct 0.057% at slow (clean-clone CI run of 280991e, see R14). loop, sampling state: DM crossover 120 MHz and CM crossover 33 MHz at slow (clean-clone CI run of c1c0a75), under the plan's 45 MHz budget for the common mode, with the wake rows met. Passes.
    * - R3
      - Loop testbench frozen in accumulate has no DC path at the summing nodes or the CMFB node, so the operating point is arbitrary.
      - medium
@@ -173,7 +173,7 @@ R11 to R15 come from a review of the plan's changes for the drawn core, the head
      - cm_init ended about 25 ns after release while the references took up to 80 ns, so the CMFB's first samples were of unsettled references.
      - medium
      - cm_init holds for 4 ticks, so that the common-mode loop closes while the bias comes up (see W1), Cs is 100 fF against Cc of 30 fF, the wake-up and reset periods swap cm1 and cm2 every second tick, the hold does not refresh, and Rb feeds Cs's precharge through 4 kOhm (see W2). The attempts are recorded in the note on the CMFB's wake-up.
-     - wake at every corner, every leaf extracted: cm_err_pct 0.018% at slow to 0.052% at fast (clean-clone CI run of c1c0a75). Passes.
+     - wake at every corner, every leaf extracted: cm_err_pct 0.0022% at sf to 0.057% at slow (clean-clone CI run of 280991e). Passes.
    * - R15
      - Two successive readings within 0.01% pass a reference that still moves by a factor of 0.7 to 0.8 a conversion.
      - medium
@@ -210,12 +210,12 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - Read from the held sample, the wake rows would fall one tick after the specification's 200 ns, and a common-mode budget of 5 mV in every transient fails by design when the ADC's capacitors connect from 0 V.
      - medium
      - The wake rows stay on the outputs (outp, outn) at 200 ns after release, against a reference read as far into a later hold, while ph_s still tracks. The common-mode rows read the outputs at named instants: 0.2 ns before ph_a, ph_c and ph_s fall, and in wake from 200 ns after release on.
-     - wake at every corner: the 200 ns reading falls 34.4 ns into the first hold at tt. cm_err_pct 0.029% at tt, 0.018% at slow, 0.052% at fast, 0.019% at sf and 0.026% at fs, plane_err_pct 0.018% or less (clean-clone CI run of c1c0a75). Passes.
+     - wake at every corner: the 200 ns reading falls 34.4 ns into the first hold at tt. cm_err_pct 0.0088% at tt, 0.057% at slow, 0.037% at fast, 0.0022% at sf and 0.0079% at fs, plane_err_pct 0.0060% or less (clean-clone CI run of 280991e). Passes.
    * - D2
      - The output common mode sat 10 to 12 mV above vcmo at tt and at fast with 1.14 V, 4 to 6 mV at slow, with nothing to bound it; the top output reached 0.81 V at tt. The sc_cmfb block testbench settled 4.4 mV off.
      - medium
      - The project's rows output_cm_inl, output_cm_mac, output_cm_mac_long and output_cm_wake (5 mV). The refresh switches' injection on Cs, the larger part, is cancelled by a 2.8 um pMOS in MS2. The static balance of M3c and M4c against the vbn diode reads 0.95 mV at tt (ota_ab block testbench, schematic), so their sizes are kept (see the note on the CMFB's common-mode offset).
-     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.06 mV at tt (its 0.6 mV wake-up check still fails with 0.75 mV). In the column the common mode still sits high, largest as ph_c opens before a single plane and as ph_s opens. cm_err_mv at tt, slow, fast, sf and fs: 12.6, 8.4, 18.1, 13.9 and 10.4 mV (inl), 9.5, 4.4, 15.5, 9.5 and 8.8 mV (mac), 12.1, 7.5, 17.6, 13.3 and 9.7 mV (wake), and 9.5 mV at tt (mac_long). With every leaf drawn (clean-clone CI run of c1c0a75) the readings are 5.48, 4.43, 13.58, 5.45 and 5.71 mV (inl), 3.89, 4.85, 9.98, 4.06 and 3.17 mV (mac) and 5.49, 2.08, 13.45, 5.48 and 5.35 mV (wake), and 3.89 mV at tt (mac_long). A third attempt, MS4's pMOS widened, raised the inl reading at tt and was not kept. Fails at fast in every testbench and at most corners in inl and wake, listed in signoff/pending.
+     - inl, mac, mac_long and wake print cm_err_mv, the largest magnitude at those instants. The sc_cmfb block testbench now settles within 0.06 mV at tt (its 0.6 mV wake-up check still fails with 0.75 mV). In the column the common mode still sits high, largest as ph_c opens before a single plane and as ph_s opens. cm_err_mv at tt, slow, fast, sf and fs: 12.6, 8.4, 18.1, 13.9 and 10.4 mV (inl), 9.5, 4.4, 15.5, 9.5 and 8.8 mV (mac), 12.1, 7.5, 17.6, 13.3 and 9.7 mV (wake), and 9.5 mV at tt (mac_long). With every leaf drawn and the outputs tied to vcmo while cm_init holds (clean-clone CI run of 280991e) the readings are 5.29, 4.75, 13.40, 5.29 and 5.53 mV (inl), 3.85, 5.16, 9.84, 4.01 and 3.08 mV (mac) and 5.30, 2.20, 13.29, 5.33 and 5.17 mV (wake), and 3.85 mV at tt (mac_long); mac at slow, 4.85 mV before the tie, now misses too. A third attempt, MS4's pMOS widened, raised the inl reading at tt and was not kept. Fails at fast in every testbench and at most corners in inl and wake, listed in signoff/pending.
    * - D3
      - The model's agreement row took out the mean difference of two near-straight transfers, which hid a missing gain term (0.037 LSB against 0.1), and its transistor run was read before ph_s opened.
      - medium
@@ -250,14 +250,14 @@ D1 to D8 come from a design review of the column as landed, with the amplifier c
      - A long power-down at ss, 1.26 V, 85 C left the first conversion's common mode 0.21% off at 200 ns.
      - high
      - cm_init for 4 ticks.
-     - signoff/wake_crossings.toml, with W2: 0.072% there, 0.059% after a short power-down (clean-clone CI run of c1c0a75). Passes.
+     - signoff/wake_crossings.toml, with W2 and W3: 0.031% there, 0.021% after a short power-down (clean-clone CI run of 280991e). Passes.
    * - W2
      - A long power-down at slow left the first conversion's common mode 0.109% low at 200 ns.
      - high
      - Rb 4 kOhm; wake_held starts with the isolation cells at their power-down levels.
-     - signoff/wake_crossings.toml at slow: 0.071% (same run). Passes.
+     - signoff/wake_crossings.toml at slow: 0.068% (same run). Passes.
    * - W3
-     - pd released late in the clock period, into 0.5 pF per side, left the first conversion's common mode 0.107% high at ss, 1.14 V, 85 C.
+     - A late pd release into 0.5 pF left the first conversion's common mode 0.107% high at ss, 1.14 V, 85 C.
      - high
      - cm_init ties the outputs to vcmo.
-     - signoff/wake_crossings.toml, wake_held_late: 0.052% at worst (signoff sim). Passes.
+     - wake_held_late: 0.063% at worst (same run). Passes; mac's common mode at slow: 5.16 mV.

@@ -2,10 +2,6 @@ COSCA model parameters: loop gain, amplifier noise and ladder noise in the froze
 
 .include frozen.inc
 .options method=gear reltol=1e-4 rshunt=1e12
-* more iterations and steps for each frozen state's operating point than ngspice's defaults: with the planted narrow
-* input pair at tt, once the outputs' tie switches were added, gmin and source stepping both failed in state 1, and
-* with these limits every state converges
-.options itl1=1000 itl6=1000
 
 * rows at rest
 vfirst_p first_source_p 0 dc 0

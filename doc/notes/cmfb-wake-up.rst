@@ -359,5 +359,4 @@ Attempt 1 brought the biases up about 8 ns sooner, but the outputs rose no faste
 Fix
 ~~~
 
-The outputs are tied to vcmo while cm_init holds (attempt 3), by two tgate_20 leaves in the integrator beside the other output switches; nothing in the drawn core changes. With the column as committed (signoff sim, one testbench at one corner each, every leaf extracted), the first conversion's common mode 200 ns after release is 0.052% off after a late release at ss, 1.26 V, 85 C; after a long power-down released 0.49 ns after a clk edge it is 0.031% at ss, 1.26 V, 85 C, 0.068% at slow and 0.034% at fast; after a short power-down 0.037% at fast and 0.021% at ss, 1.26 V, 85 C. The project's output common-mode rows at fast read 13.40 mV in inl, 9.84 mV in mac and 13.29 mV in wake, against 13.58, 9.98 and 13.45 mV before.
-
+The outputs are tied to vcmo while cm_init holds (attempt 3), by two tgate_20 leaves in the integrator beside the other output switches; nothing in the drawn core changes. With it, on the extracted leaves (clean-clone CI run of 280991e), the first conversion's common mode 200 ns after release is 0.063% off at slow, 0.052% at ss, 1.26 V, 85 C and 0.012% at ss, 1.14 V, 85 C after a long power-down released 1.99 ns after a clk edge into 0.5 pF per side; after one released 0.49 ns after an edge 0.068% at slow, 0.031% at ss, 1.26 V, 85 C, 0.019% at ss, 1.14 V, 85 C, 0.004% at tt, 1.26 V, 85 C, 0.034% at fast and 0.003% at fs; and after a short power-down 0.009% at tt, 0.057% at slow, 0.037% at fast, 0.002% at sf and 0.008% at fs, and 0.021%, 0.028% and 0.011% at the three crossings. The tie has a cost: the project's output common-mode row in mac reads 5.16 mV at slow, against its 5 mV and 4.85 mV before, read in the first conversion's first plane, 5.16 mV below vcmo; which instant gave the 4.85 mV before was not read; at fast inl, mac and wake read 13.40, 9.84 and 13.29 mV against 13.58, 9.98 and 13.45 mV before. The settling row reads 12.37 ns at slow against 11.97 ns, with the tie switches' load on the outputs, and power-down current 1.11 uA at fast against 1.06 uA.

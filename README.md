@@ -20,50 +20,52 @@ COSCA is a charge-domain compute-in-memory column for an inference accelerator o
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit c1c0a75, with an empty HOME. It ended SIGNOFF OPEN for signoff/cosca.toml, with every failure listed in signoff/pending, and SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml), the switch leaves (signoff/switches.toml) and the wake testbenches that the column's corners leave out (signoff/wake_crossings.toml), and took 91 minutes on 8 cores. Later commits change documents and plots only.
+Figures come from `.ci/run` on a clean clone of commit 280991e, with an empty HOME. It ended SIGNOFF FAIL for signoff/cosca.toml: its spec stage was open, with every failure listed in signoff/pending, but the planted fault narrow_input_pair went uncaught, because the model testbench found no operating point for it at tt, so the run stopped before the layout rules and the tests; the tests passed in a local run of that commit's tree, and the layout rules, whose cells it did not change, were not run. That fault now stands in signoff/pending. The run gave SIGNOFF PASS for the drawn core (signoff/ota_core.toml), the cell array (signoff/cim_array.toml), the capacitor array (signoff/cap_array.toml), the switch leaves (signoff/switches.toml) and the wake testbenches that the column's corners leave out (signoff/wake_crossings.toml), and took 115 minutes on 8 cores. Later commits change documents, plots and signoff/pending (3bced66 also gave the model testbench more operating-point iterations, which the commit after it took back); .ci/run was not run whole on them.
 
 Every row of the specification is built and measured, and every leaf of the column is drawn. The column testbenches simulate the extracted netlists of the drawn leaves: the amplifier core (ota_core_open), the cell array with its 16 rows and two dummy rows (cim_array), the array of Cint and Ch (cap_array) and the switch leaves (tgate_4, tgate_20 and sample_switch). Only the wires between leaves keep estimated loads. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. The power, pd and header testbenches hold the sequencer as kit cells, from the netlist that the OpenROAD flow synthesises, and the wake_held testbench holds its always-on part so; signoff calls those rows "met on the schematic" because the kit cells are simulated from their SPICE netlists. The dynamic range rows come from the column's Python model, whose parameters its testbench simulates at each corner on the extracted leaves; its noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis. The logic rows are the RTL in Icarus, and the flow rows the sequencer routed by the kit's stock OpenROAD flow and timed at the kit's slow and fast Liberty corners. The limits are the specification's; rows marked as the project's own carry the project's limits.
 
-Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md, and build/signoff/wake_crossings/spec/table.md for the four wake rows at the hot crossings and after a long power-down) with the bench and source columns added. signoff prints stretch rows as notes.
+Worst is the worst figure over the five corners (over the ten fixed-seed samples at tt for the mismatch row, and at the named corners where a row names them), where names that run, and the range spans all of them. The table is the run's own (build/signoff/cosca/spec/table.md, and build/signoff/wake_crossings/spec/table.md for the six wake rows at the hot crossings and after a long power-down) with the bench and source columns added. signoff prints stretch rows as notes.
 
-The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp. signoff/wake_crossings.toml runs them at the crossings of the supply range with ss and tt at 85 C, which the five corners leave out: ss_high_hot is ss, 1.26 V, 85 C with worst-case passives, ss_low_hot the same at 1.14 V and tt_high_hot tt, 1.26 V, 85 C. It runs them there after the same short power-down, and after a long one there and at slow, fast and fs. The wake_held testbench, for the long power-down, starts from the operating point with the supply up and pd high; the sequencer's always-on part is kit cells there, so that its isolation gates hold the controls at their wake-up levels. After a long power-down the first conversion's output common mode is at most 0.072% off its steady value 200 ns after release (0.072% at ss_high_hot, 0.071% at slow); tt and sf are not run after a long power-down.
+The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp. signoff/wake_crossings.toml runs them at the crossings of the supply range with ss and tt at 85 C, which the five corners leave out: ss_high_hot is ss, 1.26 V, 85 C with worst-case passives, ss_low_hot the same at 1.14 V and tt_high_hot tt, 1.26 V, 85 C. It runs them there after the same short power-down, and after a long one there and at slow, fast and fs. The wake_held testbench, for the long power-down, starts from the operating point with the supply up and pd high; the sequencer's always-on part is kit cells there, so that its isolation gates hold the controls at their wake-up levels. It releases pd 0.49 ns after a clk edge, and wake_held_late 1.99 ns after one, the latest phase that the release synchroniser still takes on the next edge, into the datasheet's 0.5 pF per side, at ss_high_hot, ss_low_hot and slow. After a long power-down the first conversion's output common mode is at most 0.068% off its steady value 200 ns after release when pd falls 0.49 ns after an edge (0.068% at slow, 0.034% at fast), and at most 0.063% when it falls 1.99 ns after one (0.063% at slow, 0.052% at ss_high_hot, 0.012% at ss_low_hot); tt and sf are not run after a long power-down. cm_init ties the outputs to vcmo, so that they start there after a long power-down.
 
 The project's common-mode rows at the corners that the range shows, the settling stretch row and the other open items (the plan's 60 dB amplifier gain, the CMFB block testbench's wake-up check and the corner crossings outside CI) are listed in signoff/pending.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0077389 | LSB | slow | 0.0024036 to 0.0077389 | inl | every leaf extracted | met |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011144 | LSB | tt sample 5 | 0.0050707 to 0.011144 | inl | every leaf extracted | met |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | met |
-| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | missed (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 70.695 | deg | fast | 70.695 to 72.33 | loop | every leaf extracted | met |
-| common-mode feedback loop phase margin | at least 45 | 81.411 | deg | slow | 81.411 to 82.537 | loop | every leaf extracted | met |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.388 | deg | fast | 98.388 to 103.26 | loop | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.052286 | % | fast | 0.017889 to 0.052286 | wake | every leaf extracted | met |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.01773 | % | slow | 0.00076458 to 0.01773 | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.059419 | % | ss_high_hot | 0.0594 at ss_high_hot, 0.0521 at ss_low_hot, 0.0257 at tt_high_hot | wake | every leaf extracted | met |
-| reference bit-plane output, the same | at most 0.1 | 0.023735 | % | ss_low_hot | 0.0225 at ss_high_hot, 0.0237 at ss_low_hot, 0.0095 at tt_high_hot | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, slow, fast and fs | at most 0.1 | 0.071724 | % | ss_high_hot | 0.0717 at ss_high_hot, 0.0700 at ss_low_hot, 0.0174 at tt_high_hot, 0.0706 at slow, 0.0525 at fast, 0.0155 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
-| reference bit-plane output, the same | at most 0.1 | 0.024688 | % | ss_low_hot | 0.0238 at ss_high_hot, 0.0247 at ss_low_hot, 0.0106 at tt_high_hot, 0.0076 at slow, 0.0005 at fast, 0.0116 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
-| supply current in power-down | at most 2 | 1.0553 | uA | fast | 1.0553 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.79747 | mW | tt | 0.79747 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00086707 to 0.013254 | mac | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0082135 | LSB | slow | 0.0025624 to 0.0082135 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.019129 | LSB | tt sample 2 | 0.0068645 to 0.019129 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 12.37 | ns | slow | 9.5839 to 12.37 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 12.37 | ns | slow | 9.5839 to 12.37 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 71.751 | deg | fast | 71.751 to 73.842 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.743 | deg | slow | 81.743 to 83.021 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.4 | deg | fast | 98.4 to 103.45 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.056608 | % | slow | 0.002225 to 0.056608 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0060406 | % | fs | 0.00043006 to 0.0060406 | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.027645 | % | ss_low_hot | 0.0210 at ss_high_hot, 0.0276 at ss_low_hot, 0.0105 at tt_high_hot | wake | every leaf extracted | met |
+| reference bit-plane output, the same | at most 0.1 | 0.01196 | % | ss_low_hot | 0.0111 at ss_high_hot, 0.0120 at ss_low_hot, 0.0061 at tt_high_hot | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down released 0.49 ns after a clk edge, at the hot crossings, slow, fast and fs | at most 0.1 | 0.067762 | % | slow | 0.0314 at ss_high_hot, 0.0187 at ss_low_hot, 0.0042 at tt_high_hot, 0.0678 at slow, 0.0339 at fast, 0.0029 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.014126 | % | ss_low_hot | 0.0123 at ss_high_hot, 0.0141 at ss_low_hot, 0.0076 at tt_high_hot, 0.0019 at slow, 0.0001 at fast, 0.0068 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down released 1.99 ns after a clk edge, the latest phase that the release synchroniser takes on the next edge, into 0.5 pF per side, at ss_high_hot, ss_low_hot and slow | at most 0.1 | 0.062877 | % | slow | 0.0516 at ss_high_hot, 0.0116 at ss_low_hot, 0.0629 at slow | wake_held_late | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.0095014 | % | ss_high_hot | 0.0095 at ss_high_hot, 0.0087 at ss_low_hot, 0.0038 at slow | wake_held_late | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| supply current in power-down | at most 2 | 1.1128 | uA | fast | 1.1128 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.79743 | mW | tt | 0.79743 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.012739 | LSB | slow | 0.00065722 to 0.012739 | mac | every leaf extracted | met |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.002993 | LSB | tt | 0.002993 | mac_long | every leaf extracted | met |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.038967 | LSB | tt | 0.038967 | model | model, parameters from every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0027956 | LSB | tt | 0.0027956 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 60.1 | dB | fast | 60.1 to 61.47 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 60.1 | dB | fast | 60.1 to 61.47 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.039108 | LSB | tt | 0.039108 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1225 | ns | slow | 1.233 at fast, 0.1225 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.119 | ns | fast | 0.2835 at slow, 0.119 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.070139 | LSB | fast | 0.048941 to 0.070139 | inl | every leaf extracted | met |
-| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045867 | LSB | fast | 0.00074526 to 0.0045867 | inl | every leaf extracted | met |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.58 | mV | fast | 4.43 to 13.58 | inl | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.9826 | mV | fast | 3.1676 to 9.9826 | mac | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8898 | mV | tt | 3.8898 | mac_long | every leaf extracted | met |
-| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.446 | mV | fast | 2.0769 to 13.446 | wake | every leaf extracted | missed |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.069166 | LSB | fast | 0.049417 to 0.069166 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0037048 | LSB | fast | 9.2632e-05 to 0.0037048 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.403 | mV | fast | 4.7538 to 13.403 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.8373 | mV | fast | 3.0766 to 9.8373 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8496 | mV | tt | 3.8496 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.289 | mV | fast | 2.1953 to 13.289 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0381 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
@@ -104,7 +106,7 @@ The project's own tests alone are `make test`. Outside CI, `make crossings` runs
 | spice/ | SPICE levels: ota_core (ota_core_open with its loop break points as pin pairs, joined), integrator, column, and sequencer.spice (the sequencer's kit cells behind their power-down header); cim_array.spice and cap_array.spice, the drawn arrays' schematics, are typed out by cim_array.py and cap_array.py, cap_bank.spice (the drawn core's loop testbench and the model) by cap_bank.py, and tgate_size.py writes each size of the tgate leaf as a cell of its own |
 | rtl/ | the sequencer cosca_seq: its core (cosca_seq_core.sv, with its clock gates) and the always-on release synchroniser and isolation gates (cosca_seq.sv), the cosimulation wrapper of the whole sequencer and that of its core alone (cosca_seq_core_cosim.sv); rtl/tb/ holds the logic testbench, its reference model and the reset test |
 | flow/ | run.sh, which takes the sequencer through the kit's stock OpenROAD flow (its configuration, constraints, tracks and per-corner timing report beside it); its synthesis also gives the kit-cell netlist that the column simulates |
-| benches/ | the column testbenches, their shared fixture, the sequencer as a d_cosim include, as kit cells, or as its cosimulated core behind the always-on part's kit cells (sequencer_aon.inc, for wake_held), the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
+| benches/ | the column testbenches, their shared fixture (fixture.inc, which adds the ADC's kit MIM capacitors to fixture_unloaded.inc; wake_held_late loads plain 0.5 pF instead), the sequencer as a d_cosim include, as kit cells, or as its cosimulated core behind the always-on part's kit cells (sequencer_aon.inc, for wake_held), the drawn core's loop testbench (core_loop), the cell array's row charge testbench (row_charge), the model testbench's simulations in benches/model/, and benches/stimulus/, typed out by stimulus.py; benches/blocks/ holds each leaf's own testbench and corner.py, which runs one at a corner of its own |
 | cosca/ | the measurements that the testbenches' post step runs, the conversions they use, model.py, the column's model that the model testbench runs, logic.py, which runs the logic testbenches in Icarus for the logic bench, flow.py, which reads the flow's reports for the flow bench, and layout_rules.py, the project's own check of LU.b and the wide-metal spacing rules |
 | layout/ | the Magic scripts that draw the core (ota_core_open.tcl), the cell array (cim_array.tcl), the array of Cint and Ch (cap_array.tcl) and the switch leaves (switch.tcl), with their shared drawing helpers (draw.tcl), the step that finishes the core's GDS, and render_png.py, which renders the pictures in doc/ |
 | signoff/ | the configurations (cosca.toml for the column, ota_core.toml for the drawn core, cim_array.toml, cap_array.toml and switches.toml for the drawn arrays and switch leaves, wake_crossings.toml for the wake testbenches at the hot crossings and after a long power-down), the copies of the locked limits, and the pending list |

@@ -104,46 +104,48 @@ The dynamic range rows and the model's agreement with the transistors come from 
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit c1c0a75 with an empty HOME; the four wake rows at the hot crossings and after a long power-down come from signoff/wake_crossings.toml in the same run. Every leaf of the column is drawn, and the column testbenches simulate the extracted netlists of the amplifier core, the cell array, the capacitor array and the switch leaves, with estimated loads only on the wires between leaves. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis, and the wake rows after a long power-down its always-on part, simulated from their SPICE netlists, so signoff calls them "met on the schematic". The dynamic range and agreement rows are the model's, with parameters simulated on the extracted leaves. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The limits are the specification's, the project's own rows carry the project's limits, and every offset is before trim, since the column has none.
+The figures are from `.ci/run` on a clean clone of commit 280991e with an empty HOME; the six wake rows at the hot crossings and after a long power-down come from signoff/wake_crossings.toml in the same run. Every leaf of the column is drawn, and the column testbenches simulate the extracted netlists of the amplifier core, the cell array, the capacitor array and the switch leaves, with estimated loads only on the wires between leaves. Every transfer figure is read from the sample that the ADC's capacitors hold once ph_s opens. Worst is the worst figure over the corners (over the ten samples for the mismatch row, and over the named corners where a row names them), and the range spans all of them. The power, pd and header rows hold the sequencer as kit cells from the flow's synthesis, and the wake rows after a long power-down its always-on part, simulated from their SPICE netlists, so signoff calls them "met on the schematic". The dynamic range and agreement rows are the model's, with parameters simulated on the extracted leaves. The logic rows are the RTL in Icarus, the flow rows the routed sequencer. The limits are the specification's, the project's own rows carry the project's limits, and every offset is before trim, since the column has none.
 
 | row | limit | worst | unit | where | range over the runs | bench | source | status |
 |---|---|---|---|---|---|---|---|---|
-| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0077389 | LSB | slow | 0.0024036 to 0.0077389 | inl | every leaf extracted | met |
-| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.011144 | LSB | tt sample 5 | 0.0050707 to 0.011144 | inl | every leaf extracted | met |
-| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | met |
-| settling for a 50 MHz bit clock | at most 7.5 | 11.966 | ns | slow | 9.0792 to 11.966 | settle | every leaf extracted | missed (stretch) |
-| integrator loop phase margin, differential mode, extracted | at least 55 | 70.695 | deg | fast | 70.695 to 72.33 | loop | every leaf extracted | met |
-| common-mode feedback loop phase margin | at least 45 | 81.411 | deg | slow | 81.411 to 82.537 | loop | every leaf extracted | met |
-| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.388 | deg | fast | 98.388 to 103.26 | loop | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.052286 | % | fast | 0.017889 to 0.052286 | wake | every leaf extracted | met |
-| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.01773 | % | slow | 0.00076458 to 0.01773 | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.059419 | % | ss_high_hot | 0.0594 at ss_high_hot, 0.0521 at ss_low_hot, 0.0257 at tt_high_hot | wake | every leaf extracted | met |
-| reference bit-plane output, the same | at most 0.1 | 0.023735 | % | ss_low_hot | 0.0225 at ss_high_hot, 0.0237 at ss_low_hot, 0.0095 at tt_high_hot | wake | every leaf extracted | met |
-| output common mode 200 ns after power-down release, against its steady value, after a long power-down, at the hot crossings, slow, fast and fs | at most 0.1 | 0.071724 | % | ss_high_hot | 0.0717 at ss_high_hot, 0.0700 at ss_low_hot, 0.0174 at tt_high_hot, 0.0706 at slow, 0.0525 at fast, 0.0155 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
-| reference bit-plane output, the same | at most 0.1 | 0.024688 | % | ss_low_hot | 0.0238 at ss_high_hot, 0.0247 at ss_low_hot, 0.0106 at tt_high_hot, 0.0076 at slow, 0.0005 at fast, 0.0116 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
-| supply current in power-down | at most 2 | 1.0553 | uA | fast | 1.0553 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
-| active power at a 25 MHz bit clock | at most 1.2 | 0.79747 | mW | tt | 0.79747 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
-| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.013254 | LSB | slow | 0.00086707 to 0.013254 | mac | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels, extracted | at most 0.25 | 0.0082135 | LSB | slow | 0.0025624 to 0.0082135 | inl | every leaf extracted | met |
+| single bit-plane transfer INL over 17 levels under mismatch | at most 0.25 | 0.019129 | LSB | tt sample 2 | 0.0068645 to 0.019129 | inl | every leaf extracted | met |
+| differential output settles to 0.1% of a 0.8 V step, extracted | at most 15 | 12.37 | ns | slow | 9.5839 to 12.37 | settle | every leaf extracted | met |
+| settling for a 50 MHz bit clock | at most 7.5 | 12.37 | ns | slow | 9.5839 to 12.37 | settle | every leaf extracted | missed (stretch) |
+| integrator loop phase margin, differential mode, extracted | at least 55 | 71.751 | deg | fast | 71.751 to 73.842 | loop | every leaf extracted | met |
+| common-mode feedback loop phase margin | at least 45 | 81.743 | deg | slow | 81.743 to 83.021 | loop | every leaf extracted | met |
+| phase margin of the flipped-voltage-follower tail's local loop | at least 45 | 98.4 | deg | fast | 98.4 to 103.45 | loop | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value | at most 0.1 | 0.056608 | % | slow | 0.002225 to 0.056608 | wake | every leaf extracted | met |
+| reference bit-plane output 200 ns after power-down release, against its steady value | at most 0.1 | 0.0060406 | % | fs | 0.00043006 to 0.0060406 | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a short power-down, at the hot crossings | at most 0.1 | 0.027645 | % | ss_low_hot | 0.0210 at ss_high_hot, 0.0276 at ss_low_hot, 0.0105 at tt_high_hot | wake | every leaf extracted | met |
+| reference bit-plane output, the same | at most 0.1 | 0.01196 | % | ss_low_hot | 0.0111 at ss_high_hot, 0.0120 at ss_low_hot, 0.0061 at tt_high_hot | wake | every leaf extracted | met |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down released 0.49 ns after a clk edge, at the hot crossings, slow, fast and fs | at most 0.1 | 0.067762 | % | slow | 0.0314 at ss_high_hot, 0.0187 at ss_low_hot, 0.0042 at tt_high_hot, 0.0678 at slow, 0.0339 at fast, 0.0029 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.014126 | % | ss_low_hot | 0.0123 at ss_high_hot, 0.0141 at ss_low_hot, 0.0076 at tt_high_hot, 0.0019 at slow, 0.0001 at fast, 0.0068 at fs | wake_held | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| output common mode 200 ns after power-down release, against its steady value, after a long power-down released 1.99 ns after a clk edge, the latest phase that the release synchroniser takes on the next edge, into 0.5 pF per side, at ss_high_hot, ss_low_hot and slow | at most 0.1 | 0.062877 | % | slow | 0.0516 at ss_high_hot, 0.0116 at ss_low_hot, 0.0629 at slow | wake_held_late | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| reference bit-plane output, the same | at most 0.1 | 0.0095014 | % | ss_high_hot | 0.0095 at ss_high_hot, 0.0087 at ss_low_hot, 0.0038 at slow | wake_held_late | every leaf extracted, the sequencer's always-on part as kit cells | met on the schematic |
+| supply current in power-down | at most 2 | 1.1128 | uA | fast | 1.1128 | pd | every leaf extracted, kit-cell sequencer | met on the schematic |
+| active power at a 25 MHz bit clock | at most 1.2 | 0.79743 | mW | tt | 0.79743 | power | every leaf extracted, kit-cell sequencer | met on the schematic |
+| four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.012739 | LSB | slow | 0.00065722 to 0.012739 | mac | every leaf extracted | met |
 | weight pattern read back through the bit lines | at most 0 | 0 |  | tt | 0 | mac | every leaf extracted | met |
-| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.002993 | LSB | tt | 0.002993 | mac_long | every leaf extracted | met |
-| four-plane sum full scale over rms output noise, on the model | at least 50 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met |
-| dynamic range for the stretch goal, on the model | at least 56 | 59.906 | dB | fast | 59.906 to 61.307 | model | model, parameters from every leaf extracted | met (stretch) |
-| model against transistors on the single-plane transfer | at most 0.1 | 0.038967 | LSB | tt | 0.038967 | model | model, parameters from every leaf extracted | met |
+| eight four-plane sums against the line through the all-zero and all-one sums | at most 0.25 | 0.0027956 | LSB | tt | 0.0027956 | mac_long | every leaf extracted | met |
+| four-plane sum full scale over rms output noise, on the model | at least 50 | 60.1 | dB | fast | 60.1 to 61.47 | model | model, parameters from every leaf extracted | met |
+| dynamic range for the stretch goal, on the model | at least 56 | 60.1 | dB | fast | 60.1 to 61.47 | model | model, parameters from every leaf extracted | met (stretch) |
+| model against transistors on the single-plane transfer | at most 0.1 | 0.039108 | LSB | tt | 0.039108 | model | model, parameters from every leaf extracted | met |
 | self-checking sequencer bench | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | outputs after reset in Icarus | at most 0 | 0 |  | no corner | one run | logic | RTL in Icarus | met |
 | routed sequencer, violations | at most 0 | 0 |  | slow and fast | one run of the flow | flow | routed sequencer | met |
 | worst setup slack at slow and fast with 5% derate | at least 0 | 0.1225 | ns | slow | 1.233 at fast, 0.1225 at slow | flow | routed sequencer | met |
 | worst hold slack at slow and fast with 5% derate | at least 0 | 0.119 | ns | fast | 0.2835 at slow, 0.119 at fast | flow | routed sequencer | met |
-| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.070139 | LSB | fast | 0.048941 to 0.070139 | inl | every leaf extracted | met |
-| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0045867 | LSB | fast | 0.00074526 to 0.0045867 | inl | every leaf extracted | met |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.58 | mV | fast | 4.43 to 13.58 | inl | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.9826 | mV | fast | 3.1676 to 9.9826 | mac | every leaf extracted | missed |
-| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8898 | mV | tt | 3.8898 | mac_long | every leaf extracted | met |
-| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.446 | mV | fast | 2.0769 to 13.446 | wake | every leaf extracted | missed |
+| the project's own row: single-plane full scale, 16 rows less 0 rows, against 16 LSB of VDD/24 | at most 0.25 | 0.069166 | LSB | fast | 0.049417 to 0.069166 | inl | every leaf extracted | met |
+| the project's own row: sampling pedestal on the adc capacitors, its change from 0 to 16 rows | at most 0.05 | 0.0037048 | LSB | fast | 9.2632e-05 to 0.0037048 | inl | every leaf extracted | met |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, single-plane conversions | at most 5 | 13.403 | mV | fast | 4.7538 to 13.403 | inl | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, four-plane conversions | at most 5 | 9.8373 | mV | fast | 3.0766 to 9.8373 | mac | every leaf extracted | missed |
+| the project's own row: output common mode against vcmo as ph_a, ph_c and ph_s open, eight four-plane conversions | at most 5 | 3.8496 | mV | tt | 3.8496 | mac_long | every leaf extracted | met |
+| the project's own row: output common mode against vcmo from 200 ns after power-down release, and as ph_a, ph_c and ph_s open | at most 5 | 13.289 | mV | fast | 2.1953 to 13.289 | wake | every leaf extracted | missed |
 | the project's own row: sequencer core supply at 95% within one clk period of pd falling, at the two corners that the plan names | at most 2.5 | 1.6892 | ns | slow | 1.0381 to 1.6892 | header | kit-cell sequencer | met on the schematic |
 | the project's own row: kit-cell sequencer behind its header against the RTL at every tick through pd entry and exit, at the two corners that the plan names | at most 0 | 0 |  | slow | 0 | header | kit-cell sequencer | met on the schematic |
 
-The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp, with the ADC's capacitors at 0 V. The hot crossings of the supply range, which the five corners leave out, are ss_high_hot (ss, 1.26 V, 85 C, worst-case passives), ss_low_hot (the same at 1.14 V) and tt_high_hot (tt, 1.26 V, 85 C). The wake_held testbench starts from the operating point with the supply up and pd high, where leakage has set every node that power-down leaves floating, as a long power-down leaves them, with the sequencer's always-on part as kit cells so that its isolation gates hold the controls at their wake-up levels. It runs at the hot crossings, slow, fast and fs; tt and sf are not run after a long power-down.
+The specification's wake rows run at the five corners after a short power-down: the wake testbench starts every node at 0 V and releases pd 31 ns after the supply ramp, with the ADC's capacitors at 0 V. The hot crossings of the supply range, which the five corners leave out, are ss_high_hot (ss, 1.26 V, 85 C, worst-case passives), ss_low_hot (the same at 1.14 V) and tt_high_hot (tt, 1.26 V, 85 C). The wake_held testbench starts from the operating point with the supply up and pd high, where leakage has set every node that power-down leaves floating, as a long power-down leaves them, with the sequencer's always-on part as kit cells so that its isolation gates hold the controls at their wake-up levels. It releases pd 0.49 ns after a clk edge and runs at the hot crossings, slow, fast and fs; tt and sf are not run after a long power-down. The wake_held_late testbench is the same with pd released 1.99 ns after a clk edge, the latest phase that the release synchroniser still takes on the next edge, and with plain 0.5 pF capacitors on adcp and adcn, the load that this datasheet gives; it runs at ss_high_hot, ss_low_hot and slow. While cm_init holds, at the start of the wake-up and through power-down, the outputs are tied to vcmo, so that after a long power-down they start there rather than slewing up from near 0 V.
 
 Each drawn leaf is clean in the kit's DRC deck, matches its schematic in LVS and has a row of its own on its extracted netlist alone (same run):
 
@@ -172,19 +174,19 @@ The plots are drawn by doc/plots.py from the runs named in each caption, with `p
 
 ![single-plane transfer and INL](transfer.png)
 
-The single-plane transfer at tt, inl testbench, every leaf extracted (clean-clone CI run of c1c0a75).
+The single-plane transfer at tt, inl testbench, every leaf extracted (clean-clone CI run of 280991e).
 
 ![settling](settle.png)
 
-The full-plane step at slow, the slowest corner, settle testbench, every leaf extracted (clean-clone CI run of c1c0a75).
+The full-plane step at slow, the slowest corner, settle testbench, every leaf extracted (clean-clone CI run of 280991e).
 
 ![loop gain](loop.png)
 
-The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast, 70.7 degrees), loop testbench, every leaf extracted (clean-clone CI run of c1c0a75). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
+The differential loop gain and phase margin in the state and corner with the lowest margin (state 3, Cint alone with the lines at vcmi, at fast, 71.8 degrees), loop testbench, every leaf extracted (clean-clone CI run of 280991e). Below 2 MHz the testbench's DC servos take over, so that band is not shown.
 
 ![wake-up](wake.png)
 
-The outputs after power-down release at fast, with the 200 ns reading as a dashed line (the largest common-mode error at 200 ns over the five corners, 0.052%; at the hot crossings it is 0.059% after a short power-down at ss, 1.26 V, 85 C, and after a long power-down 0.072% there and 0.071% at slow), wake testbench, every leaf extracted (clean-clone CI run of c1c0a75).
+The outputs after power-down release at fast, with the 200 ns reading as a dashed line (the largest common-mode error at 200 ns over the five corners is 0.057% at slow; at the hot crossings it is 0.028% after a short power-down at ss, 1.14 V, 85 C; after a long power-down released 0.49 ns after a clk edge it is 0.068% at slow, and released 1.99 ns after one, into 0.5 pF per side, 0.063% at slow and 0.052% at ss, 1.26 V, 85 C), wake testbench, every leaf extracted (clean-clone CI run of 280991e).
 
 ![layout](layout.png)
 
