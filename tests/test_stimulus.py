@@ -40,19 +40,22 @@ def test_wake_converts_back_to_back_up_to_a_late_reference():
     assert times["holds"][-1] + 36e-9 - plan.release >= 780e-9
 
 
+def differing_sources(first: str, second: str) -> tuple[list[str], list[str], list[str]]:
+    """Both benches' stimulus lines, and the sources whose lines differ between them."""
+    one, two = (stimulus.write(bench, stimulus.PLANS[bench]).split("\n") for bench in (first, second))
+    assert len(one) == len(two)
+    return one, two, [b.split()[0] for a, b in zip(one, two) if a != b and not b.startswith("*")]
+
+
 def test_the_held_wake_differs_from_the_wake_in_its_supply_alone():
-    short, long = (stimulus.write(bench, stimulus.PLANS[bench]).split("\n") for bench in ("wake", "wake_held"))
-    differing = [(a, b) for a, b in zip(short, long) if a != b]
-    assert len(short) == len(long)
-    assert [b.split()[0] for a, b in differing if not b.startswith("*")] == ["vsupply"]
+    short, long, sources = differing_sources("wake", "wake_held")
+    assert sources == ["vsupply"]
     assert "vsupply vdd 0 {vdd}" in long
     assert "vsupply vdd 0 pwl(0 0 20.000n {vdd})" in short
 
 
 def test_the_late_release_differs_from_the_held_wake_in_when_pd_falls_alone():
-    held, late = (stimulus.write(bench, stimulus.PLANS[bench]).split("\n") for bench in ("wake_held", "wake_held_late"))
-    differing = [(a, b) for a, b in zip(held, late) if a != b]
-    assert len(held) == len(late)
-    assert [b.split()[0] for a, b in differing if not b.startswith("*")] == ["vpd"]
+    _, late, sources = differing_sources("wake_held", "wake_held_late")
+    assert sources == ["vpd"]
     assert "vpd s_pd 0 pwl(0 {vdd} 52.500n {vdd} 52.600n 0)" in late
     assert stimulus.schedule(stimulus.PLANS["wake_held_late"]) == stimulus.schedule(stimulus.PLANS["wake_held"])
